@@ -1,0 +1,36 @@
+# ikabb build: netlists from the xschem leaf cells, the typical benches, and the tests
+
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac thd noise supply loop function tgate_ron
+
+.PHONY: all netlists typical unit signoff test clean
+
+all: netlists typical
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored here for plain ngspice runs
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
+	@rm -f build/netlist/$*.raw.spice
+
+# every bench once at the typical corner, as while designing
+typical: netlists
+	@set -e; for bench in $(BENCHES); do signoff sim signoff/ikabb.toml $$bench --corner tt --samples 0; done
+
+unit:
+	python3 -m pytest -q tests
+
+# the whole sign-off on each configuration; only SIGNOFF PASS is signed off
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+"""Figures of merit taken from simulated responses: gain, corner, ripple, attenuation, loop margin and distortion."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(*arrays):
+    for array in arrays:
+        if len(array) < 2 or not np.all(np.isfinite(array)):
+            raise MeasureError("response is empty or holds a non-finite value")
+    if len({len(array) for array in arrays}) != 1:
+        raise MeasureError("response columns differ in length")
+
+
+def gain_at(freq, gain_db, at):
+    """Gain in dB at one frequency, interpolated on a log axis."""
+    _checked(freq, gain_db)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep")
+    return float(np.interp(np.log(at), np.log(freq), gain_db))
+
+
+def corner(freq, gain_db, reference_db, drop_db=3.0):
+    """First frequency where the gain falls drop_db below the reference."""
+    _checked(freq, gain_db)
+    level = reference_db - drop_db
+    below = np.nonzero(gain_db < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the response never falls through the corner level")
+    k = below[0]
+    x0, x1 = np.log(freq[k - 1]), np.log(freq[k])
+    y0, y1 = gain_db[k - 1], gain_db[k]
+    return float(np.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def ripple(freq, gain_db, f3):
+    """Peak-to-peak passband ripple: from the lowest frequency up to the last passband maximum below f3."""
+    _checked(freq, gain_db)
+    band = freq <= f3
+    if band.sum() < 3:
+        raise MeasureError("too few points in the passband")
+    passband = gain_db[band]
+    top = int(np.argmax(passband))
+    return float(passband[top] - passband[: top + 1].min())
+
+
+def phase_margin(freq, loop):
+    """Phase margin and unity-gain frequency at the highest unity crossing of a loop gain T.
+
+    T is taken with the sign that is positive at low frequency for negative feedback,
+    so the margin is 180 degrees plus the phase of T, wrapped into (-180, 180].
+    """
+    _checked(freq, np.abs(loop))
+    magnitude = 20 * np.log10(np.abs(loop))
+    above = np.nonzero(magnitude >= 0)[0]
+    if len(above) == 0:
+        raise MeasureError("the loop gain never reaches unity")
+    k = above[-1]
+    if k == len(freq) - 1:
+        raise MeasureError("the loop gain is still above unity at the end of the sweep")
+    x0, x1 = np.log(freq[k]), np.log(freq[k + 1])
+    t = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    unity = float(np.exp(x0 + t * (x1 - x0)))
+    phase = np.unwrap(np.angle(loop[k:k + 2]))
+    angle = np.degrees(phase[0] + t * (phase[1] - phase[0]))
+    wrapped = (angle + 180.0) % 360.0 - 180.0
+    return 180.0 - abs(wrapped), unity
+
+
+def _periods(time, signal, frequency, periods):
+    _checked(time, signal)
+    span = periods / frequency
+    if time[-1] - time[0] < span * 0.999:
+        raise MeasureError("the record is shorter than the analysis window")
+    points = 64 * periods * 16
+    grid = np.linspace(time[-1] - span, time[-1], points, endpoint=False)
+    return np.interp(grid, time, signal), grid
+
+
+def tone(time, signal, frequency, periods=4):
+    """Amplitude of one tone over the last whole periods of a record."""
+    values, grid = _periods(time, signal, frequency, periods)
+    phasor = 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+    return float(np.abs(phasor))
+
+
+def thd(time, signal, frequency, periods=4, harmonics=9):
+    """Total harmonic distortion in dBc, harmonics 2 to the given order."""
+    values, grid = _periods(time, signal, frequency, periods)
+    amplitudes = [np.abs(2 * np.mean(values * np.exp(-2j * np.pi * n * frequency * grid)))
+                  for n in range(1, harmonics + 1)]
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental in the record")
+    return float(10 * np.log10(sum(a * a for a in amplitudes[1:]) / amplitudes[0] ** 2))

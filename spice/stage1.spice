@@ -1,0 +1,21 @@
+* Stage 1: transadmittance Sallen-Key biquad on CCII1 with the gain array
+.subckt stage1 vdd vss in vcm z1 xo x nb nc pc tb narrow en1 en1_b en2 en2_b en3 en3_b
+
+* filter resistors, res_high_po 0.69 um: R = 483.4 ohm/um x L + 409 ohm
+XR1 in a vss sky130_fd_pr__res_high_po_0p69 L=4.37
+XR2 x a vss sky130_fd_pr__res_high_po_0p69 L=5.11
+XR3 b vcm vss sky130_fd_pr__res_high_po_0p69 L=52.11
+
+* range banks
+XC1 a narrow vss cbank_s1c1
+XC2 a b narrow vss cbank_s1c2
+
+* conveyor and gain array
+Xconv vdd vss b x xo gp nb nc pc tb ccii1
+Xgain vdd vss gp pc nb nc z1 en1 en1_b en2 en2_b en3 en3_b gain_array
+
+* estimated wire loads
+Cwx x vss 30f
+Cwb b vss 20f
+Cwgp gp vss 20f
+.ends

@@ -1,0 +1,20 @@
+* Stage 2: current-mode lowpass biquad on CCII2, equal capacitors
+.subckt stage2 vdd vss a vcm z2 xo x nb nc pc tb narrow
+
+* filter resistors, res_high_po 0.69 um
+XR1 a x vss sky130_fd_pr__res_high_po_0p69 L=5.15
+XR2 b vcm vss sky130_fd_pr__res_high_po_0p69 L=112.9
+
+* range banks
+XC1 a narrow vss cbank_s2c1
+XC2 a b narrow vss cbank_s2c2
+
+* conveyor and its z output, four copies of the x device
+Xconv vdd vss b x xo gp nb nc pc tb ccii2
+Xz vdd vss gp pc nb nc z2 zout
+
+* estimated wire loads; b must stay under 30 fF besides C2
+Cwx x vss 30f
+Cwb b vss 10f
+Cwgp gp vss 20f
+.ends
