@@ -100,7 +100,7 @@ def function(folder):
 
 # noise sources grouped by block; the first pattern that matches takes a device
 NOISE_GROUPS = [
-    ("source", r"^r\.?rs\b|\.rs$|^rs$"),
+    ("source", r"^rsource$"),
     ("stage1_resistors", r"xs1\.xr"),
     ("x1_sink", r"xs1\.xconv\.xms"),
     ("x1_output", r"xs1\.xconv\.xm(o|pc|nc)"),
@@ -121,7 +121,8 @@ def noise(folder):
     shares = {name: 0.0 for name, _ in NOISE_GROUPS}
     shares["other"] = 0.0
     for name, value in re.findall(r"(?m)^\s*inoise_total[._](\S+?)\s*=\s*(\S+)", text):
-        if re.search(r"\.(1overf|id|rd|rs|rg|ig\w*|rb\w*)$", name):
+        # components under a device's own total: a MOS's .id, .1overf ..., a resistor's _thermal, _1overf
+        if re.search(r"\.msky130_fd_pr__\w+\.\w+$|_(1overf|thermal)$", name):
             continue
         device = re.sub(r"^[mr]\.", "", name.lower())
         group = next((group for group, pattern in NOISE_GROUPS if re.search(pattern, device)), "other")
@@ -130,6 +131,9 @@ def noise(folder):
         raise measure.MeasureError("the stage 1 poly resistors make no noise")
     lines = [("noise_uvrms", float(total[1]) * 1e6)]
     lines += [(f"share_{name}_uv", np.sqrt(power) * 1e6) for name, power in shares.items()]
+    # what the groups leave of ngspice's total, near zero when every device is counted
+    listed = sum(shares.values())
+    lines.append(("share_unlisted_uv", np.sqrt(max(float(total[1]) ** 2 - listed, 0.0)) * 1e6))
     return lines
 
 

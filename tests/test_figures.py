@@ -60,3 +60,29 @@ def test_function_gain_error(tmp_path):
     values = dict(figures.function(tmp_path))
     assert values["tone_gain_db"] == pytest.approx(20 * np.log10(8), abs=0.01)
     assert values["gain_error_db"] == pytest.approx(0.0, abs=0.01)
+
+
+NOISE_TEXT = """inoise_total = 5.0e-05
+inoise_total.m.xdut.xch.xs1.xconv.xms0.msky130_fd_pr__nfet_01v8 = 3.0e-05
+inoise_total.m.xdut.xch.xs1.xconv.xms0.msky130_fd_pr__nfet_01v8.1overf = 2.9e-05
+inoise_total_r.xdut.xch.xs1.xr3.x0.rbody = 4.0e-05
+inoise_total_r.xdut.xch.xs1.xr3.x0.rbody_thermal = 4.0e-05
+"""
+
+
+def test_noise_total_and_shares(tmp_path):
+    (tmp_path / "noise_all.txt").write_text(NOISE_TEXT)
+    values = dict(figures.noise(tmp_path))
+    assert values["noise_uvrms"] == pytest.approx(50.0)
+    assert values["share_x1_sink_uv"] == pytest.approx(30.0)
+    assert values["share_stage1_resistors_uv"] == pytest.approx(40.0)
+    assert values["share_unlisted_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_noise_fails_without_total_or_resistor_noise(tmp_path):
+    (tmp_path / "noise_all.txt").write_text(NOISE_TEXT.replace("inoise_total = 5.0e-05\n", ""))
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)
+    (tmp_path / "noise_all.txt").write_text(NOISE_TEXT.replace("4.0e-05", "0.0"))
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)

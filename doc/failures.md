@@ -42,9 +42,31 @@ narrow ones on the typical ac bench (ratio 3.99).
 
 The first thd run gave -45 dBc at tt, mostly second harmonic. The NMOS cascodes of the z2
 copies kept only 0.23 V across them when out swung down, so the sink units went to W = 8
-(Vov 0.35 V), the cascodes were widened, and nc was lowered (bias Mnc W = 1.5, L = 8),
-which gave -47.1 dBc at tt and -48.5 dBc at ss_cold. At ff_hot it reads -41.5 dBc in both
-ranges, so the cause is not frequency dependent. The row is on the pending list.
+(Vov 0.35 V), the cascodes were widened, and nc was lowered (bias Mnc W = 1.5, L = 8).
+That gave -47.1 dBc at tt and -48.5 dBc at ss_cold, but -41.5 dBc at ff_hot in both
+ranges.
+
+A probe run at ff_hot (narrow, 140 kHz) split the second harmonic by node. The x1 current
+already carries -45.7 dBc, from the follower error at x1 (0.44 mV of second harmonic
+against a gp swing of 122 mV with -22 dBc of its own, as the class-A output device runs
+at 59 % modulation with 23 uA of signal on 40 uA). The z1 copy adds nothing, and the z2
+copy into out adds about 3 dB. Two more attempts were made and undone.
+
+| Attempt | Change | ff_hot | tt | Side effect |
+|---|---|---|---|---|
+| 1 | output cascode headroom, as above | -41.5 dBc | -47.1 dBc | kept |
+| 2 | pair at L = 1, W = 80 for more follower gain | -41.5 dBc | -47.3 dBc | margin down to 58 deg |
+| 3 | PMOS units at W = 8 for more gm at x | -42.7 dBc | -45.3 dBc | worse at tt |
+
+The row stays on the pending list. The next step is more x1 bias against the signal
+current, which costs input noise, so it needs the noise budget reopened with it.
+
+## Noise shares that missed the resistors
+
+The first share report left out 28 uV of the 49.7 uV total, because the filter that drops
+a MOS's own noise components (its body resistances rbdb, rbpb and so on) also dropped the
+poly resistors' rbody. It now drops only the components under a MOS device's total, and a
+share_unlisted_uv figure shows what the groups leave out (0.0002 uV at tt).
 
 ## Loop bench file names
 
