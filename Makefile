@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd noise supply loop function tgate_ron
 
-.PHONY: all netlists typical unit signoff test clean
+.PHONY: all netlists typical crossings unit signoff test clean
 
 all: netlists typical
 
@@ -22,6 +22,12 @@ build/netlist/%.spice: xschem/%.sch
 # every bench once at the typical corner, as while designing
 typical: netlists
 	@set -e; for bench in $(BENCHES); do signoff sim signoff/ikabb.toml $$bench --corner tt --samples 0; done
+
+# the shortest benches at the crossings of the specified ranges, outside CI; see doc/crossings.md
+CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply low_rc_cold high_rc_hot
+crossings: netlists
+	@set -e; for corner in $(CROSSINGS); do for bench in ac loop tgate_ron; do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 | head -1; done; done
 
 unit:
 	python3 -m pytest -q tests

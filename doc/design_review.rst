@@ -63,8 +63,8 @@ schematic run of 2026-12-24 (``signoff run signoff/ikabb.toml``).
      - Corner centring leaves little room at the slow-hot and fast-cold crossings.
      - crossings at the edge
      - Centre from the typical transistor run.
-     - crossing runs
-     - Centred at 659 kHz and 2.63 MHz at tt; crossing runs on the pending list.
+     - ``make crossings``
+     - Crossings run (doc/crossings.md). The RC extremes hold, but hot at 1.62 V the gain steps reach 7.2 dB, which is listed.
    * - 9
      - The floating bottom plate of each switched grounded segment is not in the schematic.
      - costs range ratio
@@ -81,8 +81,8 @@ schematic run of 2026-12-24 (``signoff run signoff/ikabb.toml``).
      - Low RC at -40 C gives the highest narrow corner and, with a 2 % high ratio, a wide corner above 3.64 MHz; no locked corner runs it.
      - crossing at the edge
      - Centre near 657 kHz and 2.63 MHz within 1 %; crossings at low RC -40 C and high RC 85 C.
-     - ``ac`` at tt; crossing runs
-     - Centred at 659 to 662 kHz and 2.629 to 2.639 MHz. The crossing runs are on the pending list.
+     - ``ac`` at tt; ``make crossings``
+     - Centred at 659 to 662 kHz and 2.629 to 2.639 MHz. Low RC at -40 C gives 900 kHz and 3.57 MHz, high RC at 85 C 497 kHz and 1.99 MHz, all inside.
    * - 12
      - No bench drives out to 600 mVpp, so a z2 that clips at two thirds of full scale passes.
      - hides clipping

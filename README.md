@@ -43,8 +43,10 @@ tt (1.8 V, 27 C) on 2026-12-24. The worst corner is given where it is the bindin
 
 What is still open, with its reason, is listed in `signoff/pending`, which the sign-off
 run prints. That list holds the THD row at ff_hot, the behavioural model, the control
-logic's bench and flow, the drawn core, the planted faults, the crossing runs and the
-datasheet.
+logic's bench and flow, the drawn core, the planted faults and the datasheet. It also
+holds a failure that the locked corners do not see: hot at 1.62 V the gain steps reach
+7.2 dB, because the PMOS cascodes run out of headroom (doc/crossings.md, from
+`make crossings`).
 
 ## Using it
 
@@ -57,6 +59,7 @@ pending list.
 ```
 make            # netlists from the xschem cells, then every bench once at tt
 make test       # unit tests of the figures code, then signoff run on each configuration
+make crossings  # the shortest benches at the crossings of the specified ranges, outside CI
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. While designing, one bench

@@ -61,6 +61,13 @@ copy into out adds about 3 dB. Two more attempts were made and undone.
 The row stays on the pending list. The next step is more x1 bias against the signal
 current, which costs input noise, so it needs the noise budget reopened with it.
 
+## Gain steps of 7.2 dB hot at 1.62 V
+
+The crossing runs found the channel broken at ff and ss, 85 C, 1.62 V: gain steps up to
+7.2 dB and a corner that moves with the gain code. The PMOS cascodes lose saturation
+there. Raising their bias fixes it but costs 3 dB of THD at tt, so the setting was kept
+and the case is listed (doc/crossings.md).
+
 ## Noise shares that missed the resistors
 
 The first share report left out 28 uV of the 49.7 uV total, because the filter that drops
