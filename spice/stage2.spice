@@ -1,7 +1,7 @@
 * Stage 2: current-mode lowpass biquad on CCII2, equal capacitors
 .subckt stage2 vdd vss a vcm z2 xo x nb nc pc tb narrow
 
-* filter resistors, res_high_po 0.69 um
+* filter resistors, res_high_po 0.69 um: R1 2.9 kohm, R2 55 kohm, Q = sqrt(R2/R1)/2 = 2.18
 XR1 a x vss sky130_fd_pr__res_high_po_0p69 L=5.15
 XR2 b vcm vss sky130_fd_pr__res_high_po_0p69 L=112.9
 

@@ -33,10 +33,11 @@ ohm worst there and 5.5 fF on b, and is off with its gate at 0 V.
 
 ## Range ratio of 4.41 with the planned wide capacitors
 
-With the wide segments at 0.225 of the narrow values, as the plan expected from the
-conveyor delay, the ratio read 4.41. The fixed parasitics at the filter nodes weigh more in
-the wide range than the delay does, so the wide segments were set at about 0.25 of the
-narrow ones on the typical ac bench (ratio 3.99).
+With the wide segments at 0.225 of the narrow values, as the architecture expected from the
+conveyor delay, the ratio read 4.41 (in a run whose stage 1 banks still had the unscaled
+narrow values). With every bank set at about 0.25 of its narrow value the ratio read 4.02
+on the typical ac bench, so the fixed parasitics at the filter nodes weigh about as much in
+the wide range as the conveyor delay does. The final setting gives 3.99.
 
 ## THD of -45 dBc, then -41.5 dBc at ff_hot
 
