@@ -27,7 +27,7 @@ typical: netlists
 CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply low_rc_cold high_rc_hot
 crossings: netlists
 	@set -e; for corner in $(CROSSINGS); do for bench in ac loop tgate_ron; do \
-	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 | head -1; done; done
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0; done; done
 
 unit:
 	python3 -m pytest -q tests

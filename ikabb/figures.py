@@ -87,7 +87,8 @@ def thd(folder):
     for index, span in enumerate(RANGES):
         time, out = read_columns(folder / f"thd_r{index}.dat", 2)
         frequency = CORNER_HZ[span] / 5
-        lines += [("thd_dbc", measure.thd(time, out, frequency)), (f"thd_{span}_dbc", measure.thd(time, out, frequency))]
+        distortion = measure.thd(time, out, frequency)
+        lines += [("thd_dbc", distortion), (f"thd_{span}_dbc", distortion)]
     return lines
 
 

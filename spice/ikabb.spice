@@ -10,7 +10,7 @@ Xs2 vdd vss z1 vcm out xo2 x2 iref nc pc tb narrow stage2
 * output load, 6.4 kohm to vocm: equal to stage 1's R1 + R2, so 0 dB at code 0
 XRL out vocm vss sky130_fd_pr__res_high_po_0p69 L=12.39
 
-* estimated wire loads
+* estimated wire loads: z1 runs from the gain array to stage 2, out to the pin
 Cwz1 z1 vss 50f
 Cwout out vss 50f
 .ends

@@ -16,7 +16,7 @@ XC2 a b narrow vss cbank_s1c2
 Xconv vdd vss b x xo gp nb nc pc tb ccii1
 Xgain vdd vss gp pc nb nc z1 en1 en1_b en2 en2_b en3 en3_b gain_array
 
-* estimated wire loads
+* estimated wire loads, for x (cascode drains, fb, R2), b (R3, C2, y) and gp (across the gain array)
 Cwx x vss 30f
 Cwb b vss 20f
 Cwgp gp vss 20f

@@ -13,7 +13,7 @@ XC2 a b narrow vss cbank_s2c2
 Xconv vdd vss b x xo gp nb nc pc tb ccii2
 Xz vdd vss gp pc nb nc z2 zout
 
-* estimated wire loads; b must stay under 30 fF besides C2
+* estimated wire loads, with b kept short because it may carry 30 fF at most besides C2
 Cwx x vss 30f
 Cwb b vss 10f
 Cwgp gp vss 20f

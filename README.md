@@ -75,5 +75,5 @@ runs at one corner with `signoff sim signoff/ikabb.toml BENCH --corner tt`.
 | benches/ | plain ngspice decks, one for each figure group, and the bench board |
 | ikabb/ | the figures code that the benches' post scripts run |
 | tests/ | unit tests of the figures code |
-| signoff/ | the configuration, the copied locked limits and the pending list |
+| signoff/ | the configuration, the cells and benches it shares with the crossing runs (channel/, crossings/), the copied locked limits and the pending list |
 | doc/ | design notes, the design review table and the failures met |

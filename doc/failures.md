@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-the schematic at tt unless a corner is named.
+the schematic at tt unless a corner is named, from `signoff sim` and `signoff run` of
+signoff/ikabb.toml on 2026-12-24.
 
 ## Input noise of 102 uV at 18 dB
 
