@@ -12,9 +12,8 @@ XR3 b vcm vss sky130_fd_pr__res_high_po_0p69 L=52.11
 XC1 a narrow vss cbank_s1c1
 XC2 a b narrow vss cbank_s1c2
 
-* conveyor and gain array
-Xconv vdd vss b x xo gp nb nc pc tb ccii1
-Xgain vdd vss gp pc nb nc z1 en1 en1_b en2 en2_b en3 en3_b gain_array
+* conveyor with its gain array
+Xcore vdd vss b x xo gp z1 nb nc pc tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
 
 * estimated wire loads, for x (cascode drains, fb, R2), b (R3, C2, y) and gp (across the gain array)
 Cwx x vss 30f

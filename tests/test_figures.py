@@ -63,8 +63,8 @@ def test_function_gain_error(tmp_path):
 
 
 NOISE_TEXT = """inoise_total = 5.0e-05
-inoise_total.m.xdut.xch.xs1.xconv.xms0.msky130_fd_pr__nfet_01v8 = 3.0e-05
-inoise_total.m.xdut.xch.xs1.xconv.xms0.msky130_fd_pr__nfet_01v8.1overf = 2.9e-05
+inoise_total.m.xdut.xch.xs1.xcore.xms0.msky130_fd_pr__nfet_01v8 = 3.0e-05
+inoise_total.m.xdut.xch.xs1.xcore.xms0.msky130_fd_pr__nfet_01v8.1overf = 2.9e-05
 inoise_total_r.xdut.xch.xs1.xr3.x0.rbody = 4.0e-05
 inoise_total_r.xdut.xch.xs1.xr3.x0.rbody_thermal = 4.0e-05
 """

@@ -10,54 +10,91 @@ C {iopin.sym} -560 -120 0 0 {name=p3 lab=nb}
 C {iopin.sym} -560 -80 0 0 {name=p4 lab=nc}
 C {iopin.sym} -560 -40 0 0 {name=p5 lab=pc}
 C {iopin.sym} -560 0 0 0 {name=p6 lab=tb}
+C {iopin.sym} -560 40 0 0 {name=p7 lab=nb2}
 T {NMOS reference} -80 -200 0 0 0.2 0.2 {}
 T {The 10 uA iref enters nb.
 Mref is a copy of the NMOS sink unit.} -80 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {PMOS cascode bias} 480 -200 0 0 0.2 0.2 {}
-T {Mpull copies iref out of the diode Mpc.
-Mpc has a quarter of the PMOS unit's W/L,
-so pc sits low enough for the PMOS cascodes.} 480 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Mpc L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 30 0 1 {name=l5 lab=pc}
-C {lab_pin.sym} 540 0 0 0 {name=l6 lab=pc}
+T {PMOS reference} 480 -200 0 0 0.2 0.2 {}
+T {A copy of the PMOS unit as a diode, fed by a
+copy of the sink unit, so pb mirrors 10 uA into
+the NMOS cascode bias and the tail bias.} 480 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Mpb L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 30 0 1 {name=l5 lab=pb}
+C {lab_pin.sym} 540 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=Mpull L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 170 0 1 {name=l9 lab=pc}
+C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=Mpbn L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 170 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 540 200 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 580 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 580 200 0 1 {name=l12 lab=vss}
-T {NMOS cascode bias} 1040 -200 0 0 0.2 0.2 {}
-T {Mpush copies pc into the diode Mnc.
-Mnc (W=1.5 L=8) sets nc so that the sink
-cascodes leave each unit 0.44 V at tt and
-0.35 V at ss, -40 C, enough to saturate it
-while out swings down to 0.5 V.} 1040 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 0 0 {name=Mpush L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1140 30 0 1 {name=l13 lab=nc}
-C {lab_pin.sym} 1100 0 0 0 {name=l14 lab=pc}
-C {lab_pin.sym} 1140 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1140 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 200 0 0 {name=Mnc L=8 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 170 0 1 {name=l17 lab=nc}
-C {lab_pin.sym} 1100 200 0 0 {name=l18 lab=nc}
-C {lab_pin.sym} 1140 230 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1140 200 0 1 {name=l20 lab=vss}
-T {tail bias} 1600 -200 0 0 0.2 0.2 {}
+T {PMOS cascode bias} 1040 -200 0 0 0.2 0.2 {}
+T {Mpcb is a copy of the cascode as a diode. Mpca,
+a quarter of the unit's W/L with its gate on pc,
+runs in triode and holds its drain where the unit's
+Vdsat plus a margin puts it, at every corner.} 1040 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -40 0 0 {name=Mpca L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 -10 0 1 {name=l13 lab=pt}
+C {lab_pin.sym} 1100 -40 0 0 {name=l14 lab=pc}
+C {lab_pin.sym} 1140 -70 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1140 -40 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 100 0 0 {name=Mpcb L=0.5 W=24 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 130 0 1 {name=l17 lab=pc}
+C {lab_pin.sym} 1100 100 0 0 {name=l18 lab=pc}
+C {lab_pin.sym} 1140 70 0 1 {name=l19 lab=pt}
+C {lab_pin.sym} 1140 100 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 260 0 0 {name=Mpcn L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 230 0 1 {name=l21 lab=pc}
+C {lab_pin.sym} 1100 260 0 0 {name=l22 lab=nb}
+C {lab_pin.sym} 1140 290 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1140 260 0 1 {name=l24 lab=vss}
+T {NMOS cascode bias} 1600 -200 0 0 0.2 0.2 {}
+T {The same arrangement for the sinks: Mncb copies
+the NMOS cascode as a diode, Mnca is a quarter of
+the sink unit's W/L in triode.} 1600 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -40 0 0 {name=Mncp L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 -10 0 1 {name=l25 lab=nc}
+C {lab_pin.sym} 1660 -40 0 0 {name=l26 lab=pb}
+C {lab_pin.sym} 1700 -70 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1700 -40 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 100 0 0 {name=Mncb L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 70 0 1 {name=l29 lab=nc}
+C {lab_pin.sym} 1660 100 0 0 {name=l30 lab=nc}
+C {lab_pin.sym} 1700 130 0 1 {name=l31 lab=nt}
+C {lab_pin.sym} 1700 100 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=Mnca L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 230 0 1 {name=l33 lab=nt}
+C {lab_pin.sym} 1660 260 0 0 {name=l34 lab=nc}
+C {lab_pin.sym} 1700 290 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1700 260 0 1 {name=l36 lab=vss}
+T {tail bias} 2160 -200 0 0 0.2 0.2 {}
 T {Mtb, W=2 L=1 at 10 uA, is the diode that
-the ccii tails copy at equal current density.} 1600 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=Mpusht L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l21 lab=tb}
-C {lab_pin.sym} 1660 0 0 0 {name=l22 lab=pc}
-C {lab_pin.sym} 1700 -30 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 1700 0 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=Mtb L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 1 {name=l25 lab=tb}
-C {lab_pin.sym} 1660 200 0 0 {name=l26 lab=tb}
-C {lab_pin.sym} 1700 230 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1700 200 0 1 {name=l28 lab=vss}
+the ccii tails copy at equal current density.} 2160 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=Mtbp L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 30 0 1 {name=l37 lab=tb}
+C {lab_pin.sym} 2220 0 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 2260 -30 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 2260 0 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 200 0 0 {name=Mtb L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 170 0 1 {name=l41 lab=tb}
+C {lab_pin.sym} 2220 200 0 0 {name=l42 lab=tb}
+C {lab_pin.sym} 2260 230 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 2260 200 0 1 {name=l44 lab=vss}
+T {stage 2 sink bias} 2720 -200 0 0 0.2 0.2 {}
+T {Mref2 is a copy of the stage 2 sink unit, which has
+no cascode because out swings down to 0.51 V at 1.62 V.} 2720 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=Mnb2p L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 1 {name=l45 lab=nb2}
+C {lab_pin.sym} 2780 0 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} 2820 -30 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 2820 0 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=Mref2 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=l49 lab=nb2}
+C {lab_pin.sym} 2780 200 0 0 {name=l50 lab=nb2}
+C {lab_pin.sym} 2820 230 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 2820 200 0 1 {name=l52 lab=vss}

@@ -10,8 +10,7 @@ C {iopin.sym} -640 -160 0 0 {name=p3 lab=y}
 C {iopin.sym} -640 -120 0 0 {name=p4 lab=fb}
 C {iopin.sym} -640 -80 0 0 {name=p5 lab=xo}
 C {iopin.sym} -640 -40 0 0 {name=p6 lab=gp}
-C {iopin.sym} -640 0 0 0 {name=p7 lab=nb}
-C {iopin.sym} -640 40 0 0 {name=p8 lab=nc}
+C {iopin.sym} -640 0 0 0 {name=p7 lab=nb2}
 C {iopin.sym} -640 80 0 0 {name=p9 lab=pc}
 C {iopin.sym} -640 120 0 0 {name=p10 lab=tb}
 T {mirror load} -80 -240 0 0 0.2 0.2 {}
@@ -19,12 +18,12 @@ T {Ten PMOS units at the output units' current
 density, so gp sits where the x device carries
 exactly its sink current and the pair has no
 systematic offset.} -80 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=d2}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d2}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=M4 L=1 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=M4 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 30 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=d2}
 C {lab_pin.sym} 300 -30 0 1 {name=l7 lab=vdd}
@@ -66,12 +65,12 @@ T {The x device and every z copy use this PMOS
 unit, so copies match. lvt because pfet_01v8
 needs 1.3 V of Vsg at ss, -40 C, which leaves
 the pair no headroom.} 1320 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mo0 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mo0 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l26 lab=p}
 C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=gp}
 C {lab_pin.sym} 1420 -30 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l29 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=Mo1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=Mo1 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l30 lab=p}
 C {lab_pin.sym} 1660 0 0 0 {name=l31 lab=gp}
 C {lab_pin.sym} 1700 -30 0 1 {name=l32 lab=vdd}
@@ -79,29 +78,24 @@ C {lab_pin.sym} 1700 0 0 1 {name=l33 lab=vdd}
 T {x cascodes} 1680 270 0 0 0.2 0.2 {}
 T {Wide and short for a low Vdsat, at the
 density of the z cascodes, W=8 L=0.5 a unit.} 1680 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=Mpc L=0.5 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=Mpc L=0.5 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l34 lab=xo}
 C {lab_pin.sym} 1380 300 0 0 {name=l35 lab=pc}
 C {lab_pin.sym} 1420 270 0 1 {name=l36 lab=p}
 C {lab_pin.sym} 1420 300 0 1 {name=l37 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 460 0 0 {name=Mnc L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 430 0 1 {name=l38 lab=xo}
-C {lab_pin.sym} 1380 460 0 0 {name=l39 lab=nc}
-C {lab_pin.sym} 1420 490 0 1 {name=l40 lab=q}
-C {lab_pin.sym} 1420 460 0 1 {name=l41 lab=vss}
 T {x sink units} 1320 560 0 0 0.2 0.2 {}
 T {Long and in strong inversion, Vov about 0.35 V,
 so the noise current, copied to z like signal,
 stays low. Flicker noise was the largest input
 noise source at L=2. W=8 rather than 4 leaves
 the z2 copies room down to 0.5 V at out.} 1320 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 0 {name=Ms0 L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 730 0 1 {name=l42 lab=q}
-C {lab_pin.sym} 1380 760 0 0 {name=l43 lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 0 {name=Ms0 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 730 0 1 {name=l42 lab=xo}
+C {lab_pin.sym} 1380 760 0 0 {name=l43 lab=nb2}
 C {lab_pin.sym} 1420 790 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1420 760 0 1 {name=l45 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 760 0 0 {name=Ms1 L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 730 0 1 {name=l46 lab=q}
-C {lab_pin.sym} 1660 760 0 0 {name=l47 lab=nb}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 760 0 0 {name=Ms1 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 730 0 1 {name=l46 lab=xo}
+C {lab_pin.sym} 1660 760 0 0 {name=l47 lab=nb2}
 C {lab_pin.sym} 1700 790 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1700 760 0 1 {name=l49 lab=vss}
