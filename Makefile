@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd noise supply loop function tgate_ron
+BENCHES := ac thd noise supply loop function switch_ron headroom fullscale
 
 .PHONY: all netlists typical crossings unit signoff test clean
 
@@ -26,7 +26,7 @@ typical: netlists
 # the shortest benches at the crossings of the specified ranges, outside CI; see doc/crossings.md
 CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply low_rc_cold high_rc_hot
 crossings: netlists
-	@set -e; for corner in $(CROSSINGS); do for bench in ac loop tgate_ron; do \
+	@set -e; for corner in $(CROSSINGS); do for bench in ac loop switch_ron; do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0; done; done
 
 unit:

@@ -40,6 +40,39 @@ def read_columns(path, count):
     return np.array(rows).T[:count]
 
 
+def read_table(path):
+    """The columns of an ngspice wrdata file written with wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise measure.MeasureError(f"{path} holds no record")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise measure.MeasureError(f"{path} names a vector twice")
+    try:
+        rows = [[float(word) for word in words] for words in lines[1:]]
+    except ValueError:
+        raise measure.MeasureError(f"{path} has a line that is not numeric") from None
+    if any(len(row) != len(names) for row in rows):
+        raise measure.MeasureError(f"{path} has rows that do not match its {len(names)} names")
+    return dict(zip(names, np.array(rows).T))
+
+
+def read_words(path, header):
+    """The rows of a small text file that a deck echoes, below its header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != header.split():
+        raise measure.MeasureError(f"{path} does not begin with '{header}'")
+    if len(lines) < 2 or any(len(words) != len(lines[0]) for words in lines[1:]):
+        raise measure.MeasureError(f"{path} has no rows, or rows that do not match '{header}'")
+    return lines[1:]
+
+
 def response(folder, name):
     freq, real, imag = read_columns(folder / name, 3)
     return freq, 20 * np.log10(np.hypot(real, imag))
@@ -63,15 +96,27 @@ def ac(folder):
     return lines
 
 
+# loop gain read at one fifth of each range's corner
+LOOP_GAIN_HZ = {"0": 140e3, "1": 560e3}
+
+
 def loop(folder):
     lines = []
-    for name in sorted(path.name for path in folder.glob("loop_*.dat")):
-        freq, real, imag = read_columns(folder / name, 3)
-        margin, unity = measure.phase_margin(freq, real + 1j * imag)
+    names = sorted(path.name for path in folder.glob("loop_*.dat"))
+    if len(names) != 8:
+        raise measure.MeasureError(f"expected 8 loop records, found {len(names)}")
+    for name in names:
         tag = name[len("loop_"):-len(".dat")]
+        record = re.fullmatch(r"ccii[12]_r([01])_c\d", tag)
+        if not record:
+            raise measure.MeasureError(f"{name} is not a loop record of a conveyor, range and code")
+        freq, real, imag = read_columns(folder / name, 3)
+        loop_gain = real + 1j * imag
+        margin, unity = measure.phase_margin(freq, loop_gain)
         lines += [("pm_deg", margin), (f"ugf_{tag}_mhz", unity / 1e6), (f"pm_{tag}_deg", margin)]
-    if len(lines) != 24:
-        raise measure.MeasureError(f"expected 8 loop records, found {len(lines) // 3}")
+        at = LOOP_GAIN_HZ[record[1]]
+        magnitude = measure.gain_at(freq, 20 * np.log10(np.abs(loop_gain)), at)
+        lines.append((f"loop_gain_{tag}_{at / 1e3:.0f}k_db", magnitude))
     return lines
 
 
@@ -97,6 +142,74 @@ def function(folder):
     time, out = read_columns(folder / "function.dat", 2)
     gain = 20 * np.log10(measure.tone(time, out, frequency) / amplitude)
     return [("gain_error_db", abs(gain - ideal_db)), ("tone_gain_db", gain)]
+
+
+# The offset is read where out swings full scale in the narrow range.
+HEADROOM_OFFSET_RUN = "c3_narrow"
+
+
+def headroom(folder):
+    stacks = {}
+    for stack, device in read_words(folder / "headroom_stacks.txt", "stack device"):
+        stacks.setdefault(stack, []).append(device.lower())
+    margins, offset = {}, None
+    for run, frequency in read_words(folder / "headroom_runs.txt", "run frequency"):
+        frequency = float(frequency)
+        table = read_table(folder / f"headroom_{run}.dat")
+        if "time" not in table:
+            raise measure.MeasureError(f"headroom_{run}.dat has no time column")
+        measured = 0
+        for device in (device for devices in stacks.values() for device in devices):
+            vds, vdsat = (table.get(f"@m.xdut.{device}[{name}]") for name in ("vds", "vdsat"))
+            if vds is None and vdsat is None:
+                continue
+            if vds is None or vdsat is None:
+                raise measure.MeasureError(f"headroom_{run}.dat has only one of vds and vdsat for {device}")
+            margin = measure.headroom(table["time"], vds, vdsat, frequency)
+            margins[device] = min(margin, margins.get(device, np.inf))
+            measured += 1
+        if measured == 0:
+            raise measure.MeasureError(f"headroom_{run}.dat holds none of the listed devices")
+        if run == HEADROOM_OFFSET_RUN:
+            if "out" not in table or "vocm" not in table:
+                raise measure.MeasureError(f"headroom_{run}.dat lacks out or vocm")
+            offset = measure.mean(table["time"], table["out"] - table["vocm"], frequency)
+    missing = [device for devices in stacks.values() for device in devices if device not in margins]
+    if missing:
+        raise measure.MeasureError(f"no run holds {', '.join(missing)}")
+    if offset is None:
+        raise measure.MeasureError(f"no {HEADROOM_OFFSET_RUN} run for the offset")
+    lines = [(f"margin_{stack}_v", min(margins[device] for device in devices)) for stack, devices in stacks.items()]
+    lines.append(("headroom_v", min(value for _, value in lines)))
+    lines.append(("offset_mv", abs(offset) * 1e3))
+    return lines
+
+
+# Eight periods are taken after sixteen, which leave the high-Q section settled in either range.
+FULLSCALE_PERIODS = 8
+
+
+def fullscale(folder):
+    lines = []
+    for index, span in enumerate(RANGES):
+        rows = read_words(folder / f"fullscale_r{index}.txt", "frequency amplitude")
+        if len(rows) != 1:
+            raise measure.MeasureError(f"fullscale_r{index}.txt must give one tone")
+        frequency, amplitude = (float(word) for word in rows[0])
+        freq, gain = response(folder, f"fullscale_ac_r{index}.dat")
+        small_signal = measure.gain_at(freq, gain, frequency)
+        table = read_table(folder / f"fullscale_r{index}.dat")
+        if not {"time", "out", "vocm"} <= table.keys():
+            raise measure.MeasureError(f"fullscale_r{index}.dat lacks time, out or vocm")
+        time, out = table["time"], table["out"]
+        swing = measure.tone(time, out, frequency, FULLSCALE_PERIODS)
+        error = abs(20 * np.log10(swing / amplitude) - small_signal)
+        distortion = measure.thd(time, out, frequency, FULLSCALE_PERIODS)
+        offset = abs(measure.mean(time, out - table["vocm"], frequency, FULLSCALE_PERIODS)) * 1e3
+        lines += [("gain_error_db", error), (f"gain_error_{span}_db", error),
+                  (f"thd_fs_{span}_dbc", distortion), (f"out_pp_{span}_mv", 2e3 * swing),
+                  ("offset_mv", offset), (f"offset_{span}_mv", offset)]
+    return lines
 
 
 # noise sources grouped by block; the first pattern that matches takes a device
@@ -138,7 +251,8 @@ def noise(folder):
     return lines
 
 
-BENCHES = {"ac": ac, "loop": loop, "thd": thd, "function": function, "noise": noise}
+BENCHES = {"ac": ac, "loop": loop, "thd": thd, "function": function, "noise": noise,
+           "headroom": headroom, "fullscale": fullscale}
 
 
 def main(argv):

@@ -1,4 +1,4 @@
-"""Figures of merit taken from simulated responses: gain, corner, ripple, attenuation, loop margin and distortion."""
+"""Figures of merit taken from simulated responses: gain, corner, ripple, attenuation, loop margin, distortion and headroom."""
 
 import numpy as np
 
@@ -95,3 +95,27 @@ def thd(time, signal, frequency, periods=4, harmonics=9):
     if amplitudes[0] <= 0:
         raise MeasureError("no fundamental in the record")
     return float(10 * np.log10(sum(a * a for a in amplitudes[1:]) / amplitudes[0] ** 2))
+
+
+def mean(time, signal, frequency, periods=4):
+    """Average of a record over its last whole periods, which is its DC level."""
+    values, _ = _periods(time, signal, frequency, periods)
+    return float(np.mean(values))
+
+
+def least(time, signal, frequency, periods=4):
+    """Smallest value of a record over its last whole periods, from the simulated points."""
+    _checked(time, signal)
+    span = periods / frequency
+    if time[-1] - time[0] < span * 0.999:
+        raise MeasureError("the record is shorter than the analysis window")
+    return float(signal[time >= time[-1] - span].min())
+
+
+def headroom(time, vds, vdsat, frequency, periods=4):
+    """Smallest Vds less Vdsat over the last whole periods.
+
+    Magnitudes are taken, so a PMOS reads as an NMOS whatever sign its vectors carry.
+    """
+    _checked(time, vds, vdsat)
+    return least(time, np.abs(vds) - np.abs(vdsat), frequency, periods)

@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -86,3 +89,162 @@ def test_noise_fails_without_total_or_resistor_noise(tmp_path):
     (tmp_path / "noise_all.txt").write_text(NOISE_TEXT.replace("4.0e-05", "0.0"))
     with pytest.raises(measure.MeasureError):
         figures.noise(tmp_path)
+
+
+CASES = Path(__file__).parent / "cases"
+
+XMO0 = "@m.xdut.xch.xs1.xcore.xmo0.msky130_fd_pr__pfet_01v8_lvt"
+XMPC0 = "@m.xdut.xch.xs1.xcore.xmpc0.msky130_fd_pr__pfet_01v8_lvt"
+XMN0 = "@m.xdut.xch.xs2.xz.xmn0.msky130_fd_pr__nfet_01v8"
+XMPZ7 = "@m.xdut.xch.xs1.xcore.xmpz7.msky130_fd_pr__pfet_01v8_lvt"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def headroom_run(path, frequency, margins, offset, cascode=None):
+    """One run's record, in which each device dips to the given margin once a period."""
+    time = np.linspace(0, 10 / frequency, 4001)
+    swing = np.sin(2 * np.pi * frequency * time)
+    columns = {"time": time, "out": 0.9 + offset + 0.3 * swing, "vocm": 0.9 + 0 * time}
+    devices = [(XMO0, -1), (XMPC0, -1), (XMN0, 1)] + ([(XMPZ7, -1)] if cascode is not None else [])
+    for (device, sign), margin in zip(devices, list(margins) + [cascode]):
+        vdsat = 0.15 + 0.01 * swing
+        vds = vdsat + margin + 0.1 * (1 + swing)
+        # a settling dip before the analysis window, which must not count
+        vds[time < 2 / frequency] -= 0.5
+        columns[f"{device}[vds]"] = sign * vds
+        columns[f"{device}[vdsat]"] = sign * vdsat
+    write_table(path, columns)
+
+
+def headroom_folder(folder, x1=(0.05, 0.20), z2=(0.40, 0.09, 0.07), offset=0.004):
+    for name in ("headroom_stacks.txt", "headroom_runs.txt"):
+        shutil.copy(CASES / "headroom" / name, folder / name)
+    headroom_run(folder / "headroom_c0_narrow.dat", 140e3, (x1[0], x1[1], z2[0]), -0.02)
+    headroom_run(folder / "headroom_c3_narrow.dat", 140e3, (0.13, 0.30, z2[1]), offset, cascode=0.30)
+    headroom_run(folder / "headroom_c3_wide.dat", 560e3, (0.13, 0.08, z2[2]), 0.01, cascode=0.25)
+
+
+def test_headroom_margins_by_stack(tmp_path):
+    headroom_folder(tmp_path)
+    values = dict(figures.headroom(tmp_path))
+    assert values["margin_x1_pmos_v"] == pytest.approx(0.05, abs=2e-4)
+    assert values["margin_z2_nmos_v"] == pytest.approx(0.07, abs=2e-4)
+    assert values["margin_z1_pmos_v"] == pytest.approx(0.25, abs=2e-4)
+    assert values["headroom_v"] == pytest.approx(0.05, abs=2e-4)
+    assert values["offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_headroom_takes_the_worst_stack_and_run_in_either_order(tmp_path):
+    headroom_folder(tmp_path, x1=(0.20, 0.06), z2=(0.03, 0.09, 0.30), offset=-0.004)
+    values = dict(figures.headroom(tmp_path))
+    assert values["margin_x1_pmos_v"] == pytest.approx(0.06, abs=2e-4)
+    assert values["margin_z2_nmos_v"] == pytest.approx(0.03, abs=2e-4)
+    assert values["headroom_v"] == pytest.approx(0.03, abs=2e-4)
+    assert values["offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_headroom_fails_on_a_device_that_no_run_holds(tmp_path):
+    headroom_folder(tmp_path)
+    with (tmp_path / "headroom_stacks.txt").open("a") as stacks:
+        stacks.write("z2_pmos xch.xs2.xz.xmp0.msky130_fd_pr__pfet_01v8_lvt\n")
+    with pytest.raises(measure.MeasureError, match="xmp0"):
+        figures.headroom(tmp_path)
+
+
+def test_headroom_fails_on_missing_or_garbled_input(tmp_path):
+    headroom_folder(tmp_path)
+    (tmp_path / "headroom_c3_wide.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        figures.headroom(tmp_path)
+    headroom_folder(tmp_path)
+    text = (tmp_path / "headroom_c3_narrow.dat").read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 1)
+    (tmp_path / "headroom_c3_narrow.dat").write_text("\n".join(text))
+    with pytest.raises(measure.MeasureError):
+        figures.headroom(tmp_path)
+    headroom_folder(tmp_path)
+    (tmp_path / "headroom_runs.txt").write_text("run frequency\nc3_narrow\n")
+    with pytest.raises(measure.MeasureError):
+        figures.headroom(tmp_path)
+
+
+def fullscale_range(folder, index, frequency, small_signal_db, tone_db, offset):
+    freq = frequency * np.linspace(0.97, 1.03, 5)
+    write_response(folder / f"fullscale_ac_r{index}.dat", freq, 10 ** (small_signal_db / 20) * np.exp(-1j * freq / frequency))
+    amplitude = 0.3 / 10 ** (small_signal_db / 20)
+    (folder / f"fullscale_r{index}.txt").write_text(f"frequency amplitude\n{frequency:g} {amplitude:.9g}\n")
+    time = np.linspace(0, 24 / frequency, 24 * 400 + 1)
+    tone = amplitude * 10 ** (tone_db / 20)
+    out = 0.9 + offset + tone * np.sin(2 * np.pi * frequency * time) + 0.01 * tone * np.sin(4 * np.pi * frequency * time)
+    out[time < 4 / frequency] += 0.1
+    write_table(folder / f"fullscale_r{index}.dat", {"time": time, "out": out, "vocm": 0.9 + 0 * time})
+    return 2e3 * tone
+
+
+def test_fullscale_gain_error_thd_and_offset(tmp_path):
+    narrow = fullscale_range(tmp_path, 0, 630e3, 17.3, 16.8, -0.013)
+    wide = fullscale_range(tmp_path, 1, 2.52e6, 17.1, 17.3, 0.002)
+    lines = figures.fullscale(tmp_path)
+    values = dict(lines)
+    assert values["gain_error_narrow_db"] == pytest.approx(0.5, abs=0.01)
+    assert values["gain_error_wide_db"] == pytest.approx(0.2, abs=0.01)
+    assert [value for name, value in lines if name == "gain_error_db"] == pytest.approx([0.5, 0.2], abs=0.01)
+    assert values["thd_fs_narrow_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["thd_fs_wide_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["out_pp_narrow_mv"] == pytest.approx(narrow, rel=1e-3)
+    assert values["out_pp_wide_mv"] == pytest.approx(wide, rel=1e-3)
+    assert values["offset_narrow_mv"] == pytest.approx(13.0, abs=0.01)
+    assert values["offset_wide_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_fullscale_fails_on_missing_or_garbled_stimulus(tmp_path):
+    fullscale_range(tmp_path, 0, 630e3, 17.3, 16.8, 0.0)
+    fullscale_range(tmp_path, 1, 2.52e6, 17.1, 17.3, 0.0)
+    (tmp_path / "fullscale_r1.txt").write_text("frequency amplitude\n2.52e6\n")
+    with pytest.raises(measure.MeasureError):
+        figures.fullscale(tmp_path)
+    (tmp_path / "fullscale_r1.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        figures.fullscale(tmp_path)
+
+
+def two_pole_loop(freq, dc):
+    s = 2j * np.pi * freq
+    return dc / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 100e6)))
+
+
+def write_loops(folder, dc_by_conveyor):
+    freq = np.logspace(4, np.log10(3e9), 1500)
+    for conveyor, dc in dc_by_conveyor.items():
+        for span in (0, 1):
+            for code in (0, 3):
+                loop_gain = two_pole_loop(freq, dc)
+                rows = [f"{f:.9e} {z.real:.9e} {z.imag:.9e}" for f, z in zip(freq, loop_gain)]
+                (folder / f"loop_ccii{conveyor}_r{span}_c{code}.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_loop_gain_at_one_fifth_of_each_corner(tmp_path):
+    write_loops(tmp_path, {1: 100.0, 2: 1000.0})
+    values = dict(figures.loop(tmp_path))
+
+    def expected(dc, at):
+        return 20 * np.log10(np.abs(two_pole_loop(np.array([at]), dc))[0])
+
+    assert values["loop_gain_ccii1_r0_c0_140k_db"] == pytest.approx(expected(100, 140e3), abs=0.01)
+    assert values["loop_gain_ccii1_r1_c3_560k_db"] == pytest.approx(expected(100, 560e3), abs=0.01)
+    assert values["loop_gain_ccii2_r0_c3_140k_db"] == pytest.approx(expected(1000, 140e3), abs=0.01)
+    assert values["loop_gain_ccii2_r1_c0_560k_db"] == pytest.approx(expected(1000, 560e3), abs=0.01)
+    assert len([name for name in values if name.startswith("loop_gain_")]) == 8
+    assert "pm_ccii2_r1_c0_deg" in values and "ugf_ccii1_r0_c0_mhz" in values
+
+
+def test_loop_fails_on_a_missing_record(tmp_path):
+    write_loops(tmp_path, {1: 100.0, 2: 1000.0})
+    (tmp_path / "loop_ccii2_r1_c3.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        figures.loop(tmp_path)

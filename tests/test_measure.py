@@ -127,3 +127,41 @@ def test_non_finite_response_fails():
     gain[5] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.corner(FREQ, gain, 0.0)
+
+
+def test_mean_is_the_dc_level_over_whole_periods():
+    time, signal = record(140e3, [(1, 0.3), (2, 0.01)])
+    assert measure.mean(time, signal + 0.004, 140e3) == pytest.approx(0.904, abs=1e-5)
+    assert measure.mean(time, 0.9 - signal, 140e3) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_least_reads_only_the_last_periods():
+    time = np.linspace(0, 10 / 140e3, 20001)
+    signal = 0.3 + 0.1 * np.sin(2 * np.pi * 140e3 * time)
+    signal[time < 2 / 140e3] -= 1.0
+    assert measure.least(time, signal, 140e3) == pytest.approx(0.2, abs=1e-4)
+    signal[-100] = 0.1
+    assert measure.least(time, signal, 140e3) == pytest.approx(0.1)
+
+
+def test_headroom_of_nmos_and_pmos_alike():
+    time = np.linspace(0, 10 / 140e3, 20001)
+    vds = 0.30 + 0.10 * np.sin(2 * np.pi * 140e3 * time)
+    vdsat = 0.15 + 0.02 * np.cos(2 * np.pi * 140e3 * time)
+    exact = np.min(vds - vdsat)
+    assert measure.headroom(time, vds, vdsat, 140e3) == pytest.approx(exact, abs=1e-6)
+    assert measure.headroom(time, -vds, -vdsat, 140e3) == pytest.approx(exact, abs=1e-6)
+    assert measure.headroom(time, vdsat, vds, 140e3) == pytest.approx(-np.max(vds - vdsat), abs=1e-6)
+
+
+def test_headroom_fails_on_a_short_or_broken_record():
+    time = np.linspace(0, 2 / 140e3, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.headroom(time, 0.3 + 0 * time, 0.1 + 0 * time, 140e3)
+    time = np.linspace(0, 10 / 140e3, 2001)
+    vds = 0.3 + 0 * time
+    vds[7] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.headroom(time, vds, 0.1 + 0 * time, 140e3)
+    with pytest.raises(measure.MeasureError):
+        measure.headroom(time, vds[:-1], 0.1 + 0 * time, 140e3)

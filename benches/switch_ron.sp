@@ -1,4 +1,4 @@
-* Range switch on-resistance, narrow range
+ikabb switch_ron: on-resistance of the range switches in the narrow range, 0.8 to 1.2 V
 
 * supplies and common mode
 vsupply supply 0 {vdd}
