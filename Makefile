@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac thd noise supply loop function switch_ron headroom fullscale
 
-.PHONY: all netlists typical crossings unit signoff test clean
+.PHONY: all netlists layout typical crossings unit signoff test clean
 
 all: netlists typical
 
@@ -18,6 +18,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	@rm -f build/netlist/$*.raw.spice
+
+# the drawn core from its Magic script; Magic exits without writing the GDS if the script stops
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: layout/ccii1_core.tcl
+	@rm -f build/layout/ccii1_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccii1_core.tcl < /dev/null
+	@test -s build/layout/ccii1_core.gds
 
 # every bench once at the typical corner, as while designing
 typical: netlists
@@ -33,7 +40,7 @@ unit:
 	python3 -m pytest -q tests
 
 # the whole sign-off on each configuration; only SIGNOFF PASS is signed off
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: unit signoff
