@@ -12,10 +12,10 @@ set wr_vecnames
 
 * signal devices, as pairs of stack and kit device under xdut
 set stacks = ( x1_pmos xch.xs1.xcore.xmo0.msky130_fd_pr__pfet_01v8_lvt x1_pmos xch.xs1.xcore.xmpc0.msky130_fd_pr__pfet_01v8_lvt )
-set stacks = ( $stacks x1_nmos xch.xs1.xcore.xms0.msky130_fd_pr__nfet_01v8 x1_nmos xch.xs1.xcore.xmnc0.msky130_fd_pr__nfet_01v8 )
+set stacks = ( $stacks x1_nmos xch.xs1.xcore.xms0.msky130_fd_pr__nfet_01v8 x1_nmos xch.xs1.xcore.xmnc0.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks z1_pmos xch.xs1.xcore.xmp0.msky130_fd_pr__pfet_01v8_lvt z1_pmos xch.xs1.xcore.xmpz0.msky130_fd_pr__pfet_01v8_lvt )
 set stacks = ( $stacks z1_pmos xch.xs1.xcore.xmp7.msky130_fd_pr__pfet_01v8_lvt )
-set stacks = ( $stacks z1_nmos xch.xs1.xcore.xmn0.msky130_fd_pr__nfet_01v8 z1_nmos xch.xs1.xcore.xmnz0.msky130_fd_pr__nfet_01v8 )
+set stacks = ( $stacks z1_nmos xch.xs1.xcore.xmn0.msky130_fd_pr__nfet_01v8 z1_nmos xch.xs1.xcore.xmnz0.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks z1_nmos xch.xs1.xcore.xmn7.msky130_fd_pr__nfet_01v8 )
 set stacks = ( $stacks x1_mirror xch.xs1.xcore.xm4.msky130_fd_pr__pfet_01v8_lvt x1_pair xch.xs1.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks x2_pmos xch.xs2.xconv.xmo0.msky130_fd_pr__pfet_01v8_lvt x2_pmos xch.xs2.xconv.xmpc.msky130_fd_pr__pfet_01v8_lvt )
@@ -25,7 +25,7 @@ set stacks = ( $stacks z2_nmos xch.xs2.xz.xmn0.msky130_fd_pr__nfet_01v8 )
 set stacks = ( $stacks x2_mirror xch.xs2.xconv.xm4.msky130_fd_pr__pfet_01v8_lvt x2_pair xch.xs2.xconv.xm1.msky130_fd_pr__nfet_01v8_lvt )
 
 * Slice 7's cascodes are steered off at code 0, so they are written at code 3 alone.
-set code3_stacks = ( z1_pmos xch.xs1.xcore.xmpz7.msky130_fd_pr__pfet_01v8_lvt z1_nmos xch.xs1.xcore.xmnz7.msky130_fd_pr__nfet_01v8 )
+set code3_stacks = ( z1_pmos xch.xs1.xcore.xmpz7.msky130_fd_pr__pfet_01v8_lvt z1_nmos xch.xs1.xcore.xmnz7.msky130_fd_pr__nfet_01v8_lvt )
 
 * stack map and vector lists
 echo stack device > headroom_stacks.txt

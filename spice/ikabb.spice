@@ -1,11 +1,11 @@
 * ikabb channel: bias, control, two filter stages and the ADC-side load
 .subckt channel vdd vss in vcm vocm out iref gain1 gain0 range xo1 x1 xo2 x2
 
-Xbias vdd vss iref nc pc tb nb2 bias
+Xbias vdd vss iref nc pc tb nb2 pc2 pb bias
 Xctrl vdd vss gain1 gain0 range en1 en1_b en2 en2_b en3 en3_b narrow ctrl
 
-Xs1 vdd vss in vcm z1 xo1 x1 iref nc pc tb narrow en1 en1_b en2 en2_b en3 en3_b stage1
-Xs2 vdd vss z1 vcm out xo2 x2 nb2 pc tb narrow stage2
+Xs1 vdd vss in vcm z1 xo1 x1 iref nc pc pb tb narrow en1 en1_b en2 en2_b en3 en3_b stage1
+Xs2 vdd vss z1 vcm out xo2 x2 nb2 pc2 tb narrow stage2
 
 * output load, 6.4 kohm to vocm: equal to stage 1's R1 + R2, so 0 dB at code 0
 XRL out vocm vss sky130_fd_pr__res_high_po_0p69 L=12.39

@@ -1,5 +1,5 @@
 * Stage 1: transadmittance Sallen-Key biquad on CCII1 with the gain array
-.subckt stage1 vdd vss in vcm z1 xo x nb nc pc tb narrow en1 en1_b en2 en2_b en3 en3_b
+.subckt stage1 vdd vss in vcm z1 xo x nb nc pc pb tb narrow en1 en1_b en2 en2_b en3 en3_b
 
 * filter resistors, res_high_po 0.69 um: R = 483.4 ohm/um x L + 409 ohm
 * Scaled to 0.8 of the first-cut impedance for input noise, so R1 + R2 = 6.4 kohm with the 1 kohm source.
@@ -13,7 +13,7 @@ XC1 a narrow vss cbank_s1c1
 XC2 a b narrow vss cbank_s1c2
 
 * conveyor with its gain array
-Xcore vdd vss b x xo gp z1 nb nc pc tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
+Xcore vdd vss b x xo gp z1 nb nc pc pb tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
 
 * estimated wire loads, for x (cascode drains, fb, R2), b (R3, C2, y) and gp (across the gain array)
 Cwx x vss 30f

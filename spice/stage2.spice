@@ -1,5 +1,5 @@
 * Stage 2: current-mode lowpass biquad on CCII2, equal capacitors
-.subckt stage2 vdd vss a vcm z2 xo x nb2 pc tb narrow
+.subckt stage2 vdd vss a vcm z2 xo x nb2 pc2 tb narrow
 
 * filter resistors, res_high_po 0.69 um: R1 2.9 kohm, R2 55 kohm, Q = sqrt(R2/R1)/2 = 2.18
 XR1 a x vss sky130_fd_pr__res_high_po_0p69 L=5.15
@@ -10,8 +10,8 @@ XC1 a narrow vss cbank_s2c1
 XC2 a b narrow vss cbank_s2c2
 
 * conveyor and its z output, four copies of the x device
-Xconv vdd vss b x xo gp nb2 pc tb ccii2
-Xz vdd vss gp pc nb2 z2 zout
+Xconv vdd vss b x xo gp nb2 pc2 tb ccii2
+Xz vdd vss gp pc2 nb2 z2 zout
 
 * estimated wire loads, with b kept short because it may carry 30 fF at most besides C2
 Cwx x vss 30f

@@ -11,10 +11,12 @@ C {iopin.sym} -560 -80 0 0 {name=p4 lab=nc}
 C {iopin.sym} -560 -40 0 0 {name=p5 lab=pc}
 C {iopin.sym} -560 0 0 0 {name=p6 lab=tb}
 C {iopin.sym} -560 40 0 0 {name=p7 lab=nb2}
+C {iopin.sym} -560 80 0 0 {name=p8 lab=pc2}
+C {iopin.sym} -560 120 0 0 {name=p9 lab=pb}
 T {NMOS reference} -80 -200 0 0 0.2 0.2 {}
 T {The 10 uA iref enters nb.
 Mref is a copy of the NMOS sink unit.} -80 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
@@ -23,12 +25,12 @@ T {PMOS reference} 480 -200 0 0 0.2 0.2 {}
 T {A copy of the PMOS unit as a diode, fed by a
 copy of the sink unit, so pb mirrors 10 uA into
 the NMOS cascode bias and the tail bias.} 480 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Mpb L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Mpb L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 30 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=Mpbn L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=Mpbn L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 170 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 540 200 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 580 230 0 1 {name=l11 lab=vss}
@@ -38,17 +40,17 @@ T {Mpcb is a copy of the cascode as a diode. Mpca,
 a quarter of the unit's W/L with its gate on pc,
 runs in triode and holds its drain where the unit's
 Vdsat plus a margin puts it, at every corner.} 1040 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -40 0 0 {name=Mpca L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -40 0 0 {name=Mpca L=1 W=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 -10 0 1 {name=l13 lab=pt}
 C {lab_pin.sym} 1100 -40 0 0 {name=l14 lab=pc}
 C {lab_pin.sym} 1140 -70 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1140 -40 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 100 0 0 {name=Mpcb L=0.5 W=24 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 100 0 0 {name=Mpcb L=0.5 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 130 0 1 {name=l17 lab=pc}
 C {lab_pin.sym} 1100 100 0 0 {name=l18 lab=pc}
 C {lab_pin.sym} 1140 70 0 1 {name=l19 lab=pt}
 C {lab_pin.sym} 1140 100 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 260 0 0 {name=Mpcn L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 260 0 0 {name=Mpcn L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 230 0 1 {name=l21 lab=pc}
 C {lab_pin.sym} 1100 260 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 1140 290 0 1 {name=l23 lab=vss}
@@ -57,17 +59,17 @@ T {NMOS cascode bias} 1600 -200 0 0 0.2 0.2 {}
 T {The same arrangement for the sinks: Mncb copies
 the NMOS cascode as a diode, Mnca is a quarter of
 the sink unit's W/L in triode.} 1600 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -40 0 0 {name=Mncp L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -40 0 0 {name=Mncp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 -10 0 1 {name=l25 lab=nc}
 C {lab_pin.sym} 1660 -40 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 1700 -70 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1700 -40 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 100 0 0 {name=Mncb L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 100 0 0 {name=Mncb L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 70 0 1 {name=l29 lab=nc}
 C {lab_pin.sym} 1660 100 0 0 {name=l30 lab=nc}
 C {lab_pin.sym} 1700 130 0 1 {name=l31 lab=nt}
 C {lab_pin.sym} 1700 100 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=Mnca L=16 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 260 0 0 {name=Mnca L=16 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l33 lab=nt}
 C {lab_pin.sym} 1660 260 0 0 {name=l34 lab=nc}
 C {lab_pin.sym} 1700 290 0 1 {name=l35 lab=vss}
@@ -75,7 +77,7 @@ C {lab_pin.sym} 1700 260 0 1 {name=l36 lab=vss}
 T {tail bias} 2160 -200 0 0 0.2 0.2 {}
 T {Mtb, W=2 L=1 at 10 uA, is the diode that
 the ccii tails copy at equal current density.} 2160 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=Mtbp L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=Mtbp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 1 {name=l37 lab=tb}
 C {lab_pin.sym} 2220 0 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 2260 -30 0 1 {name=l39 lab=vdd}
@@ -88,7 +90,7 @@ C {lab_pin.sym} 2260 200 0 1 {name=l44 lab=vss}
 T {stage 2 sink bias} 2720 -200 0 0 0.2 0.2 {}
 T {Mref2 is a copy of the stage 2 sink unit, which has
 no cascode because out swings down to 0.51 V at 1.62 V.} 2720 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=Mnb2p L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=Mnb2p L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l45 lab=nb2}
 C {lab_pin.sym} 2780 0 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} 2820 -30 0 1 {name=l47 lab=vdd}
@@ -98,3 +100,22 @@ C {lab_pin.sym} 2820 170 0 1 {name=l49 lab=nb2}
 C {lab_pin.sym} 2780 200 0 0 {name=l50 lab=nb2}
 C {lab_pin.sym} 2820 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 2820 200 0 1 {name=l52 lab=vss}
+T {stage 2 PMOS cascode bias} 3280 -200 0 0 0.2 0.2 {}
+T {The same stack for pc2, with a copy of the long
+stage 2 cascode, whose higher output resistance
+keeps the z2 copy linear while out swings.} 3280 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -40 0 0 {name=Mpca2 L=2 W=6.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3380 -10 0 1 {name=l53 lab=pt2}
+C {lab_pin.sym} 3340 -40 0 0 {name=l54 lab=pc2}
+C {lab_pin.sym} 3380 -70 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 3380 -40 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 100 0 0 {name=Mpcb2 L=1 W=64 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3380 130 0 1 {name=l57 lab=pc2}
+C {lab_pin.sym} 3340 100 0 0 {name=l58 lab=pc2}
+C {lab_pin.sym} 3380 70 0 1 {name=l59 lab=pt2}
+C {lab_pin.sym} 3380 100 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 260 0 0 {name=Mpcn2 L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3380 230 0 1 {name=l61 lab=pc2}
+C {lab_pin.sym} 3340 260 0 0 {name=l62 lab=nb}
+C {lab_pin.sym} 3380 290 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 3380 260 0 1 {name=l64 lab=vss}

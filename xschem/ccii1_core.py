@@ -9,69 +9,81 @@ from schematic import Schematic
 
 PMOS, PMOS_SWITCH, NMOS, NMOS_LVT = "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "nfet_01v8_lvt"
 
-UNIT_P = dict(w=16, length=1, fingers=2)
-CASCODE_P = dict(w=24, length=0.5, fingers=2)
-UNIT_N = dict(w=4, length=16, fingers=1)
-CASCODE_N = dict(w=4, length=0.5, fingers=1)
+UNIT_P = dict(w=20, length=1, fingers=2)
+CASCODE_P = dict(w=32, length=0.5, fingers=2)
+UNIT_N = dict(w=6, length=16, fingers=1)
+CASCODE_N = dict(w=8, length=0.5, fingers=1)
 SWITCH = dict(w=0.42, length=0.15, fingers=1)
-PAIR = dict(w=80, length=1, fingers=8)
-MIRROR = dict(w=180, length=1, fingers=30)
+PAIR = dict(w=120, length=0.5, fingers=12)
+MIRROR = dict(w=270, length=1, fingers=45)
 TAIL = dict(w=60, length=1, fingers=15)
-CC_SIDE = 30
-RZ_LENGTH = 0.8
+UNIT_BIAS = dict(w=32, length=2, fingers=2)
+SHIFT = dict(w=1, length=1, fingers=1)
+CC_SIDE = 60
+RZ_LENGTH = 1.0
+RZ_MODEL = "res_high_po_2p85"
 
 # gain slices: slice 0 always on, then en1, en2 twice, en3 four times
 SLICES = [None, "en1", "en2", "en2", "en3", "en3", "en3", "en3"]
 GROUPS = ["en1", "en2", "en3"]
 
-PORTS = ["vdd", "vss", "y", "fb", "xo", "gp", "z", "nb", "nc", "pc", "tb",
+PORTS = ["vdd", "vss", "y", "fb", "xo", "gp", "z", "nb", "nc", "pc", "pb", "tb",
          "en1", "en1_b", "en2", "en2_b", "en3", "en3_b"]
 
 
 def conveyor(sheet):
     sheet.text(-80, -240, "mirror load")
-    sheet.text(-80, -210, "Six unit widths for each 10 uA, so M4 keeps its\n"
-                          "saturation above gp at ff, 1.62 V, 85 C while gp\n"
-                          "swings with a full-scale x current.")
+    sheet.text(-80, -210, "Nine unit widths for each 10 uA, so M4 keeps its\n"
+                          "saturation above gp at ff, 85 C while gp swings\n"
+                          "with a full-scale x current.")
     sheet.mos(0, 0, "M3", PMOS, **MIRROR, drain="d2", gate="d2", source="vdd", body="vdd")
     sheet.mos(280, 0, "M4", PMOS, **MIRROR, drain="gp", gate="d2", source="vdd", body="vdd")
-    sheet.text(-80, 110, "input pair")
-    sheet.text(-80, 140, "gm about 2.2 mS at 150 uA a side for the\n"
-                         "input noise. lvt keeps the tail node above\n"
-                         "0.3 V at a 1.0 V common mode at ss, -40 C.")
-    sheet.mos(0, 320, "M2", NMOS_LVT, **PAIR, drain="d2", gate="fb", source="s", body="vss")
-    sheet.mos(280, 320, "M1", NMOS_LVT, **PAIR, drain="gp", gate="y", source="s", body="vss")
-    sheet.text(-80, 420, "tail")
-    sheet.text(-80, 450, "Thirty copies of the tb diode at equal density.")
-    sheet.mos(140, 620, "Mt", NMOS, **TAIL, drain="s", gate="tb", source="vss", body="vss")
+    sheet.text(-80, 110, "pair cascodes")
+    sheet.text(-80, 140, "Their gates ride on the tail node through Mls, so\n"
+                         "the pair keeps about 0.15 V across it whatever y\n"
+                         "does, and the gain at gp rises by 7 dB.")
+    sheet.mos(0, 200, "M2c", NMOS_LVT, **PAIR, drain="d2", gate="vcg", source="d1", body="vss")
+    sheet.mos(280, 200, "M1c", NMOS_LVT, **PAIR, drain="gp", gate="vcg", source="g1", body="vss")
+    sheet.mos(560, 200, "Mlp", PMOS, **UNIT_BIAS, drain="vcg", gate="pb", source="vdd", body="vdd")
+    sheet.mos(560, 360, "Mls", NMOS_LVT, **SHIFT, drain="vcg", gate="vcg", source="s", body="vss")
+    sheet.text(-80, 420, "input pair")
+    sheet.text(-80, 450, "W/L 240 at 150 uA a side, in moderate inversion\n"
+                         "for gm and low thermal noise. lvt keeps the tail\n"
+                         "node above 0.3 V at a 1.0 V common mode at ss, -40 C.")
+    sheet.mos(0, 560, "M2", NMOS_LVT, **PAIR, drain="d1", gate="fb", source="s", body="vss")
+    sheet.mos(280, 560, "M1", NMOS_LVT, **PAIR, drain="g1", gate="y", source="s", body="vss")
+    sheet.text(-80, 660, "tail")
+    sheet.text(-80, 690, "Thirty copies of the tb diode at equal density.")
+    sheet.mos(140, 860, "Mt", NMOS, **TAIL, drain="s", gate="tb", source="vss", body="vss")
     sheet.text(720, -240, "compensation")
-    sheet.text(720, -210, "Cc with Rz in series makes gp the dominant\n"
-                          "pole and puts a zero near the x node and\n"
-                          "mirror poles.")
+    sheet.text(720, -210, "Cc makes gp the dominant pole. Rz, about 200 ohm,\n"
+                          "puts a zero near the unity crossing. More Rz lifts\n"
+                          "the loop gain above the zero and the crossing with it.")
     sheet.mim(800, 0, "Cc", CC_SIDE, CC_SIDE, "cz", "vdd")
-    sheet.resistor(800, 160, "Rz", "res_high_po_1p41", RZ_LENGTH, "cz", "gp", "vss")
+    sheet.resistor(800, 160, "Rz", RZ_MODEL, RZ_LENGTH, "cz", "gp", "vss")
 
 
 def x_device(sheet):
     x0 = 1320
     sheet.text(x0, -240, "x source units")
-    sheet.text(x0, -210, "Four PMOS units, W/L 16 for 0.18 V of Vdsat at\n"
+    sheet.text(x0, -210, "Four PMOS units, W/L 20 for 0.17 V of Vdsat at\n"
                          "ff, 85 C, so the unit and its cascode fit between\n"
-                         "1.62 V and x at 1.15 V. 16 um2 of gate each for\n"
-                         "the copies' DC match.")
+                         "1.62 V and x at 1.15 V. L = 1 keeps their gate\n"
+                         "charge from adding a zero near the unity crossing.")
     for k in range(4):
         sheet.mos(x0 + 80 + 280 * k, 0, f"Mo{k}", PMOS, **UNIT_P, drain="p", gate="gp", source="vdd", body="vdd")
     sheet.text(x0, 230, "x cascodes")
-    sheet.text(x0, 260, "W/L 48 for about 0.11 V of Vdsat.")
+    sheet.text(x0, 260, "W/L 64 for about 0.1 V of Vdsat.")
     for k in range(4):
         sheet.mos(x0 + 80 + 280 * k, 300, f"Mpc{k}", PMOS, **CASCODE_P, drain="xo", gate="pc", source="p", body="vdd")
     sheet.text(x0, 400, "x sink cascodes")
+    sheet.text(x0, 430, "lvt, so nc stays 0.3 V below a 1.62 V supply.")
     for k in range(4):
-        sheet.mos(x0 + 80 + 280 * k, 460, f"Mnc{k}", NMOS, **CASCODE_N, drain="xo", gate="nc", source="q", body="vss")
+        sheet.mos(x0 + 80 + 280 * k, 460, f"Mnc{k}", NMOS_LVT, **CASCODE_N, drain="xo", gate="nc", source="q", body="vss")
     sheet.text(x0, 560, "x sink units")
-    sheet.text(x0, 590, "Long and in strong inversion, Vov about 0.35 V,\n"
-                        "so the noise current that the copies carry to z\n"
-                        "stays low.")
+    sheet.text(x0, 590, "Long and in strong inversion, Vdsat about 0.5 V,\n"
+                        "so the thermal noise current that the copies\n"
+                        "carry to z stays low.")
     for k in range(4):
         sheet.mos(x0 + 80 + 280 * k, 760, f"Ms{k}", NMOS, **UNIT_N, drain="q", gate="nb", source="vss", body="vss")
 
@@ -91,8 +103,8 @@ def gain_slices(sheet):
         sheet.mos(x, 0, f"Mp{k}", PMOS, **UNIT_P, drain=f"pu{k}", gate="gp", source="vdd", body="vdd")
         sheet.mos(x, 160, f"Mpz{k}", PMOS, **CASCODE_P, drain="z", gate=pz, source=f"pu{k}", body="vdd")
         sheet.mos(x + 260, 160, f"Mpd{k}", PMOS, **CASCODE_P, drain="vss", gate=pd, source=f"pu{k}", body="vdd")
-        sheet.mos(x, 320, f"Mnz{k}", NMOS, **CASCODE_N, drain="z", gate=nz, source=f"nu{k}", body="vss")
-        sheet.mos(x + 260, 320, f"Mnd{k}", NMOS, **CASCODE_N, drain="vdd", gate=nd, source=f"nu{k}", body="vss")
+        sheet.mos(x, 320, f"Mnz{k}", NMOS_LVT, **CASCODE_N, drain="z", gate=nz, source=f"nu{k}", body="vss")
+        sheet.mos(x + 260, 320, f"Mnd{k}", NMOS_LVT, **CASCODE_N, drain="vdd", gate=nd, source=f"nu{k}", body="vss")
         sheet.mos(x, 480, f"Mn{k}", NMOS, **UNIT_N, drain=f"nu{k}", gate="nb", source="vss", body="vss")
 
 

@@ -11,19 +11,19 @@ C {iopin.sym} -640 -120 0 0 {name=p4 lab=fb}
 C {iopin.sym} -640 -80 0 0 {name=p5 lab=xo}
 C {iopin.sym} -640 -40 0 0 {name=p6 lab=gp}
 C {iopin.sym} -640 0 0 0 {name=p7 lab=nb2}
-C {iopin.sym} -640 80 0 0 {name=p9 lab=pc}
+C {iopin.sym} -640 80 0 0 {name=p9 lab=pc2}
 C {iopin.sym} -640 120 0 0 {name=p10 lab=tb}
 T {mirror load} -80 -240 0 0 0.2 0.2 {}
 T {Ten PMOS units at the output units' current
 density, so gp sits where the x device carries
 exactly its sink current and the pair has no
 systematic offset.} -80 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=90 nf=15 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=d2}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d2}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=M4 L=1 W=60 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=M4 L=1 W=90 nf=15 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 30 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=d2}
 C {lab_pin.sym} 300 -30 0 1 {name=l7 lab=vdd}
@@ -53,7 +53,7 @@ T {compensation} 720 -240 0 0 0.2 0.2 {}
 T {Cc, about 1.3 pF, makes gp the dominant pole
 of the follower loop. Rz, about 450 ohm, puts
 a zero near the x node and mirror poles.} 720 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l21 lab=cz}
 C {lab_pin.sym} 800 30 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 160 0 0 {name=Rz L=0.8 model=res_high_po_1p41 spiceprefix=X mult=1}
@@ -65,12 +65,12 @@ T {The x device and every z copy use this PMOS
 unit, so copies match. lvt because pfet_01v8
 needs 1.3 V of Vsg at ss, -40 C, which leaves
 the pair no headroom.} 1320 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mo0 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mo0 L=2 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l26 lab=p}
 C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=gp}
 C {lab_pin.sym} 1420 -30 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l29 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=Mo1 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=Mo1 L=2 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l30 lab=p}
 C {lab_pin.sym} 1660 0 0 0 {name=l31 lab=gp}
 C {lab_pin.sym} 1700 -30 0 1 {name=l32 lab=vdd}
@@ -78,9 +78,9 @@ C {lab_pin.sym} 1700 0 0 1 {name=l33 lab=vdd}
 T {x cascodes} 1680 270 0 0 0.2 0.2 {}
 T {Wide and short for a low Vdsat, at the
 density of the z cascodes, W=8 L=0.5 a unit.} 1680 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=Mpc L=0.5 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=Mpc L=1 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l34 lab=xo}
-C {lab_pin.sym} 1380 300 0 0 {name=l35 lab=pc}
+C {lab_pin.sym} 1380 300 0 0 {name=l35 lab=pc2}
 C {lab_pin.sym} 1420 270 0 1 {name=l36 lab=p}
 C {lab_pin.sym} 1420 300 0 1 {name=l37 lab=vdd}
 T {x sink units} 1320 560 0 0 0.2 0.2 {}

@@ -7,6 +7,8 @@ SYMBOLS = {
     "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym",
     "cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym",
     "res_high_po_1p41": "sky130_fd_pr/res_high_po_1p41.sym",
+    "res_high_po_2p85": "sky130_fd_pr/res_high_po_2p85.sym",
+    "res_high_po_5p73": "sky130_fd_pr/res_high_po_5p73.sym",
 }
 
 # pin offsets of each symbol, in the order the device tuple gives its nets
