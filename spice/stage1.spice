@@ -3,9 +3,9 @@
 
 * filter resistors, res_high_po 0.69 um: R = 483.4 ohm/um x L + 409 ohm
 * Scaled to 0.8 of the first-cut impedance for input noise, so R1 + R2 = 6.4 kohm with the 1 kohm source.
-XR1 in a vss sky130_fd_pr__res_high_po_0p69 L=4.37
-XR2 x a vss sky130_fd_pr__res_high_po_0p69 L=5.11
-XR3 b vcm vss sky130_fd_pr__res_high_po_0p69 L=52.11
+XR1 in a vss sky130_fd_pr__res_high_po_5p73 L=44.33
+XR2 x a vss sky130_fd_pr__res_high_po_5p73 L=50.49
+XR3 b vcm vss sky130_fd_pr__res_high_po_2p85 L=218.83
 * R1 2.52 kohm, R2 2.88 kohm, R3 25.6 kohm
 
 * range banks

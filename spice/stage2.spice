@@ -2,8 +2,8 @@
 .subckt stage2 vdd vss a vcm z2 xo x nb2 pc2 tb narrow
 
 * filter resistors, res_high_po 0.69 um: R1 2.9 kohm, R2 55 kohm, Q = sqrt(R2/R1)/2 = 2.18
-XR1 a x vss sky130_fd_pr__res_high_po_0p69 L=5.15
-XR2 b vcm vss sky130_fd_pr__res_high_po_0p69 L=112.9
+XR1 a x vss sky130_fd_pr__res_high_po_5p73 L=50.82
+XR2 b vcm vss sky130_fd_pr__res_high_po_1p41 L=231.96
 
 * range banks
 XC1 a narrow vss cbank_s2c1
