@@ -23,13 +23,13 @@ C {lab_pin.sym} 0 220 0 0 {name=l3 lab=plate}
 C {lab_pin.sym} 0 280 0 0 {name=l4 lab=a}
 T {Cs 14.59 pF, same formula, narrow total 19.43 pF} 20 300 0 0 0.2 0.2 {}
 T {range switch, native NMOS, drain on b} 300 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 250 0 0 {name=M1 L=0.5 W=14 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 250 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l5 lab=b}
 C {lab_pin.sym} 320 280 0 1 {name=l6 lab=plate}
 C {lab_pin.sym} 280 250 0 0 {name=l7 lab=narrow}
 C {lab_pin.sym} 320 250 0 1 {name=l8 lab=vss}
 T {Native threshold near zero, so the gate at vdd keeps 0.4 V of overdrive at 1.2 V and ss_cold, where body effect left a transmission gate of nfet_01v8_lvt and pfet_01v8 at 12.6 kohm.} 300 330 0 0 0.2 0.2 {}
-T {W 14 nf 2 L 0.5: 260 ohm worst at ss_cold from 0.8 to 1.2 V, 5.5 fF on b in the wide range, off with its gate at 0 V in the wide range} 300 355 0 0 0.2 0.2 {}
+T {W 20 nf 2 L 0.5: 246 ohm worst at ss, 1.62 V, 85 C from 0.8 to 1.2 V, 7.8 fF on b in the wide range, off with its gate at 0 V in the wide range} 300 355 0 0 0.2 0.2 {}
 T {estimated wire loads} -20 420 0 0 0.2 0.2 {}
 C {capa.sym} 0 500 0 0 {name=C3 m=1 value=3f}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=plate}
