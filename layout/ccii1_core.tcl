@@ -1,16 +1,18 @@
 # ccii1_core layout: CCII1 with its gain array, drawn with the kit's device generators
 
 # Device models and sizes: W is the total width, nf the fingers, as in the schematic
-set pair_model nfet_01v8_lvt;   set pair_w 80;    set pair_l 1;    set pair_nf 8
-set mirror_model pfet_01v8_lvt; set mirror_w 180; set mirror_l 1;  set mirror_nf 30
+set pair_model nfet_01v8_lvt;   set pair_w 120;   set pair_l 0.5;  set pair_nf 12
+set mirror_model pfet_01v8_lvt; set mirror_w 270; set mirror_l 1;  set mirror_nf 45
 set tail_model nfet_01v8;       set tail_w 60;    set tail_l 1;    set tail_nf 15
-set unit_model pfet_01v8_lvt;   set unit_w 16;    set unit_l 1;    set unit_nf 2
-set pcas_model pfet_01v8_lvt;   set pcas_w 24;    set pcas_l 0.5;  set pcas_nf 2
-set sink_model nfet_01v8;       set sink_w 4;     set sink_l 16;   set sink_nf 1
-set ncas_model nfet_01v8;       set ncas_w 4;     set ncas_l 0.5;  set ncas_nf 1
+set unit_model pfet_01v8_lvt;   set unit_w 20;    set unit_l 1;    set unit_nf 2
+set pcas_model pfet_01v8_lvt;   set pcas_w 32;    set pcas_l 0.5;  set pcas_nf 2
+set sink_model nfet_01v8;       set sink_w 6;     set sink_l 16;   set sink_nf 1
+set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1
+set shift_model nfet_01v8_lvt;  set shift_w 1;    set shift_l 1
+set shift_source_model pfet_01v8_lvt; set shift_source_w 32; set shift_source_l 2; set shift_source_nf 2
 set switch_w 0.42; set switch_l 0.15
-set cc_side 30
-set rz_l 0.8
+set cc_side 60
+set rz_model res_high_po_2p85; set rz_l 1.0
 
 # Unit order along the rows, left to right. Every group (x device, slice 0, en1,
 # en2, en3) is mirrored about the centre, and slice 1 is split into two halves.
@@ -262,7 +264,12 @@ set y_d2_bar [expr {$y_mirror + $mirror_f / 2 + 0.32}]
 set y_tap_high [expr {$y_d2_bar + 0.9}]
 set y_well_high [expr {$y_tap_high + 0.6}]
 set y_ptap_high [expr {$y_well_high + 0.85}]
-set y_pair [expr {$y_ptap_high + 1.3 + $pair_f / 2}]
+set y_cascode [expr {$y_ptap_high + 1.3 + $pair_f / 2}]
+set y_vcg_bar [expr {$y_cascode - $pair_f / 2 - 0.275}]
+foreach net {g1 d1 gp d2} k {-1.5 -0.5 0.5 1.5} {
+    set cascode_track($net) [expr {$y_cascode + $k * min(1.0, ($pair_f / 2 - 0.35) / 1.5)}]
+}
+set y_pair [expr {$y_cascode + $pair_f + 1.2}]
 set offset_p [expr {min(1.0, $pair_f / 2 - 0.35)}]
 set y_y_bar [expr {$y_pair + $pair_f / 2 + 0.275}]
 set y_tail [expr {$y_y_bar + 0.9 + $tail_f / 2}]
@@ -289,7 +296,7 @@ set cc_strip [expr {$cc_x + $cc_x2 * 0.005 - 0.24}]
 set cc_right [expr {$cc_x + $cc_x2 * 0.005}]
 set cap_top [expr {$cc_y + $cap_y2 * 0.005}]
 set cap_middle [expr {$cc_x + ($cap_x1 + $cap_x2) * 0.0025}]
-set rz [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $rz_l guard 0]
+set rz [magic::gencell_makecell sky130::sky130_fd_pr__$rz_model l $rz_l guard 0]
 load ccii1_core
 set rz_y [expr {$cap_top + 2.0 + $rz_l / 2 + 2.1}]
 box values 0 0 0 0
@@ -527,6 +534,19 @@ foreach net $enables k {0 1 2 3 4 5} {
 label_on pc m2 [expr {$x_switch_end - 0.3}] $band(pc)
 label_on nc m2 [expr {$x_switch_end - 0.3}] $band(nc)
 
+# Mlp above the switches, its sources on the unit row's vdd track
+set x_shift_source [expr {$x_switch + 4.0}]
+set d [mos $shift_source_model [expr {double($shift_source_w) / $shift_source_nf}] $shift_source_l \
+    $shift_source_nf $x_shift_source $y_unit 0 1]
+set y_vcg_source [expr {$y_unit + 3.0}]
+set x_vcg [expr {$x_shift_source + 4.0}]
+for {set j 0} {$j <= $shift_source_nf} {incr j} {
+    via1 [column $d $j] [expr {$j % 2 ? $y_vcg_source : $y_unit}]
+}
+hwire m2 $y_vcg_source [column $d 1] $x_vcg
+gate_bar $d bottom 0 [expr {$shift_source_nf - 1}]
+label_on pb m1 [gate $d 0] [pad_y $d bottom]
+
 # Mirror load, cross-coupled: M3 M4 M4 M3, every gate on d2
 lassign [quad $mirror_nf $mirror_l $x_middle] mirror_total pieces
 set bar {}
@@ -571,10 +591,37 @@ set y_fb_bar [expr {$y_pair - $pair_f / 2 - 0.275}]
 hwire m1 $y_fb_bar [tcl::mathfunc::min {*}$fb_bar] [tcl::mathfunc::max {*}$fb_bar] 0.115
 label_on y m1 [expr {[tcl::mathfunc::min {*}$y_bar] + 0.3}] $y_y_bar
 label_on fb m1 [expr {[tcl::mathfunc::min {*}$fb_bar] + 0.3}] $y_fb_bar
-hwire m2 $y_pair $spine(gp) $pair_right
-hwire m2 [expr {$y_pair - $offset_p}] $spine(d2) $pair_right
-via2 $spine(gp) $y_pair
-via2 $spine(d2) [expr {$y_pair - $offset_p}]
+
+# Pair cascodes under the pair, in the same pieces: M1c M2c M2c M1c, every gate on vcg,
+# sources on the even columns
+set vcg_bar {}
+foreach device {M1c M2c M2c M1c} {nf x} $pieces {
+    set d [mos $pair_model $pair_f $pair_l $nf $x $y_cascode 0 1]
+    set own [dict get {M1c {g1 gp} M2c {d1 d2}} $device]
+    for {set j 0} {$j <= $nf} {incr j} {
+        via1 [column $d $j] $cascode_track([lindex $own [expr {$j % 2}]])
+    }
+    lappend vcg_bar [expr {[gate $d 0] - [dict get $d pad]}] [expr {[gate $d [expr {$nf - 1}]] + [dict get $d pad]}]
+}
+hwire m1 $y_vcg_bar [tcl::mathfunc::min {*}$vcg_bar] [tcl::mathfunc::max {*}$vcg_bar] 0.115
+foreach net {gp d2} {
+    hwire m2 $cascode_track($net) $spine($net) $pair_right
+    via2 $spine($net) $cascode_track($net)
+}
+
+# Pair drains to the cascode sources: g1 on the left, d1 on the right
+set x_g1 [expr {$pair_left - 1.0}]
+set x_d1 [expr {$pair_right + 1.0}]
+hwire m2 $cascode_track(g1) $x_g1 $pair_right
+hwire m2 $y_pair $x_g1 $pair_right
+vwire m1 $x_g1 $cascode_track(g1) $y_pair 0.115
+via1 $x_g1 $cascode_track(g1)
+via1 $x_g1 $y_pair
+hwire m2 $cascode_track(d1) $pair_left $x_d1
+hwire m2 [expr {$y_pair - $offset_p}] $pair_left $x_d1
+vwire m1 $x_d1 $cascode_track(d1) [expr {$y_pair - $offset_p}] 0.115
+via1 $x_d1 $cascode_track(d1)
+via1 $x_d1 [expr {$y_pair - $offset_p}]
 set x_s [expr {$pair_right + 2.0}]
 
 # Tail
@@ -594,6 +641,22 @@ via2 $x_s [expr {$y_pair + $offset_p}]
 via2 $x_s [expr {$y_tail + $offset_t}]
 via2 $spine(vss) [expr {$y_tail - $offset_t}]
 
+# Level shift Mls, a diode from vcg to s beside the pair, fed by Mlp in the n-well
+set x_shift [expr {$x_s + 2.0}]
+set y_shift [expr {$y_pair + $offset_p}]
+set d [mos $shift_model $shift_w $shift_l 1 $x_shift $y_shift 0 1]
+via1 [column $d 0] $y_shift
+hwire m2 $y_shift $x_s [column $d 0]
+column_to $d 1 bottom [pad_y $d bottom] 0
+hwire m1 [pad_y $d bottom] [expr {[gate $d 0] - [dict get $d pad]}] [expr {[column $d 1] + 0.115}] 0.115
+via1 [column $d 1] $y_shift
+hwire m2 $y_shift [column $d 1] $x_vcg
+set x_vcg_end [expr {[tcl::mathfunc::max {*}$vcg_bar] - 0.2}]
+via1 $x_vcg_end $y_vcg_bar h h
+hwire m2 $y_vcg_bar $x_vcg_end $x_vcg
+vwire m3 $x_vcg $y_vcg_source $y_shift 0.2
+foreach y [list $y_vcg_source $y_vcg_bar $y_shift] { via2 $x_vcg $y }
+
 # Compensation wiring: Rz from gp to cz, Cc from cz to vdd
 via1 $cap_middle $rz_high h h
 hwire m2 $rz_high $cap_middle $spine(gp)
@@ -608,8 +671,8 @@ via3 $spine(vdd) $cc_y
 # Spines
 foreach net {gp d2 vdd vss z xo} {
     set ys {}
-    foreach {n y} [list gp $y_gp_bar gp $y_pair gp $rz_high gp $y_mirror d2 $y_d2_bar \
-                    d2 [expr {$y_pair - $offset_p}] d2 [expr {$y_mirror + $offset_m}] \
+    foreach {n y} [list gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
+                    d2 $cascode_track(d2) d2 [expr {$y_mirror + $offset_m}] \
                     vdd $y_vdd_low vdd [expr {$y_mirror - $offset_m}] vdd $cc_y \
                     vss $y_sink_low vss [expr {$y_tail - $offset_t}] vss $y_ptap_low vss $y_ptap_high \
                     z $y_z_low z $y_z_high xo $y_xo_low xo $y_xo_high] {
@@ -620,14 +683,15 @@ foreach net {gp d2 vdd vss z xo} {
 }
 label_on gp m3 $spine(gp) $y_mirror
 
-# N-well over the PMOS rows and the PMOS switches, with its taps
+# N-well over the PMOS rows, Mlp and the PMOS switches, with its taps. The middle
+# strip stops at the array end, short of Mlp.
 set x_well_left [expr {$x_tap_left - 0.6}]
 set x_well_right [expr {$x_tap_right + 0.6}]
 rect nwell $x_well_left $y_well_low $x_well_right $y_well_high
 tap_strip n $x_tap_left $y_tap_low $x_tap_left $y_tap_high
 tap_strip n $x_tap_right $y_tap_low $x_tap_right $y_tap_high
 tap_strip n $x_tap_left $y_tap_high $x_tap_right $y_tap_high
-tap_strip n $x_tap_left $y_tap_mid $x_tap_right $y_tap_mid
+tap_strip n $x_tap_left $y_tap_mid $x_array_end $y_tap_mid
 tap_strip n $x_tap_left $y_tap_low $x_tap_right $y_tap_low 0
 tap_strip n $x_tap_left $y_tap_gap $x_array_end $y_tap_gap 0
 hwire m2 $y_unit $spine(vdd) [expr {$x_tap_right + 0.3}]
