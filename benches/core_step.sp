@@ -21,7 +21,7 @@ ven3b en3_b 0 {(1 - on3)*vdd}
 
 * x driven through stage 1's R2, y and z held at the 1.0 V common mode
 vsource source 0 dc 1.0 ac 1
-xr2 x source 0 sky130_fd_pr__res_high_po_0p69 L=5.11
+xr2 x source 0 sky130_fd_pr__res_high_po_5p73 L=50.49
 vy y 0 1.0
 vz z 0 1.0
 xcore vdd 0 y x x gp z iref nc pc pb tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
