@@ -160,7 +160,7 @@ def headroom(folder):
             raise measure.MeasureError(f"headroom_{run}.dat has no time column")
         measured = 0
         for device in (device for devices in stacks.values() for device in devices):
-            vds, vdsat = (table.get(f"@m.xdut.{device}[{name}]") for name in ("vds", "vdsat"))
+            vds, vdsat = (table.get(f"@m.{device}[{name}]") for name in ("vds", "vdsat"))
             if vds is None and vdsat is None:
                 continue
             if vds is None or vdsat is None:
@@ -218,7 +218,7 @@ NOISE_GROUPS = [
     ("stage1_resistors", r"xs1\.xr"),
     ("x1_sink", r"xs1\.xcore\.xms\d\."),
     ("x1_output", r"xs1\.xcore\.xm(o|pc|nc)\d\."),
-    ("x1_pair_and_mirror", r"xs1\.xcore\.xm[1-4t]\."),
+    ("x1_pair_and_mirror", r"xs1\.xcore\.xm([1-4t]|[12]c|ls|lp)\."),
     ("x1_compensation", r"xs1\.xcore\.xr"),
     ("gain_array", r"xs1\.xcore\."),
     ("stage2", r"xs2\."),
@@ -226,12 +226,60 @@ NOISE_GROUPS = [
     ("load", r"xrl"),
 ]
 
+CORE_DEVICE = re.compile(r"xs1\.xcore\.([^.]+)\.")
+
+
+def core_role(nets, model):
+    """The noise group of a core device, from its terminals on the schematic's net names."""
+    if model.startswith(("sky130_fd_pr__res", "sky130_fd_pr__cap")):
+        return "x1_compensation"
+    drain, gate, source = nets[:3]
+    ends = {drain, source}
+    if gate == "nb" and "q" in ends:
+        return "x1_sink"
+    if "p" in ends or (gate == "nc" and "q" in ends):
+        return "x1_output"
+    if gate in ("y", "fb", "vcg", "d2", "tb", "pb"):
+        return "x1_pair_and_mirror"
+    return "gain_array"
+
+
+def core_roles(folder):
+    """Each core instance's noise group, read from the ccii1_core netlist in cells.spice.
+
+    The drawn core is simulated from its extraction, whose devices are renumbered, so
+    they are grouped by what they connect to rather than by name.
+    """
+    path = folder / "cells.spice"
+    if not path.is_file():
+        return None
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body = re.search(r"(?ims)^\.subckt\s+ccii1_core\b.*?$(.*?)^\.ends", text)
+    if not body:
+        return None
+    roles = {}
+    for line in body[1].splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        model = next((word for word in words[1:] if word.lower().startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise measure.MeasureError(f"cells.spice: no kit model in core line {words[0]}")
+        nets = [word.lower() for word in words[1:words.index(model)]]
+        if len(nets) < 2:
+            raise measure.MeasureError(f"cells.spice: core line {words[0]} has too few nets")
+        roles[words[0].lower()] = core_role(nets + [""] * 3, model.lower())
+    if not roles:
+        raise measure.MeasureError("cells.spice: the ccii1_core netlist holds no device")
+    return roles
+
 
 def noise(folder):
     text = (folder / "noise_all.txt").read_text() if (folder / "noise_all.txt").is_file() else ""
     total = re.search(r"(?m)^\s*inoise_total\s*=\s*(\S+)", text)
     if not total:
         raise measure.MeasureError("noise_all.txt has no inoise_total")
+    roles = core_roles(folder)
     shares = {name: 0.0 for name, _ in NOISE_GROUPS}
     shares["other"] = 0.0
     for name, value in re.findall(r"(?m)^\s*inoise_total[._](\S+?)\s*=\s*(\S+)", text):
@@ -239,7 +287,15 @@ def noise(folder):
         if re.search(r"\.msky130_fd_pr__\w+\.\w+$|_(1overf|thermal)$", name):
             continue
         device = re.sub(r"^[mr]\.", "", name.lower())
-        group = next((group for group, pattern in NOISE_GROUPS if re.search(pattern, device)), "other")
+        core = CORE_DEVICE.search(device)
+        if core and roles is not None:
+            if core[1] not in roles:
+                raise measure.MeasureError(f"{core[1]} is not in the core netlist of cells.spice")
+            group = roles[core[1]]
+        elif core and re.fullmatch(r"x\d+", core[1]):
+            raise measure.MeasureError(f"{core[1]} is an extracted core device, and cells.spice is missing")
+        else:
+            group = next((group for group, pattern in NOISE_GROUPS if re.search(pattern, device)), "other")
         shares[group] += float(value) ** 2
     if shares["stage1_resistors"] <= 0:
         raise measure.MeasureError("the stage 1 poly resistors make no noise")

@@ -11,7 +11,7 @@ set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1
 set shift_model nfet_01v8_lvt;  set shift_w 1;    set shift_l 1
 set shift_source_model pfet_01v8_lvt; set shift_source_w 32; set shift_source_l 2; set shift_source_nf 2
 set switch_w 0.42; set switch_l 0.15
-set cc_side 60
+set cc_side 70
 set rz_model res_high_po_2p85; set rz_l 1.0
 
 # Unit order along the rows, left to right. Every group (x device, slice 0, en1,

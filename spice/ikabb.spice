@@ -7,7 +7,7 @@ Xctrl vdd vss gain1 gain0 range en1 en1_b en2 en2_b en3 en3_b narrow ctrl
 Xs1 vdd vss in vcm z1 xo1 x1 iref nc pc pb tb narrow en1 en1_b en2 en2_b en3 en3_b stage1
 Xs2 vdd vss z1 vcm out xo2 x2 nb2 pc2 tb narrow stage2
 
-* output load, 6.4 kohm to vocm: equal to stage 1's R1 + R2, so 0 dB at code 0
+* output load, 6.36 kohm to vocm: close to stage 1's R1 + R2 with the source, so about 0 dB at code 0
 XRL out vocm vss sky130_fd_pr__res_high_po_2p85 L=54.59
 
 * estimated wire loads: z1 runs from the gain array to stage 2, out to the pin

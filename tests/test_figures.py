@@ -248,3 +248,35 @@ def test_loop_fails_on_a_missing_record(tmp_path):
     (tmp_path / "loop_ccii2_r1_c3.dat").unlink()
     with pytest.raises(measure.MeasureError):
         figures.loop(tmp_path)
+
+
+EXTRACTED_NOISE_TEXT = """inoise_total = 1.0e-04
+inoise_total.m.xdut.xch.xs1.xcore.x0.msky130_fd_pr__pfet_01v8_lvt = 1.0e-05
+inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8 = 2.0e-05
+inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8.id = 1.9e-05
+inoise_total.m.xdut.xch.xs1.xcore.x2.msky130_fd_pr__pfet_01v8_lvt = 3.0e-05
+inoise_total.m.xdut.xch.xs1.xcore.x3.msky130_fd_pr__nfet_01v8_lvt = 4.0e-05
+inoise_total.m.xdut.xch.xs1.xcore.x4.msky130_fd_pr__pfet_01v8_lvt = 6.0e-05
+inoise_total_r.xdut.xch.xs1.xr3.x0.rbody = 7.0e-05
+"""
+
+
+def test_noise_groups_extracted_core_by_its_nets(tmp_path):
+    shutil.copy(CASES / "noise" / "cells.spice", tmp_path / "cells.spice")
+    (tmp_path / "noise_all.txt").write_text(EXTRACTED_NOISE_TEXT)
+    values = dict(figures.noise(tmp_path))
+    assert values["share_x1_pair_and_mirror_uv"] == pytest.approx(10.0)
+    assert values["share_x1_sink_uv"] == pytest.approx(20.0)
+    assert values["share_x1_output_uv"] == pytest.approx(50.0)
+    assert values["share_gain_array_uv"] == pytest.approx(60.0)
+    assert values["share_stage1_resistors_uv"] == pytest.approx(70.0)
+
+
+def test_noise_fails_on_extracted_core_without_its_netlist(tmp_path):
+    (tmp_path / "noise_all.txt").write_text(EXTRACTED_NOISE_TEXT)
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)
+    shutil.copy(CASES / "noise" / "cells.spice", tmp_path / "cells.spice")
+    (tmp_path / "noise_all.txt").write_text(EXTRACTED_NOISE_TEXT.replace("xcore.x4.", "xcore.x9."))
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)

@@ -75,47 +75,77 @@ C {lab_pin.sym} 1660 260 0 0 {name=l34 lab=nc}
 C {lab_pin.sym} 1700 290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1700 260 0 1 {name=l36 lab=vss}
 T {tail bias} 2160 -200 0 0 0.2 0.2 {}
-T {Mtb, W=2 L=1 at 10 uA, is the diode that
-the ccii tails copy at equal current density.} 2160 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=Mtbp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2260 30 0 1 {name=l37 lab=tb}
-C {lab_pin.sym} 2220 0 0 0 {name=l38 lab=pb}
-C {lab_pin.sym} 2260 -30 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 2260 0 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 200 0 0 {name=Mtb L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2260 170 0 1 {name=l41 lab=tb}
-C {lab_pin.sym} 2220 200 0 0 {name=l42 lab=tb}
-C {lab_pin.sym} 2260 230 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 2260 200 0 1 {name=l44 lab=vss}
-T {stage 2 sink bias} 2720 -200 0 0 0.2 0.2 {}
+T {A Widlar source in weak inversion sets the tail current, about
+nUT ln 4 / Rw, so it rises from cold to hot. The pair's gm then
+moves less over temperature, which holds the follower's unity
+crossing and phase margin at ss, -40 C and its loop gain at ff, 85 C.
+Mw1 is fed from pb, so the source is not self-biased.} 2160 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -40 0 0 {name=Mwr L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2260 -10 0 1 {name=l37 lab=wg}
+C {lab_pin.sym} 2220 -40 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 2260 -70 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 2260 -40 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 120 0 0 {name=Mw1 L=1 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 90 0 1 {name=l41 lab=wg}
+C {lab_pin.sym} 2220 120 0 0 {name=l42 lab=wg}
+C {lab_pin.sym} 2260 150 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 2260 120 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 120 0 0 {name=Mw2 L=1 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2540 90 0 1 {name=l65 lab=wd}
+C {lab_pin.sym} 2500 120 0 0 {name=l66 lab=wg}
+C {lab_pin.sym} 2540 150 0 1 {name=l67 lab=ws}
+C {lab_pin.sym} 2540 120 0 1 {name=l68 lab=vss}
+T {Rw, about 5 kohm: 10 uA at tt} 2560 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2520 280 0 0 {name=Rw L=22.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2520 250 0 1 {name=l69 lab=ws}
+C {lab_pin.sym} 2520 310 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2500 280 0 0 {name=l71 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -40 0 0 {name=Mwd L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2540 -10 0 1 {name=l72 lab=wd}
+C {lab_pin.sym} 2500 -40 0 0 {name=l73 lab=wd}
+C {lab_pin.sym} 2540 -70 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 2540 -40 0 1 {name=l75 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -40 0 0 {name=Mtbp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 -10 0 1 {name=l76 lab=tb}
+C {lab_pin.sym} 2780 -40 0 0 {name=l77 lab=wd}
+C {lab_pin.sym} 2820 -70 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 2820 -40 0 1 {name=l79 lab=vdd}
+T {Mtb, W=2 L=1, is the diode that the ccii tails
+copy at equal current density.} 2800 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=Mtb L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 170 0 1 {name=l80 lab=tb}
+C {lab_pin.sym} 2780 200 0 0 {name=l81 lab=tb}
+C {lab_pin.sym} 2820 230 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 2820 200 0 1 {name=l83 lab=vss}
+T {stage 2 sink bias} 3720 -200 0 0 0.2 0.2 {}
 T {Mref2 is a copy of the stage 2 sink unit, which has
-no cascode because out swings down to 0.51 V at 1.62 V.} 2720 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=Mnb2p L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 1 {name=l45 lab=nb2}
-C {lab_pin.sym} 2780 0 0 0 {name=l46 lab=pb}
-C {lab_pin.sym} 2820 -30 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 2820 0 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=Mref2 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 170 0 1 {name=l49 lab=nb2}
-C {lab_pin.sym} 2780 200 0 0 {name=l50 lab=nb2}
-C {lab_pin.sym} 2820 230 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 2820 200 0 1 {name=l52 lab=vss}
-T {stage 2 PMOS cascode bias} 3280 -200 0 0 0.2 0.2 {}
+no cascode because out swings down to 0.51 V at 1.62 V.} 3720 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 0 0 0 {name=Mnb2p L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3820 30 0 1 {name=l45 lab=nb2}
+C {lab_pin.sym} 3780 0 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} 3820 -30 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 3820 0 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 200 0 0 {name=Mref2 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 170 0 1 {name=l49 lab=nb2}
+C {lab_pin.sym} 3780 200 0 0 {name=l50 lab=nb2}
+C {lab_pin.sym} 3820 230 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 3820 200 0 1 {name=l52 lab=vss}
+T {stage 2 PMOS cascode bias} 4280 -200 0 0 0.2 0.2 {}
 T {The same stack for pc2, with a copy of the long
 stage 2 cascode, whose higher output resistance
-keeps the z2 copy linear while out swings.} 3280 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -40 0 0 {name=Mpca2 L=2 W=6.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3380 -10 0 1 {name=l53 lab=pt2}
-C {lab_pin.sym} 3340 -40 0 0 {name=l54 lab=pc2}
-C {lab_pin.sym} 3380 -70 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 3380 -40 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 100 0 0 {name=Mpcb2 L=1 W=64 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3380 130 0 1 {name=l57 lab=pc2}
-C {lab_pin.sym} 3340 100 0 0 {name=l58 lab=pc2}
-C {lab_pin.sym} 3380 70 0 1 {name=l59 lab=pt2}
-C {lab_pin.sym} 3380 100 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 260 0 0 {name=Mpcn2 L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3380 230 0 1 {name=l61 lab=pc2}
-C {lab_pin.sym} 3340 260 0 0 {name=l62 lab=nb}
-C {lab_pin.sym} 3380 290 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 3380 260 0 1 {name=l64 lab=vss}
+keeps the z2 copy linear while out swings.} 4280 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 -40 0 0 {name=Mpca2 L=2 W=6.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4380 -10 0 1 {name=l53 lab=pt2}
+C {lab_pin.sym} 4340 -40 0 0 {name=l54 lab=pc2}
+C {lab_pin.sym} 4380 -70 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 4380 -40 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 100 0 0 {name=Mpcb2 L=1 W=64 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4380 130 0 1 {name=l57 lab=pc2}
+C {lab_pin.sym} 4340 100 0 0 {name=l58 lab=pc2}
+C {lab_pin.sym} 4380 70 0 1 {name=l59 lab=pt2}
+C {lab_pin.sym} 4380 100 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 260 0 0 {name=Mpcn2 L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4380 230 0 1 {name=l61 lab=pc2}
+C {lab_pin.sym} 4340 260 0 0 {name=l62 lab=nb}
+C {lab_pin.sym} 4380 290 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 4380 260 0 1 {name=l64 lab=vss}

@@ -19,7 +19,7 @@ MIRROR = dict(w=270, length=1, fingers=45)
 TAIL = dict(w=60, length=1, fingers=15)
 UNIT_BIAS = dict(w=32, length=2, fingers=2)
 SHIFT = dict(w=1, length=1, fingers=1)
-CC_SIDE = 60
+CC_SIDE = 70
 RZ_LENGTH = 1.0
 RZ_MODEL = "res_high_po_2p85"
 
