@@ -4,7 +4,7 @@
 set pair_model nfet_01v8_lvt;   set pair_w 120;   set pair_l 0.5;  set pair_nf 12
 set mirror_model pfet_01v8_lvt; set mirror_w 270; set mirror_l 1;  set mirror_nf 45
 set tail_model nfet_01v8;       set tail_w 60;    set tail_l 1;    set tail_nf 15
-set unit_model pfet_01v8_lvt;   set unit_w 20;    set unit_l 1;    set unit_nf 2
+set unit_model pfet_01v8_lvt;   set unit_w 40;    set unit_l 2;    set unit_nf 2
 set pcas_model pfet_01v8_lvt;   set pcas_w 32;    set pcas_l 0.5;  set pcas_nf 2
 set sink_model nfet_01v8;       set sink_w 6;     set sink_l 16;   set sink_nf 1
 set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1

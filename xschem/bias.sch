@@ -40,7 +40,7 @@ T {Mpcb is a copy of the cascode as a diode. Mpca,
 a quarter of the unit's W/L with its gate on pc,
 runs in triode and holds its drain where the unit's
 Vdsat plus a margin puts it, at every corner.} 1040 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -40 0 0 {name=Mpca L=1 W=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -40 0 0 {name=Mpca L=2 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 -10 0 1 {name=l13 lab=pt}
 C {lab_pin.sym} 1100 -40 0 0 {name=l14 lab=pc}
 C {lab_pin.sym} 1140 -70 0 1 {name=l15 lab=vdd}

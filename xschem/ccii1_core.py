@@ -9,7 +9,7 @@ from schematic import Schematic
 
 PMOS, PMOS_SWITCH, NMOS, NMOS_LVT = "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "nfet_01v8_lvt"
 
-UNIT_P = dict(w=20, length=1, fingers=2)
+UNIT_P = dict(w=40, length=2, fingers=2)
 CASCODE_P = dict(w=32, length=0.5, fingers=2)
 UNIT_N = dict(w=6, length=16, fingers=1)
 CASCODE_N = dict(w=8, length=0.5, fingers=1)

@@ -11,7 +11,7 @@ were the largest source, and most of it was flicker noise, which the sinks copy 
 like signal. Flicker current noise falls as 1/L^2 at a fixed current, so the NMOS unit went
 to L = 8 and then L = 16 (64, then 57.5 uV), and stage 1 was scaled to 0.8 of the planned
 impedance (R1 + R2 = 6.4 kohm, C1 = 95 pF), which lowers both the resistor noise and the
-input-referred share of every noise current. Now 49.7 uV at 27 C and 56.2 uV at 85 C.
+input-referred share of every noise current. That gave 49.7 uV at 27 C and 56.2 uV at 85 C.
 
 ## No headroom with pfet_01v8 loads
 
@@ -23,7 +23,7 @@ units and their copies moved to pfet_01v8_lvt (0.92 V there).
 
 With Cc alone on gp, the x node and mirror poles sat near the unity crossing. A nulling
 resistor in series with Cc (res_high_po_1p41, L = 0.8, about 450 ohm) puts a zero there.
-The margin is now 76.9 deg or more at every corner.
+That gave 76.9 deg or more at every corner of the first cut.
 
 ## Transmission gate of 12.6 kohm at ss_cold
 
@@ -60,15 +60,15 @@ copy into out adds about 3 dB. Two more attempts were made and undone.
 | 2 | pair at L = 1, W = 80 for more follower gain | -41.5 dBc | -47.3 dBc | margin down to 58 deg |
 | 3 | PMOS units at W = 8 for more gm at x | -42.7 dBc | -45.3 dBc | worse at tt |
 
-The row stays on the pending list. The next step is more x1 bias against the signal
-current, which costs input noise, so it needs the noise budget reopened with it.
+The row then stood on the pending list. More x1 bias would have cost input noise, so the
+row was closed by the loop gain instead (THD of -42 dBc at ff_hot, below).
 
 ## Gain steps of 7.2 dB hot at 1.62 V
 
 The crossing runs found the channel broken at ff and ss, 85 C, 1.62 V: gain steps up to
 7.2 dB and a corner that moves with the gain code. The PMOS cascodes lose saturation
-there. Raising their bias fixes it but costs 3 dB of THD at tt, so the setting was kept
-and the case is listed (doc/crossings.md).
+there. Raising their bias fixed it but cost 3 dB of THD at tt, so the case was listed
+until the PMOS stack was redesigned (PMOS stack out of room hot at 1.62 V, below).
 
 ## Noise shares that missed the resistors
 
@@ -81,3 +81,84 @@ share_unlisted_uv figure shows what the groups leave out (0.0002 uV at tt).
 
 ngspice control variables take in dots and dashes, so `$conveyor.r` read as one unknown
 variable and the loop bench wrote no data. The deck now writes `{$conveyor}`.
+
+## Off gain slices that stayed on z1
+
+In the first cut an off slice kept its cascode gates at pc and nc while its dump devices
+pulled pu to 0.71 V and nu to 0.78 V, below z1 at 1.0 V, so the off cascodes still
+conducted to and from z1. At ss, 1.62 V, 85 C code 0 lost 1.35 dB. Each slice now has
+two cascodes on each side. An off slice's z-side gates go to the rails and its dump
+cascodes take pc and nc, so the unit sees the same drain voltage in both states. The steps
+read 5.99 to 6.02 dB at every locked corner and crossing.
+
+## PMOS stack out of room hot at 1.62 V
+
+The W = 4, L = 1 units ran at 0.35 V of overdrive under a cascode biased from a lone
+diode, and at ff, 1.62 V, 85 C the gain steps reached 7.52 dB. The units went to W/L 20,
+and pc now comes from a triode replica of the unit under a diode copy of the cascode, so
+the unit's drain sits at its Vdsat plus a margin at every corner. The headroom bench
+holds it with a project row.
+
+## NMOS cascode bias starved at the low supply
+
+With nfet_01v8 cascodes, nc needed 1.5 V, so its push device had 0.12 V at 1.62 V and q
+wandered from 0.71 V at 1.62 V to 0.86 V at 1.98 V. At ff_hot the x1 sink cascodes were
+0.02 V short of saturation. The NMOS cascodes are now nfet_01v8_lvt and the triode replica
+under them is wider, which puts nc 0.3 V lower and q at Vdsat plus about 0.1 V.
+
+## Corner moved 3 % with the transistor corner
+
+At -40 C with low RC the narrow corner read 923 kHz at ss, 1.98 V and 895 kHz at ff,
+1.62 V. The kit moves res_high_po's width with the transistor corner, and a 0.69 um body
+measured 2410 ohm at ss against 2486 ohm at ff. Stage 1's R1 and R2 and stage 2's R1 are
+now 5.73 um wide, R3 and RL 2.85 um and stage 2's R2 1.41 um, whose substrate capacitance
+lands on b. The same comparison now gives 1.1 %.
+
+## Phase margin of 13 to 31 deg with long output units
+
+Units of W = 32, L = 2 left CCII1 with 13 deg at ss_cold whatever Cc was. Their transit
+frequency is near 40 MHz, and the gate charge that the drain current carries adds a zero
+near the unity crossing. With L = 1 units the margin came back to 58 deg at a 190 MHz
+crossing. CCII2, whose crossing is lower, keeps L = 2 units for the z2 copy below.
+
+## z2 copy distorting as out swings
+
+At tt the z2 unit current carried -50.5 dBc of second harmonic while the x2 unit beside it
+carried -56.8 dBc. With RL shorted to 0.65 kohm the two agreed, so out's swing reached the
+z2 units through their cascodes. CCII2's units are now L = 2 and its cascodes L = 1, with
+their own bias pc2. Giving only the z2 copy the long cascode, under CCII1's bias, made it
+worse (-47 dBc at tt) and was undone.
+
+## THD of -42 dBc at ff_hot
+
+Lower-overdrive units and their headroom fix left -42 dBc at ff_hot. The node split put
+almost all of it in x1's current, from the follower error at a 59 % modulated class-A
+output. The mirror at W = 270 gave about 1 dB, a longer pair nothing. NMOS cascodes on the
+pair, whose gates ride on the tail node, raised the follower's loop gain by 5 to 8 dB and
+gave -48.7 dBc. A Widlar tail current, which rises from cold to hot, then let Cc stay
+smaller for the same margin at ss_cold: -48.5 dBc at ff_hot with 59 deg, where the fixed
+tail needed Cc = 80 um for 60 deg and gave -47.0 dBc.
+
+## Phase margin of 44 deg on the extracted core
+
+Extraction added 134 fF to gp, 152 fF to the mirror node and 310 fF beside Cc, and the
+margin fell from 59 to 44 deg at ss_cold. Cc went from 60 to 70 um a side with the Widlar
+tail.
+
+## Rz too short to draw
+
+A 0.3 um res_high_po_1p41 failed the poly rules. Rz is now res_high_po_2p85 at L = 1,
+about 260 ohm, which is clean.
+
+## Range switch of 361 ohm at ss, 1.62 V, 85 C
+
+The native floating switch read 361 ohm there against the 300 ohm row. At W = 20 it reads
+246 ohm, and b carries 7.8 fF in the wide range.
+
+## Renumbered devices in the extracted core
+
+With the drawn core in the channel, the noise shares put every core device under the gain
+array and the headroom bench could not find its devices, because extraction renumbers
+them. The noise shares now group the core's devices by the nets they connect to, and the
+headroom bench reads each core device through a replica whose terminals copy the core's
+nets.
