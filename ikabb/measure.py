@@ -50,8 +50,9 @@ def ripple(freq, gain_db, f3):
 def phase_margin(freq, loop):
     """Phase margin and unity-gain frequency at the highest unity crossing of a loop gain T.
 
-    T is taken with the sign that is positive at low frequency for negative feedback,
-    so the margin is 180 degrees plus the phase of T, wrapped into (-180, 180].
+    T is taken with the sign that is positive at low frequency for negative feedback, so
+    the margin is 180 degrees plus the phase of T, unwrapped from the lowest frequency. A
+    loop that has lost more than 180 degrees at its crossing gives a negative margin.
     """
     _checked(freq, np.abs(loop))
     magnitude = 20 * np.log10(np.abs(loop))
@@ -64,10 +65,10 @@ def phase_margin(freq, loop):
     x0, x1 = np.log(freq[k]), np.log(freq[k + 1])
     t = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     unity = float(np.exp(x0 + t * (x1 - x0)))
-    phase = np.unwrap(np.angle(loop[k:k + 2]))
-    angle = np.degrees(phase[0] + t * (phase[1] - phase[0]))
-    wrapped = (angle + 180.0) % 360.0 - 180.0
-    return 180.0 - abs(wrapped), unity
+    phase = np.degrees(np.unwrap(np.angle(loop[:k + 2])))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    angle = phase[k] + t * (phase[k + 1] - phase[k])
+    return 180.0 + float(angle), unity
 
 
 def _periods(time, signal, frequency, periods):

@@ -85,6 +85,19 @@ def test_phase_margin_reads_the_highest_unity_crossing():
     assert unity == pytest.approx(reversed_order[1], rel=0.02)
 
 
+def delayed_integrator(freq, unity, lag_deg):
+    """A loop that crosses unity at the given frequency with the given phase beyond -90 deg there."""
+    delay = lag_deg / 360.0 / unity
+    return unity / (1j * freq) * np.exp(-2j * np.pi * freq * delay)
+
+
+def test_phase_margin_goes_negative_past_180_degrees():
+    freq = np.logspace(3, 9, 6001)
+    assert measure.phase_margin(freq, delayed_integrator(freq, 1e6, 30))[0] == pytest.approx(60, abs=0.5)
+    assert measure.phase_margin(freq, delayed_integrator(freq, 1e6, 110))[0] == pytest.approx(-20, abs=0.5)
+    assert measure.phase_margin(freq, delayed_integrator(freq, 1e6, 210))[0] == pytest.approx(-120, abs=0.5)
+
+
 def test_phase_margin_fails_without_crossing():
     freq = np.logspace(3, 6, 100)
     with pytest.raises(measure.MeasureError):

@@ -149,3 +149,17 @@ C {lab_pin.sym} 4380 230 0 1 {name=l61 lab=pc2}
 C {lab_pin.sym} 4340 260 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} 4380 290 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 4380 260 0 1 {name=l64 lab=vss}
+T {cascode bias decoupling} 5280 -200 0 0 0.2 0.2 {}
+T {About 10 pF of gate on pc and on nc. A gain change swings seven cascode
+gates between a rail and pc or nc, and their charge would otherwise kick
+both biases by 0.3 V, with out moving 0.12 V for 6 us at ss_cold.} 5280 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5360 0 0 0 {name=Mdpc L=20 W=60 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 30 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 5340 0 0 0 {name=l85 lab=pc}
+C {lab_pin.sym} 5380 -30 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 5380 0 0 1 {name=l87 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 200 0 0 {name=Mdnc L=20 W=60 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5380 170 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 5340 200 0 0 {name=l89 lab=nc}
+C {lab_pin.sym} 5380 230 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 5380 200 0 1 {name=l91 lab=vss}
