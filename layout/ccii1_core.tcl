@@ -16,8 +16,9 @@ set rz_model res_high_po_2p85; set rz_l 1.0
 
 # Unit order along the rows, left to right. Every group (x device, slice 0, en1,
 # en2, en3) is mirrored about the centre, and slice 1 is split into two halves.
+# Slots marked right are drawn mirrored.
 set slots {dummy {x 0} {slice 4} {x 1} {slice 2} {slice 5} {half 1 left} {slice 0}
-           {half 1 right} {slice 6} {slice 3} {x 2} {slice 7} {x 3} dummy}
+           {half 1 right} {slice 6} {slice 3} {x 2 right} {slice 7} {x 3 right} dummy}
 
 set output build/layout/ccii1_core.gds
 
@@ -83,12 +84,25 @@ proc tap_strip {kind x1 y1 x2 y2 {metal 1}} {
 # Generated devices, one cell for each size, placed by the centre of their diffusion.
 # A generator leaves Magic's units changed, so the bounding box is read in internal
 # units (5 nm) after setting them again.
+# Magic names a generated cell by a short hash of its parameters, and two sizes can
+# share a name (W=4 with two fingers and W=8 with one do); the generator then draws
+# into the cell already there. So the name is worked out first, and the width is
+# written with one more trailing zero until the name is free.
 proc device {model w l nf topc botc} {
     global device_cells
+    set w [expr {double($w)}]
     set key [list $model $w $l $nf $topc $botc]
     if {![info exists device_cells($key)]} {
-        set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf $nf guard 0 topc $topc botc $botc]
+        set base sky130_fd_pr__$model
+        set width $w
+        while {1} {
+            set parameters [magic::gencell_defaults $base sky130 \
+                [dict create w $width l $l nf $nf guard 0 topc $topc botc $botc]]
+            if {[cellname list exists ${base}_[magic::get_gencell_hash $parameters]] eq "0"} break
+            append width 0
+        }
+        set name [magic::gencell_makecell sky130::$base \
+            w $width l $l nf $nf guard 0 topc $topc botc $botc]
         load $name
         units internal
         select top cell
@@ -150,30 +164,33 @@ proc cascode_roles {n} {
     list $columns $gates
 }
 
-# Gates of each part to their track in the band. Where the part is only a dummy on
-# the unit's drain, its gate goes to the dump columns, so that all three terminals
-# share one net and LVS drops it.
-proc gate_parts {d side gates roles net_a net_b local band_name} {
+# Roles of an output device alone, its source on the inner columns
+proc output_roles {n} {
+    set columns {}
+    for {set j 0} {$j <= $n} {incr j} { lappend columns [expr {$j % 2 ? "SRC" : "OUT"}] }
+    list $columns [lrepeat $n A]
+}
+
+# Gates of each part to their track in the band
+proc gate_parts {d side gates parts band_name} {
     upvar #0 $band_name band
-    foreach part {A B} net [list $net_a $net_b] {
+    foreach {part net} $parts {
         set fingers [lsearch -all $gates $part]
         set first [lindex $fingers 0]
         set last [lindex $fingers end]
-        set y [pad_y $d $side]
-        if {$net eq $local} {
-            set dumps [lsearch -all $roles DUMP]
-            set xs [lmap j $dumps { column $d $j }]
-            set half [dict get $d pad]
-            hwire m1 $y [expr {min([gate $d $first] - $half, [tcl::mathfunc::min {*}$xs] - 0.115)}] \
-                [expr {max([gate $d $last] + $half, [tcl::mathfunc::max {*}$xs] + 0.115)}] 0.115
-            foreach x $xs { vwire m1 $x [edge $d $side] $y 0.115 }
-            continue
-        }
         gate_bar $d $side $first $last
         set x [expr {([gate $d $first] + [gate $d $last]) / 2}]
-        vwire m1 $x $y $band($net)
+        vwire m1 $x [pad_y $d $side] $band($net)
         via1 $x $band($net)
     }
+}
+
+# Dummy with every terminal on the rail track at y
+proc rail_dummy {d side y} {
+    dummy_plate $d $side
+    set x [dict get $d x]
+    vwire m1 $x [pad_y $d $side] $y
+    via1 $x $y
 }
 
 # Finger counts and centres of a cross-coupled quad A B B A, centred on x. An odd
@@ -216,11 +233,13 @@ if {$unit_nf % 2 || $sink_nf != 1} {
     error "the unit needs an even finger count and the sink one finger"
 }
 
-# Slot widths from the widest device in each column
+# Slot widths from the widest device in each column. The x device's cascodes stand
+# apart from their dummies by split_gap between columns.
 set pitch_u [expr {$unit_l + 0.29}]
 set pitch_c [expr {$pcas_l + 0.29}]
 set pitch_n [expr {$ncas_l + 0.29}]
-set full_w [expr {max($unit_nf * $pitch_u, 2 * $pcas_nf * $pitch_c, 2 * $ncas_nf * $pitch_n) + 0.29}]
+set split_gap 1.0
+set full_w [expr {max($unit_nf * $pitch_u, 2 * $pcas_nf * $pitch_c + $split_gap, 2 * $ncas_nf * $pitch_n + $split_gap) + 0.29}]
 set full_w [expr {max($full_w, $sink_w + 0.78) + 1.2}]
 set half_w [expr {max($unit_nf / 2 * $pitch_u, 2 * $pcas_half_n * $pitch_c, 2 * $ncas_half_n * $pitch_n) + 0.29}]
 set half_w [expr {max($half_w + $pitch_u, $sink_w / 2.0 + 0.78) + 1.2}]
@@ -329,7 +348,7 @@ set centres [lmap x $centres { expr {$x + $x_middle - $slots_w / 2} }]
 proc slot_nets {slot} {
     lassign $slot kind index
     if {$kind eq "x"} {
-        return [dict create up p down q out xo pa pc pb p na nc nb q pdump p ndump q]
+        return [dict create up p down q out xo pa pc na nc]
     }
     set group [expr {$index == 0 ? 0 : ($index == 1 ? 1 : ($index <= 3 ? 2 : 3))}]
     if {$group == 0} {
@@ -378,18 +397,26 @@ foreach slot $slots xs $centres {
         lappend gp_right [expr {[gate $unit [expr {$nf - 1}]] + [dict get $unit pad]}]
     }
 
-    # PMOS cascodes: output and dump devices share the unit's drain
+    # PMOS cascodes: in a slice the output and dump devices share the unit's drain.
+    # The x device has no dump device, so its output device stands alone with p on
+    # its inner column, and the other half is a separate dummy on vdd.
     set n [expr {$half ? $pcas_half_n : $pcas_nf}]
     set f [expr {$half ? $pcas_half_f : $pcas_f}]
-    set cascode [mos $pcas_model $f $pcas_l [expr {2 * $n}] $xs $y_pcas 0 1]
-    lassign [cascode_roles $n] roles gates
-    if {$flip} { set roles [lreverse $roles]; set gates [lreverse $gates] }
     if {$dummy} {
-        dummy_plate $cascode bottom
-        set xa [dict get $cascode x]
-        vwire m1 $xa [pad_y $cascode bottom] $band(vdd)
-        via1 $xa $band(vdd)
+        rail_dummy [mos $pcas_model $f $pcas_l [expr {2 * $n}] $xs $y_pcas 0 1] bottom $band(vdd)
     } else {
+        if {[dict exists $nets pb]} {
+            set cascode [mos $pcas_model $f $pcas_l [expr {2 * $n}] $xs $y_pcas 0 1]
+            lassign [cascode_roles $n] roles gates
+            set parts [list A [dict get $nets pa] B [dict get $nets pb]]
+        } else {
+            set shift [expr {($flip ? -1 : 1) * ($n * $pitch_c + $split_gap) / 2}]
+            set cascode [mos $pcas_model $f $pcas_l $n [expr {$xs - $shift}] $y_pcas 0 1]
+            rail_dummy [mos $pcas_model $f $pcas_l $n [expr {$xs + $shift}] $y_pcas 0 1] bottom $band(vdd)
+            lassign [output_roles $n] roles gates
+            set parts [list A [dict get $nets pa]]
+        }
+        if {$flip} { set roles [lreverse $roles]; set gates [lreverse $gates] }
         foreach role $roles j [lsearch -all $roles *] {
             set net [dict get $nets [dict get {SRC up OUT out DUMP pdump} $role]]
             if {$net eq [dict get $nets up]} {
@@ -399,23 +426,29 @@ foreach slot $slots xs $centres {
                 via1 [column $cascode $j] [dict get [list z $y_z_high xo $y_xo_high vss $y_vss_high] $net]
             }
         }
-        gate_parts $cascode bottom $gates $roles [dict get $nets pa] [dict get $nets pb] [dict get $nets up] band
+        gate_parts $cascode bottom $gates $parts band
         hwire m2 $y_strap [expr {[tcl::mathfunc::min {*}$locals] - 0.18}] [expr {[tcl::mathfunc::max {*}$locals] + 0.18}]
     }
 
     # NMOS cascodes, the mirror image of the PMOS ones
     set n [expr {$half ? $ncas_half_n : $ncas_nf}]
     set f [expr {$half ? $ncas_half_f : $ncas_f}]
-    set cascode [mos $ncas_model $f $ncas_l [expr {2 * $n}] $xs $y_ncas 1 0]
-    lassign [cascode_roles $n] roles gates
-    if {$flip} { set roles [lreverse $roles]; set gates [lreverse $gates] }
     set downs {}
     if {$dummy} {
-        dummy_plate $cascode top
-        set xa [dict get $cascode x]
-        vwire m1 $xa [pad_y $cascode top] $band(vss)
-        via1 $xa $band(vss)
+        rail_dummy [mos $ncas_model $f $ncas_l [expr {2 * $n}] $xs $y_ncas 1 0] top $band(vss)
     } else {
+        if {[dict exists $nets nb]} {
+            set cascode [mos $ncas_model $f $ncas_l [expr {2 * $n}] $xs $y_ncas 1 0]
+            lassign [cascode_roles $n] roles gates
+            set parts [list A [dict get $nets na] B [dict get $nets nb]]
+        } else {
+            set shift [expr {($flip ? -1 : 1) * ($n * $pitch_n + $split_gap) / 2}]
+            set cascode [mos $ncas_model $f $ncas_l $n [expr {$xs - $shift}] $y_ncas 1 0]
+            rail_dummy [mos $ncas_model $f $ncas_l $n [expr {$xs + $shift}] $y_ncas 1 0] top $band(vss)
+            lassign [output_roles $n] roles gates
+            set parts [list A [dict get $nets na]]
+        }
+        if {$flip} { set roles [lreverse $roles]; set gates [lreverse $gates] }
         foreach role $roles j [lsearch -all $roles *] {
             set net [dict get $nets [dict get {SRC down OUT out DUMP ndump} $role]]
             if {$net eq [dict get $nets down]} {
@@ -427,7 +460,7 @@ foreach slot $slots xs $centres {
                 column_to $cascode $j bottom [dict get [list z $y_z_low xo $y_xo_low vdd $y_vdd_low] $net]
             }
         }
-        gate_parts $cascode top $gates $roles [dict get $nets na] [dict get $nets nb] [dict get $nets down] band
+        gate_parts $cascode top $gates $parts band
     }
 
     # NMOS sinks, turned so that their long gates run up the column
@@ -547,13 +580,14 @@ hwire m2 $y_vcg_source [column $d 1] $x_vcg
 gate_bar $d bottom 0 [expr {$shift_source_nf - 1}]
 label_on pb m1 [gate $d 0] [pad_y $d bottom]
 
-# Mirror load, cross-coupled: M3 M4 M4 M3, every gate on d2
+# Mirror load, cross-coupled: M3 M4 M4 M3, every gate on d2. A piece with an even
+# count keeps its drains on the inner columns.
 lassign [quad $mirror_nf $mirror_l $x_middle] mirror_total pieces
 set bar {}
 foreach drain {d2 gp gp d2} {nf x} $pieces {
     set d [mos $mirror_model $mirror_f $mirror_l $nf $x $y_mirror 1 0]
     for {set j 0} {$j <= $nf} {incr j} {
-        via1 [column $d $j] [expr {$j % 2 ? $y_mirror - $offset_m : ($drain eq "d2" ? $y_mirror + $offset_m : $y_mirror)}]
+        via1 [column $d $j] [expr {($j + $nf) % 2 ? ($drain eq "d2" ? $y_mirror + $offset_m : $y_mirror) : $y_mirror - $offset_m}]
     }
     lappend bar [expr {[gate $d 0] - [dict get $d pad]}] [expr {[gate $d [expr {$nf - 1}]] + [dict get $d pad]}]
 }
@@ -571,7 +605,7 @@ via2 $spine(gp) $y_mirror
 via2 $spine(d2) [expr {$y_mirror + $offset_m}]
 via2 $spine(gp) $y_gp_bar
 
-# Input pair, cross-coupled: M1 M2 M2 M1
+# Input pair, cross-coupled: M1 M2 M2 M1, drains on the inner columns
 lassign [quad $pair_nf $pair_l $x_middle] pair_total pieces
 set y_bar {}
 set fb_bar {}
@@ -579,7 +613,7 @@ foreach device {M1 M2 M2 M1} {nf x} $pieces {
     set top [expr {$device eq "M1"}]
     set d [mos $pair_model $pair_f $pair_l $nf $x $y_pair $top [expr {!$top}]]
     for {set j 0} {$j <= $nf} {incr j} {
-        via1 [column $d $j] [expr {$j % 2 ? $y_pair + $offset_p : ($top ? $y_pair : $y_pair - $offset_p)}]
+        via1 [column $d $j] [expr {$j % 2 ? ($top ? $y_pair : $y_pair - $offset_p) : $y_pair + $offset_p}]
     }
     set ends [list [expr {[gate $d 0] - [dict get $d pad]}] [expr {[gate $d [expr {$nf - 1}]] + [dict get $d pad]}]]
     if {$top} { lappend y_bar {*}$ends } else { lappend fb_bar {*}$ends }
@@ -593,11 +627,11 @@ label_on y m1 [expr {[tcl::mathfunc::min {*}$y_bar] + 0.3}] $y_y_bar
 label_on fb m1 [expr {[tcl::mathfunc::min {*}$fb_bar] + 0.3}] $y_fb_bar
 
 # Pair cascodes under the pair, in the same pieces: M1c M2c M2c M1c, every gate on vcg,
-# sources on the even columns
+# sources on the inner columns like the pair drains above them
 set vcg_bar {}
 foreach device {M1c M2c M2c M1c} {nf x} $pieces {
     set d [mos $pair_model $pair_f $pair_l $nf $x $y_cascode 0 1]
-    set own [dict get {M1c {g1 gp} M2c {d1 d2}} $device]
+    set own [dict get {M1c {gp g1} M2c {d2 d1}} $device]
     for {set j 0} {$j <= $nf} {incr j} {
         via1 [column $d $j] $cascode_track([lindex $own [expr {$j % 2}]])
     }
