@@ -16,7 +16,7 @@ C {iopin.sym} -560 120 0 0 {name=p9 lab=pb}
 T {NMOS reference} -80 -200 0 0 0.2 0.2 {}
 T {The 10 uA iref enters nb.
 Mref is a copy of the NMOS sink unit.} -80 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 580 30 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 580 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 580 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=Mpbn L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=Mpbn L=16 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 170 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} 540 200 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 580 230 0 1 {name=l11 lab=vss}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1140 130 0 1 {name=l17 lab=pc}
 C {lab_pin.sym} 1100 100 0 0 {name=l18 lab=pc}
 C {lab_pin.sym} 1140 70 0 1 {name=l19 lab=pt}
 C {lab_pin.sym} 1140 100 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 260 0 0 {name=Mpcn L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 260 0 0 {name=Mpcn L=16 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 230 0 1 {name=l21 lab=pc}
 C {lab_pin.sym} 1100 260 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 1140 290 0 1 {name=l23 lab=vss}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 4380 130 0 1 {name=l57 lab=pc2}
 C {lab_pin.sym} 4340 100 0 0 {name=l58 lab=pc2}
 C {lab_pin.sym} 4380 70 0 1 {name=l59 lab=pt2}
 C {lab_pin.sym} 4380 100 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4360 260 0 0 {name=Mpcn2 L=16 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 260 0 0 {name=Mpcn2 L=16 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4380 230 0 1 {name=l61 lab=pc2}
 C {lab_pin.sym} 4340 260 0 0 {name=l62 lab=nb}
 C {lab_pin.sym} 4380 290 0 1 {name=l63 lab=vss}
