@@ -6,7 +6,7 @@ set mirror_model pfet_01v8_lvt; set mirror_w 270; set mirror_l 1;  set mirror_nf
 set tail_model nfet_01v8;       set tail_w 60;    set tail_l 1;    set tail_nf 15
 set unit_model pfet_01v8_lvt;   set unit_w 40;    set unit_l 2;    set unit_nf 2
 set pcas_model pfet_01v8_lvt;   set pcas_w 32;    set pcas_l 0.5;  set pcas_nf 2
-set sink_model nfet_01v8;       set sink_w 6;     set sink_l 16;   set sink_nf 1
+set sink_model nfet_01v8;       set sink_w 6;     set sink_l 16;   set sink_nf 2
 set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1
 set shift_model nfet_01v8_lvt;  set shift_w 1;    set shift_l 1
 set shift_source_model pfet_01v8_lvt; set shift_source_w 32; set shift_source_l 2; set shift_source_nf 2
@@ -229,9 +229,16 @@ lassign [halve $ncas_w $ncas_nf] ncas_half_f ncas_half_n
 set mirror_f [expr {double($mirror_w) / $mirror_nf}]
 set pair_f [expr {double($pair_w) / $pair_nf}]
 set tail_f [expr {double($tail_w) / $tail_nf}]
-if {$unit_nf % 2 || $sink_nf != 1} {
-    error "the unit needs an even finger count and the sink one finger"
+set sink_f [expr {double($sink_w) / $sink_nf}]
+if {$unit_nf % 2 || $sink_nf % 2} {
+    error "the unit and the sink need even finger counts"
 }
+
+# Sink fingers stand side by side, each turned on its own. Neighbours are spaced so
+# that their inner gate pads land on each other, 0.275 from both diffusions.
+set sink_pitch [expr {$sink_f + 0.55}]
+set sink_span [expr {$sink_nf * $sink_pitch - 0.55}]
+set sink_half_span [expr {$sink_nf / 2 * $sink_pitch - 0.55}]
 
 # Slot widths from the widest device in each column. The x device's cascodes stand
 # apart from their dummies by split_gap between columns.
@@ -240,15 +247,16 @@ set pitch_c [expr {$pcas_l + 0.29}]
 set pitch_n [expr {$ncas_l + 0.29}]
 set split_gap 1.0
 set full_w [expr {max($unit_nf * $pitch_u, 2 * $pcas_nf * $pitch_c + $split_gap, 2 * $ncas_nf * $pitch_n + $split_gap) + 0.29}]
-set full_w [expr {max($full_w, $sink_w + 0.78) + 1.2}]
+set full_w [expr {max($full_w, $sink_span + 0.78) + 1.2}]
 set half_w [expr {max($unit_nf / 2 * $pitch_u, 2 * $pcas_half_n * $pitch_c, 2 * $ncas_half_n * $pitch_n) + 0.29}]
-set half_w [expr {max($half_w + $pitch_u, $sink_w / 2.0 + 0.78) + 1.2}]
+set half_w [expr {max($half_w + $pitch_u, $sink_half_span + 0.78) + 1.2}]
 
 # Vertical plan, from the sinks up
 set track 0.5
 set y_sink_low 0.5
 set y_sink [expr {$y_sink_low + ($sink_l + 0.29) / 2}]
 set y_sink_high [expr {$y_sink + ($sink_l + 0.29) / 2}]
+set y_drain [expr {$y_sink_high + 0.1}]
 set y_ptap_low [expr {$y_sink_high + 0.7}]
 set y_nu1 [expr {$y_ptap_low + 0.7}]
 set y_q [expr {$y_nu1 + $track}]
@@ -452,7 +460,7 @@ foreach slot $slots xs $centres {
         foreach role $roles j [lsearch -all $roles *] {
             set net [dict get $nets [dict get {SRC down OUT out DUMP ndump} $role]]
             if {$net eq [dict get $nets down]} {
-                column_to $cascode $j bottom $y_sink_high 0
+                column_to $cascode $j bottom $y_drain 0
                 lappend downs [column $cascode $j]
                 if {$kind eq "x"} { via1 [column $cascode $j] $y_q }
                 if {$half} { via1 [column $cascode $j] $y_nu1 }
@@ -463,19 +471,25 @@ foreach slot $slots xs $centres {
         gate_parts $cascode top $gates $parts band
     }
 
-    # NMOS sinks, turned so that their long gates run up the column
-    set w [expr {$half ? $sink_w / 2.0 : double($sink_w)}]
-    mos $sink_model $w $sink_l 1 $xs $y_sink 1 1 90
-    set reach [expr {$w / 2 + 0.39}]
-    if {[llength $downs]} {
-        hwire m1 $y_sink_high [expr {min([tcl::mathfunc::min {*}$downs] - 0.115, $xs - $w / 2)}] \
-            [expr {max([tcl::mathfunc::max {*}$downs] + 0.115, $xs + $w / 2)}] 0.115
+    # NMOS sinks, turned so that their long gates run up the column. The drain bar
+    # runs 0.1 above the drain contacts, where it clears the ends of the shared pads.
+    set fingers [expr {$half ? $sink_nf / 2 : $sink_nf}]
+    set span [expr {$half ? $sink_half_span : $sink_span}]
+    set sink_left [grid [expr {$xs - $span / 2}]]
+    set sink_right [expr {$sink_left + $span}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set x [expr {$sink_left + $sink_f / 2 + $k * $sink_pitch}]
+        mos $sink_model $sink_f $sink_l 1 $x $y_sink 1 1 90
+        via1 $x $y_sink_low h h
     }
-    via1 $xs $y_sink_low h h
+    if {[llength $downs]} {
+        hwire m1 $y_drain [expr {min([tcl::mathfunc::min {*}$downs] - 0.115, $sink_left)}] \
+            [expr {max([tcl::mathfunc::max {*}$downs] + 0.115, $sink_right)}] 0.115
+    }
     if {$dummy} {
-        rect m1 [expr {$xs - $reach}] [expr {$y_sink_low - 0.115}] [expr {$xs + $reach}] [expr {$y_sink_high + 0.115}]
+        rect m1 [expr {$sink_left - 0.39}] [expr {$y_sink_low - 0.115}] [expr {$sink_right + 0.39}] [expr {$y_sink_high + 0.115}]
     } else {
-        lappend sink_pads [list [expr {$xs - $w / 2 - 0.275}] [expr {$xs + $w / 2 + 0.275}]]
+        lappend sink_pads [list [expr {$sink_left - 0.275}] [expr {$sink_right + 0.275}]]
     }
     if {$kind eq "x"} { lappend x_slots $xs }
     if {$half} { lappend half_slots $xs }
