@@ -1,11 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had no part in it and got
-only the requirements and the plan. A second reading of the plan against the
-specification added cases 11 to 14. Each row gives the failing case as it was shown, its
-severity, the fix and the bench or run that covers it, and where it stands in the
-schematic run of 2026-12-24 (``signoff run signoff/ikabb.toml``).
+The design was reviewed three times by reviewers who had no part in it. The plan was
+reviewed before any circuit work, with only the requirements and the plan to hand. The
+first cut was read as netlists and measured figures after it landed. The revised design
+(new bias, pair cascodes, steered slices, wide resistors) was given, with the
+specification, to one more reviewer who worked concrete cases by calculation and by
+simulation on a clone. Each row gives the failing case as it was shown, its severity, the
+fix, the bench or run that covers it, and where it stands. "Now" figures are from
+``signoff run signoff/ikabb.toml`` on 2026-12-24, with the extracted core in every bench
+and the other cells from their schematics.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -22,49 +29,49 @@ schematic run of 2026-12-24 (``signoff run signoff/ikabb.toml``).
      - blocks noise
      - Low-impedance stage 1 with C1 = 3 C2, long strong-inversion x devices, each source budgeted.
      - ``noise`` at 27 and 85 C, with each block's share printed
-     - Met. 49.7 uV at 27 C, 56.2 uV at 85 C, after the sink units went to L = 16 and stage 1 to 0.8 of the planned impedance.
+     - Met. 50.6 uV at 27 C, 57.5 uV at 85 C.
    * - 2
      - Range ratio 3.61 to 3.75 with Cw = C/4, from the conveyor delay.
      - blocks range ratio
      - Wide capacitors set on the typical bench.
      - ``ac`` at every code and corner
-     - Met. The wide segments came out near 0.25 of the narrow ones, ratio 3.978 to 4.009.
+     - Met. 3.96 to 4.03.
    * - 3
      - An off unit starved at its cascode loads gp with a triode device and moves the follower with the code.
      - costs range ratio and margin
      - Units steered to the rails, so every gp device stays saturated.
      - ``ac`` per code, ``loop`` at codes 0 and 3
-     - Fixed. Corners move under 0.5 % between codes, margins differ under 0.5 deg.
+     - Fixed, and the steering reworked after finding 13.
    * - 4
      - Floating range switches cut off at ss_cold, on-resistance of kohms.
      - costs thd and corner
      - Transmission gates under 300 ohm at ss_cold, planned.
-     - ``tgate_ron`` at ss_cold, project row ``switch_ron``
-     - Fixed otherwise. The gate of nfet_01v8_lvt and pfet_01v8 measured 12.6 kohm at ss_cold from body effect; a native nfet_03v3_nvt gives 260 ohm.
+     - ``switch_ron`` at every corner, project row ``switch_ron``
+     - Fixed otherwise. A native nfet_03v3_nvt, now W = 20, reads 186 ohm at worst over the locked corners and 246 ohm at ss, 1.62 V, 85 C.
    * - 5
      - Breaking the loop at fb leaves the Sallen-Key path closed, so the margin misreads.
      - misreports margin
      - Probe between xo and x, margin at the highest unity crossing.
-     - ``loop``; figures code tested on a loop with a notch
-     - Fixed. 76.9 to 86.0 deg.
+     - ``loop``; figures code tested on a loop with a notch and on loops past 180 deg
+     - Fixed. 58.2 deg at worst.
    * - 6
      - Wide stopband floor near 14 MHz from the follower error.
      - costs attenuation
      - C1 = 3 C2, fast followers, an output pole as fallback.
      - ``ac`` at every corner
-     - Met without the fallback. 52.8 dB worst at ff_hot.
+     - Met without the fallback. 47.3 dB at worst, ss_cold_low_rc.
    * - 7
      - Stage 2 node swing at full scale leaves the pair's input range at ss_cold.
      - costs full-scale linearity
      - x2 current halved by the z2 ratio, RL equal to stage 1's R1 + R2.
-     - ``function`` (full scale at 140 kHz); tone near the corner listed
-     - Open in part. Full scale at 140 kHz holds within 0.44 dB at every corner; the tone near 0.9 of the corner is on the pending list.
+     - ``function``, ``fullscale`` near 0.9 of the corner in both ranges
+     - Met. Full-scale gain within 0.13 dB of small signal at every corner.
    * - 8
      - Corner centring leaves little room at the slow-hot and fast-cold crossings.
      - crossings at the edge
      - Centre from the typical transistor run.
-     - ``make crossings``
-     - Crossings run (doc/crossings.md). The RC extremes hold, but hot at 1.62 V the gain steps reach 7.2 dB, which is listed.
+     - ``make crossings``; lock's two RC extremes
+     - Superseded by finding 11 and 17. Centred between ss_cold_low_rc and ff_hot_high_rc.
    * - 9
      - The floating bottom plate of each switched grounded segment is not in the schematic.
      - costs range ratio
@@ -75,29 +82,180 @@ schematic run of 2026-12-24 (``signoff run signoff/ikabb.toml``).
      - Grounded parasitic at stage 2's b lowers Q by 2 Q^2 Cb/C.
      - costs ripple and ratio
      - At most 30 fF at b besides C2.
-     - ``ac`` ripple and ratio
-     - Held. b carries the y gate, 10 fF of estimated wiring and 5.5 fF of switch.
-   * - 11
-     - Low RC at -40 C gives the highest narrow corner and, with a 2 % high ratio, a wide corner above 3.64 MHz; no locked corner runs it.
+     - ``ac`` ripple and ratio; project row ``b_node_load``
+     - Held. The switch puts 7.9 fF on b in the wide range; R2's substrate capacitance is about 18 fF more.
+
+A second reading of the plan against the specification added four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - P1
+     - Low RC at -40 C gives the highest narrow corner, and no locked corner then ran it.
      - crossing at the edge
-     - Centre near 657 kHz and 2.63 MHz within 1 %; crossings at low RC -40 C and high RC 85 C.
-     - ``ac`` at tt; ``make crossings``
-     - Centred at 659 to 662 kHz and 2.629 to 2.639 MHz. Low RC at -40 C gives 900 kHz and 3.57 MHz, high RC at 85 C 497 kHz and 1.99 MHz, all inside.
-   * - 12
+     - Run the RC extremes.
+     - the lock's ss_cold_low_rc and ff_hot_high_rc
+     - Closed by finding 11.
+   * - P2
      - No bench drives out to 600 mVpp, so a z2 that clips at two thirds of full scale passes.
      - hides clipping
      - Function tone at full scale; repeat near 0.9 of the corner in both ranges.
-     - ``function``
-     - Fixed at 140 kHz (37.5 mV in, 600 mVpp out). The tone near the corner is on the pending list.
-   * - 13
+     - ``function``, ``fullscale``
+     - Fixed. ``fullscale`` runs both ranges at every corner.
+   * - P3
      - A THD bench in the narrow range alone can pass while the wide range misses.
      - hides a miss
      - Run thd in both ranges and report both.
      - ``thd`` prints both ranges under thd_dbc
-     - Fixed in the bench. The row itself misses at ff_hot, -41.5 dBc, and is pending.
-   * - 14
+     - Fixed. The wide range is the worse one at every corner but ss_cold.
+   * - P4
      - A switched-out floating Cs with its bottom plate on b loads b with its plate parasitic and drops the wide Q.
      - costs wide ripple and ratio
-     - Bottom plate on a, switch at b, its capacitance counted in b's budget, plate parasitics modelled.
+     - Bottom plate on a, switch at b, its capacitance counted in b's budget.
      - ``bank_values``, ``ac``
-     - Fixed. b sees 5.5 fF in the wide range.
+     - Fixed. b sees 7.9 fF in the wide range.
+
+Second round, after the first cut
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 11
+     - The lock's slow and fast corners were not the corner frequency's extremes. At ff, 1.62 V, 85 C, high RC the first cut gave 251 kHz, steps of 7.52 dB and -31.7 dBc; at ss, 1.98 V, -40 C, low RC, 915 kHz.
+     - hid corner, step and THD failures
+     - Lock adds ss_cold_low_rc and ff_hot_high_rc.
+     - every row at five corners
+     - Met at all five. Narrow 496.0 to 904.6 kHz, wide 1982 to 3602 kHz, steps 6.005 to 6.021 dB, THD -47.2 dBc at worst.
+   * - 12
+     - PMOS units at 0.35 V of overdrive under a cascode biased from a lone diode left the cascode 0.19 V hot at 1.62 V.
+     - broke gain step and THD
+     - Tracking cascode bias, units at 0.17 V of Vdsat, headroom table.
+     - ``headroom``, project row ``headroom`` (0.05 V)
+     - Met. 0.068 V at worst, on z2's PMOS stack at ss_cold_low_rc.
+   * - 13
+     - An off slice's dumps pulled pu and nu below z1 while its cascodes stayed biased, so it conducted to and from z1: 1.35 dB lost at code 0.
+     - broke gain step
+     - Off slices switch their z-side cascode gates to the rails and steer through dump cascodes at the same bias.
+     - ``ac`` at every corner; ``make crossings``; the crossing rows of signoff/hot_low_supply.toml
+     - Fixed. Steps 6.005 to 6.021 dB at the locked corners and 6.008 to 6.018 dB hot at 1.62 V.
+   * - 14
+     - At full scale and 1.62 V, out's trough left z2's NMOS cascodes 0.06 V, and no row saw it.
+     - cost full-scale linearity
+     - z2's overdrives from the headroom table; a full-scale bench.
+     - ``fullscale`` (row on its gain), ``headroom``
+     - Fixed. z2's sinks have no cascode and keep 0.196 V at worst. Full-scale THD is recorded, not a row: -39 to -42 dBc near the narrow corner and -34 to -37 dBc near the wide one at ff_hot_high_rc.
+   * - 15
+     - The plan's THD levers did not move THD at ff_hot; the z2 copy added 3 dB.
+     - left THD open
+     - Measure first by node, one change at a time.
+     - node split runs (doc/failures.md), ``thd`` at every corner
+     - Met. The split found x1's follower error and the z2 copy; pair cascodes and long CCII2 devices closed them.
+   * - 16
+     - 50 dB of loop gain by length would lower the mirror pole; lower unit overdrive leaves M4 without room.
+     - risked margin and ratio
+     - Gain from cascodes, M3 and M4 wide, Cc and Rz retuned.
+     - ``loop`` at every corner, loop gain printed at 140 and 560 kHz
+     - Met. 58.2 deg at worst; loop gain 38 to 47 dB at 140 kHz in CCII1.
+   * - 17
+     - The corner moved 2.5 % (narrow) and 3.4 % (wide) with process and supply, on top of the passives' 1.80:1.
+     - left no room at the extremes
+     - Find the cause, bring it under 1 %, centre, widen short resistors.
+     - ``ac`` at every corner; corner under mismatch
+     - Fixed. The cause was the kit's poly width following the transistor corner; wide resistors cut it to about 1 %, and both ranges are centred.
+   * - 18
+     - Out's DC offset was in no budget.
+     - cost full-scale room
+     - Offset in the headroom table; PMOS copies sized for DC matching; offset recorded under mismatch.
+     - ``headroom``, ``fullscale``
+     - Recorded. See the review of the revised design, finding R2.
+   * - 19
+     - CI printed signoff's failures but not the project's own pending rows.
+     - hid open work
+     - CI prints signoff/pending whole.
+     - every CI log
+     - Fixed.
+
+Review of the revised design
+----------------------------
+
+The reviewer ran the benches on a clone of the design before its core was drawn again,
+and worked the offset and code-change cases with decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - R1
+     - Gain step under mismatch: 5.76 dB at ss_cold and ss_cold_low_rc with the locked seed, 6.335 dB with another seed. The W = 20, L = 1 units matched to 1.86 % in gm at ss_cold.
+     - broke gain step under mismatch
+     - Units at four times the gate area, same W/L.
+     - ``gain_step_mismatch`` at all five corners
+     - Fixed. Units 40 / 2; steps 5.960 to 6.180 dB over 20 samples at every corner, sigma 0.031 to 0.047 dB.
+   * - R2
+     - Offset at out under mismatch: sigma 44 mV at ss_cold, and a sample at +74 mV left z2's cascodes 0.04 V at the full-scale crest.
+     - cost margin
+     - Larger units; offset recorded under mismatch.
+     - ``fullscale`` and ``headroom`` with samples
+     - Partly fixed. With the larger units and the split slice's sinks equal to the others, the offset is recorded in doc/conveyors.md.
+   * - R3
+     - A gain change from code 0 to 3 at ss_cold kicked pc from 0.66 to 1.00 V and out by 141 mV for 5.9 us.
+     - outside the specification, whose gain pins are static
+     - About 10 pF of MOS gate on pc and on nc.
+     - own code-step deck
+     - Fixed in part. pc now moves 48 mV and recovers in 0.3 us; out still rings with the filter's own step response.
+   * - R4
+     - The layout core drew the old schematic and failed LVS.
+     - broke the core's configuration
+     - Redraw.
+     - signoff/ccii1_core.toml
+     - Fixed. DRC clean, LVS match.
+   * - R5
+     - Figures given for review were taken from different runs: noise 58.6 uV at 85 C, margin 58.3 deg, THD -48.3 dBc.
+     - misreported
+     - Every figure names its run.
+     - this table, README, doc/conveyors.md
+     - Fixed.
+   * - R6
+     - Wide-range ripple 0.76 dB at tt and 1.67 dB at ff_hot against the 0.7 dB stretch target; CCII2 crosses at 25 to 57 MHz.
+     - stretch row missed
+     - Faster CCII2, or a lower stage 2 Q in the wide range.
+     - ``ac`` ripple
+     - Open, listed. 1.76 dB at ff_hot.
+   * - R7
+     - The phase margin folded a loop past 180 deg back to a positive margin.
+     - latent misreport
+     - Margin from the phase unwrapped from low frequency.
+     - tests of loops at 60, -20 and -120 deg
+     - Fixed.
+   * - R8
+     - The pending list and the crossing notes still described the first cut.
+     - misreported
+     - Update them.
+     - signoff/pending, doc/crossings.md
+     - Fixed.
+
+The reviewer also checked the operating points at 24 combinations of process, RC, supply
+and temperature, the off slices at every code, start-up with gp, vcg, pc and nc forced to
+the wrong rail, the pair cascodes at the y and x peaks, the stage 2 sinks at out's trough,
+the switches in the wide range and eight more crossings, and found them sound.
