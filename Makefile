@@ -12,6 +12,10 @@ all: netlists typical
 
 netlists: $(NETLISTS)
 
+# the core's schematic is typed out by its script
+xschem/ccii1_core.sch: xschem/ccii1_core.py xschem/schematic.py
+	cd xschem && python3 ccii1_core.py
+
 # xschem comments out the top cell's .subckt lines, so they are restored here for plain ngspice runs
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

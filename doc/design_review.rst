@@ -29,13 +29,13 @@ Review of the plan
      - blocks noise
      - Low-impedance stage 1 with C1 = 3 C2, long strong-inversion x devices, each source budgeted.
      - ``noise`` at 27 and 85 C, with each block's share printed
-     - Met. 50.6 uV at 27 C, 57.5 uV at 85 C.
+     - Met. 50.6 uV at 27 C, 57.6 uV at 85 C.
    * - 2
      - Range ratio 3.61 to 3.75 with Cw = C/4, from the conveyor delay.
      - blocks range ratio
      - Wide capacitors set on the typical bench.
      - ``ac`` at every code and corner
-     - Met. 3.96 to 4.03.
+     - Met. 3.975 to 4.047.
    * - 3
      - An off unit starved at its cascode loads gp with a triode device and moves the follower with the code.
      - costs range ratio and margin
@@ -59,7 +59,7 @@ Review of the plan
      - costs attenuation
      - C1 = 3 C2, fast followers, an output pole as fallback.
      - ``ac`` at every corner
-     - Met without the fallback. 47.3 dB at worst, ss_cold_low_rc.
+     - Met without the fallback. 47.2 dB at worst, ss_cold_low_rc.
    * - 7
      - Stage 2 node swing at full scale leaves the pair's input range at ss_cold.
      - costs full-scale linearity
@@ -140,25 +140,25 @@ Second round, after the first cut
      - hid corner, step and THD failures
      - Lock adds ss_cold_low_rc and ff_hot_high_rc.
      - every row at five corners
-     - Met at all five. Narrow 496.0 to 904.6 kHz, wide 1982 to 3602 kHz, steps 6.005 to 6.021 dB, THD -47.2 dBc at worst.
+     - Met at all five. Narrow 494.5 to 902.1 kHz, wide 1982 to 3602 kHz, steps 6.005 to 6.019 dB, THD -47.3 dBc at worst.
    * - 12
      - PMOS units at 0.35 V of overdrive under a cascode biased from a lone diode left the cascode 0.19 V hot at 1.62 V.
      - broke gain step and THD
      - Tracking cascode bias, units at 0.17 V of Vdsat, headroom table.
      - ``headroom``, project row ``headroom`` (0.05 V)
-     - Met. 0.068 V at worst, on z2's PMOS stack at ss_cold_low_rc.
+     - Met. 0.065 V at worst, on z2's PMOS stack at ss_cold_low_rc, and 0.063 V under mismatch (project row ``headroom_mismatch``).
    * - 13
      - An off slice's dumps pulled pu and nu below z1 while its cascodes stayed biased, so it conducted to and from z1: 1.35 dB lost at code 0.
      - broke gain step
      - Off slices switch their z-side cascode gates to the rails and steer through dump cascodes at the same bias.
      - ``ac`` at every corner; ``make crossings``; the crossing rows of signoff/hot_low_supply.toml
-     - Fixed. Steps 6.005 to 6.021 dB at the locked corners and 6.008 to 6.018 dB hot at 1.62 V.
+     - Fixed. Steps 6.005 to 6.019 dB at the locked corners and 6.008 to 6.018 dB hot at 1.62 V.
    * - 14
      - At full scale and 1.62 V, out's trough left z2's NMOS cascodes 0.06 V, and no row saw it.
      - cost full-scale linearity
      - z2's overdrives from the headroom table; a full-scale bench.
      - ``fullscale`` (row on its gain), ``headroom``
-     - Fixed. z2's sinks have no cascode and keep 0.196 V at worst. Full-scale THD is recorded, not a row: -39 to -42 dBc near the narrow corner and -34 to -37 dBc near the wide one at ff_hot_high_rc.
+     - Fixed. z2's sinks have no cascode and keep 0.210 V at worst. Full-scale THD is recorded, not a row: -39 to -44 dBc near the narrow corner and -34 to -39 dBc near the wide one at ff_hot_high_rc under 20 mismatch samples.
    * - 15
      - The plan's THD levers did not move THD at ff_hot; the z2 copy added 3 dB.
      - left THD open
@@ -170,7 +170,7 @@ Second round, after the first cut
      - risked margin and ratio
      - Gain from cascodes, M3 and M4 wide, Cc and Rz retuned.
      - ``loop`` at every corner, loop gain printed at 140 and 560 kHz
-     - Met. 58.2 deg at worst; loop gain 38 to 47 dB at 140 kHz in CCII1.
+     - Met. 58.2 deg at worst; CCII1's loop gain 42 to 53 dB at 140 kHz.
    * - 17
      - The corner moved 2.5 % (narrow) and 3.4 % (wide) with process and supply, on top of the passives' 1.80:1.
      - left no room at the extremes
@@ -182,7 +182,7 @@ Second round, after the first cut
      - cost full-scale room
      - Offset in the headroom table; PMOS copies sized for DC matching; offset recorded under mismatch.
      - ``headroom``, ``fullscale``
-     - Recorded. See the review of the revised design, finding R2.
+     - Recorded, 41 mV at worst at ff_hot_high_rc and 51 mV at ss_cold over 20 samples, with z2's room held by ``headroom_mismatch``.
    * - 19
      - CI printed signoff's failures but not the project's own pending rows.
      - hid open work
@@ -211,13 +211,13 @@ and worked the offset and code-change cases with decks of its own.
      - broke gain step under mismatch
      - Units at four times the gate area, same W/L.
      - ``gain_step_mismatch`` at all five corners
-     - Fixed. Units 40 / 2; steps 5.960 to 6.180 dB over 20 samples at every corner, sigma 0.031 to 0.047 dB.
+     - Fixed. Units 40 / 2; steps 5.852 to 6.190 dB over 20 samples at every corner, sigma 0.042 to 0.063 dB.
    * - R2
      - Offset at out under mismatch: sigma 44 mV at ss_cold, and a sample at +74 mV left z2's cascodes 0.04 V at the full-scale crest.
      - cost margin
      - Larger units; offset recorded under mismatch.
      - ``fullscale`` and ``headroom`` with samples
-     - Partly fixed. With the larger units and the split slice's sinks equal to the others, the offset is recorded in doc/conveyors.md.
+     - Fixed in part. With the larger units and the split slice's sinks equal to the others, the offset reaches 41 mV at ff_hot_high_rc and 51 mV at ss_cold; z2 keeps 0.063 V, held by the row ``headroom_mismatch``; full-scale THD under mismatch is recorded in doc/conveyors.md.
    * - R3
      - A gain change from code 0 to 3 at ss_cold kicked pc from 0.66 to 1.00 V and out by 141 mV for 5.9 us.
      - outside the specification, whose gain pins are static
@@ -241,7 +241,7 @@ and worked the offset and code-change cases with decks of its own.
      - stretch row missed
      - Faster CCII2, or a lower stage 2 Q in the wide range.
      - ``ac`` ripple
-     - Open, listed. 1.76 dB at ff_hot.
+     - Open, listed. 1.74 dB at ff_hot.
    * - R7
      - The phase margin folded a loop past 180 deg back to a positive margin.
      - latent misreport

@@ -22,9 +22,10 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
 T {PMOS reference} 480 -200 0 0 0.2 0.2 {}
-T {A copy of the PMOS unit as a diode, fed by a
-copy of the sink unit, so pb mirrors 10 uA into
-the NMOS cascode bias and the tail bias.} 480 -170 0 0 0.2 0.2 {}
+T {A W=32 L=2 PMOS diode fed by a copy of the sink
+unit, so pb mirrors 10 uA into the NMOS cascode
+bias, the stage 2 sink bias, the Widlar source and
+the core's level shift.} 480 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Mpb L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 30 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} 540 0 0 0 {name=l6 lab=pb}
@@ -36,10 +37,10 @@ C {lab_pin.sym} 540 200 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 580 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 580 200 0 1 {name=l12 lab=vss}
 T {PMOS cascode bias} 1040 -200 0 0 0.2 0.2 {}
-T {Mpcb is a copy of the cascode as a diode. Mpca,
-a quarter of the unit's W/L with its gate on pc,
+T {Mpcb is a copy of CCII1's cascode as a diode. Mpca,
+about a sixth of the unit's W/L with its gate on pc,
 runs in triode and holds its drain where the unit's
-Vdsat plus a margin puts it, at every corner.} 1040 -170 0 0 0.2 0.2 {}
+Vdsat plus about 0.09 V puts it, at every corner.} 1040 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -40 0 0 {name=Mpca L=2 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 -10 0 1 {name=l13 lab=pt}
 C {lab_pin.sym} 1100 -40 0 0 {name=l14 lab=pc}
@@ -57,8 +58,9 @@ C {lab_pin.sym} 1140 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1140 260 0 1 {name=l24 lab=vss}
 T {NMOS cascode bias} 1600 -200 0 0 0.2 0.2 {}
 T {The same arrangement for the sinks: Mncb copies
-the NMOS cascode as a diode, Mnca is a quarter of
-the sink unit's W/L in triode.} 1600 -170 0 0 0.2 0.2 {}
+the NMOS cascode as a diode, Mnca is about 0.4 of
+the sink unit's W/L in triode, for q at the sinks'
+Vdsat plus about 0.1 V.} 1600 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -40 0 0 {name=Mncp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 -10 0 1 {name=l25 lab=nc}
 C {lab_pin.sym} 1660 -40 0 0 {name=l26 lab=pb}
@@ -131,8 +133,8 @@ C {lab_pin.sym} 3780 200 0 0 {name=l50 lab=nb2}
 C {lab_pin.sym} 3820 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 3820 200 0 1 {name=l52 lab=vss}
 T {stage 2 PMOS cascode bias} 4280 -200 0 0 0.2 0.2 {}
-T {The same stack for pc2, with a copy of the long
-stage 2 cascode, whose higher output resistance
+T {The same stack for pc2, with copies of CCII2's
+long unit and cascode, whose output resistance
 keeps the z2 copy linear while out swings.} 4280 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4360 -40 0 0 {name=Mpca2 L=2 W=6.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4380 -10 0 1 {name=l53 lab=pt2}

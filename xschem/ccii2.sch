@@ -14,10 +14,8 @@ C {iopin.sym} -640 0 0 0 {name=p7 lab=nb2}
 C {iopin.sym} -640 80 0 0 {name=p9 lab=pc2}
 C {iopin.sym} -640 120 0 0 {name=p10 lab=tb}
 T {mirror load} -80 -240 0 0 0.2 0.2 {}
-T {Ten PMOS units at the output units' current
-density, so gp sits where the x device carries
-exactly its sink current and the pair has no
-systematic offset.} -80 -210 0 0 0.2 0.2 {}
+T {W=90 L=1 at 100 uA a side, so M4 keeps
+room above gp at ff, 85 C while gp swings.} -80 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=90 nf=15 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=d2}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d2}
@@ -29,8 +27,9 @@ C {lab_pin.sym} 260 0 0 0 {name=l6 lab=d2}
 C {lab_pin.sym} 300 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l8 lab=vdd}
 T {input pair} -80 110 0 0 0.2 0.2 {}
-T {The ccii1 pair device, here at 100 uA a side.
-lvt for headroom below the pair at ss, -40 C.} -80 140 0 0 0.2 0.2 {}
+T {W=40 L=0.5 at 100 uA a side. lvt for headroom
+below the pair at ss, -40 C. Small, because y is
+stage 2's b node, which must carry little.} -80 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M2 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=d2}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=fb}
@@ -50,7 +49,7 @@ C {lab_pin.sym} 120 620 0 0 {name=l18 lab=tb}
 C {lab_pin.sym} 160 650 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 160 620 0 1 {name=l20 lab=vss}
 T {compensation} 720 -240 0 0 0.2 0.2 {}
-T {Cc, about 1.3 pF, makes gp the dominant pole
+T {Cc, about 1.8 pF, makes gp the dominant pole
 of the follower loop. Rz, about 450 ohm, puts
 a zero near the x node and mirror poles.} 720 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -61,10 +60,10 @@ C {lab_pin.sym} 800 130 0 1 {name=l23 lab=cz}
 C {lab_pin.sym} 800 190 0 1 {name=l24 lab=gp}
 C {lab_pin.sym} 780 160 0 0 {name=l25 lab=vss}
 T {x source units} 1320 -240 0 0 0.2 0.2 {}
-T {The x device and every z copy use this PMOS
-unit, so copies match. lvt because pfet_01v8
-needs 1.3 V of Vsg at ss, -40 C, which leaves
-the pair no headroom.} 1320 -210 0 0 0.2 0.2 {}
+T {Two units of W=48 L=2 at 10 uA, the unit of
+every z2 copy. L=2 keeps out's swing from moving
+the copies' current; CCII2's lower unity crossing
+tolerates the longer gate. lvt for the pair's room.} 1320 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mo0 L=2 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l26 lab=p}
 C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=gp}
@@ -76,19 +75,17 @@ C {lab_pin.sym} 1660 0 0 0 {name=l31 lab=gp}
 C {lab_pin.sym} 1700 -30 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 1700 0 0 1 {name=l33 lab=vdd}
 T {x cascodes} 1680 270 0 0 0.2 0.2 {}
-T {Wide and short for a low Vdsat, at the
-density of the z cascodes, W=8 L=0.5 a unit.} 1680 300 0 0 0.2 0.2 {}
+T {W=64 L=1 a unit, biased from pc2: long for the
+z2 copies' output resistance, wide for a 0.1 V Vdsat.} 1680 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=Mpc L=1 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l34 lab=xo}
 C {lab_pin.sym} 1380 300 0 0 {name=l35 lab=pc2}
 C {lab_pin.sym} 1420 270 0 1 {name=l36 lab=p}
 C {lab_pin.sym} 1420 300 0 1 {name=l37 lab=vdd}
 T {x sink units} 1320 560 0 0 0.2 0.2 {}
-T {Long and in strong inversion, Vov about 0.35 V,
-so the noise current, copied to z like signal,
-stays low. Flicker noise was the largest input
-noise source at L=2. W=8 rather than 4 leaves
-the z2 copies room down to 0.5 V at out.} 1320 590 0 0 0.2 0.2 {}
+T {W=8 L=8 on nb2, with no cascode: out swings down
+to 0.51 V at 1.62 V, and 0.3 V of Vdsat leaves the
+z2 copies room there with out's offset.} 1320 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 760 0 0 {name=Ms0 L=8 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 730 0 1 {name=l42 lab=xo}
 C {lab_pin.sym} 1380 760 0 0 {name=l43 lab=nb2}

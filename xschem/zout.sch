@@ -11,15 +11,14 @@ C {iopin.sym} -1200 -80 0 0 {name=p4 lab=pc2}
 C {iopin.sym} -1200 -40 0 0 {name=p5 lab=nb2}
 C {iopin.sym} -1200 40 0 0 {name=p7 lab=z}
 T {source units} -700 -40 0 0 0.2 0.2 {}
-T {The PMOS unit of the x device,
-W=4 L=1 at 10 uA.} -700 -10 0 0 0.2 0.2 {}
+T {The PMOS unit of CCII2's x device,
+W=48 L=2 at 10 uA.} -700 -10 0 0 0.2 0.2 {}
 T {cascodes} -700 150 0 0 0.2 0.2 {}
-T {The on-path cascodes (W=8 L=0.5 PMOS,
-W=4 L=0.5 NMOS) run at the unit current
-density of the x cascodes.} -700 180 0 0 0.2 0.2 {}
+T {PMOS cascodes W=64 L=1 on pc2, as on the
+x device. The sinks have no cascode.} -700 180 0 0 0.2 0.2 {}
 T {sink units} -700 460 0 0 0.2 0.2 {}
-T {The NMOS unit of the x device,
-W=8 L=16 at 10 uA.} -700 490 0 0 0.2 0.2 {}
+T {The NMOS unit of CCII2's x device,
+W=8 L=8 at 10 uA, straight onto out.} -700 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mp0 L=2 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=pu0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gp}

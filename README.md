@@ -13,40 +13,58 @@ res_high_po load that forms the ADC input.
            vcm                                   vcm                         vocm
             |                                     |                            |
 in --1k-- [ stage1: R1 R2 R3, C1 C2 banks ]  z1  [ stage2: R1 R2, C1 = C2 ]  z2  RL 6.4k
-(mixer)   [ ccii1 + gain_array (8 units)  ]----->[ ccii2 + zout (8 units) ]---+--- out --> ADC
+(mixer)   [ ccii1_core: CCII1 + 8 slices  ]----->[ ccii2 + zout (8 units) ]---+--- out --> ADC
                  ^ en1..en3                              ^
 gain[1:0], range-+---- ctrl (sky130_fd_sc_hd) -----------+---- narrow -> four capacitor banks
 iref (10 uA) --------- bias -------------------------> both conveyors and the unit arrays
 ```
 
-## Results at the typical corner
+CCII1 and its gain array form one drawn cell, `ccii1_core`, whose layout is a Magic
+script with the unit mirrors in one common-centroid row. Every channel bench simulates
+its extraction. doc/conveyors.md describes the conveyors and the bias, and
+doc/ccii1_core_layout.png shows the drawn core.
 
-Every figure below is from the schematic (xschem leaf cells with junction areas and
-estimated wire loads, SPICE levels above them), from `signoff run signoff/ikabb.toml` at
-tt (1.8 V, 27 C) on 2026-12-24. The worst corner is given where it is the binding one.
+## Results
 
-| Figure | Specification | tt | Worst corner |
-|---|---|---|---|
-| Gain step, every step and range | 6.0 +/- 0.3 dB | 6.003 to 6.016 dB | 5.830 to 6.178 dB, 20 mismatch samples |
-| -3 dB corner, narrow | 490 to 910 kHz | 659 to 662 kHz | 536 kHz ss_cold, 829 kHz ff_hot |
-| -3 dB corner, wide | 1.96 to 3.64 MHz | 2.629 to 2.639 MHz | 2.133 MHz ss_cold, 3.322 MHz ff_hot |
-| Range ratio | 3.8 to 4.2 | 3.986 to 3.989 | 3.978 ss_cold |
-| Attenuation at 3.5 MHz, narrow | 40 dB or more | 63.5 dB | 56.1 dB ff_hot |
-| Attenuation at 14 MHz, wide | 40 dB or more | 57.8 dB | 52.8 dB ff_hot |
-| THD, 300 mVpp at a fifth of the corner, 0 dB | -46 dBc or less | -47.1 dBc | -41.5 dBc ff_hot, not met |
-| Input noise, 1 kHz to 700 kHz, 18 dB, narrow | 60 uVrms or less | 49.7 uV (27 C) | 56.2 uV at 85 C |
-| Supply current, 18 dB, wide | 2.2 mA or less | 0.75 mA | |
-| Follower phase margin, both conveyors | 55 deg or more | 78.2 deg | 76.9 deg ss_cold |
-| Full-scale tone beside a blocker, 18 dB | gain within 1 dB | 0.27 dB | 0.44 dB ff_hot |
-| Passband ripple (stretch) | 0.7 dB or less | 0.40 dB | 0.76 dB ff_hot |
-| Floating range switch, 0.8 to 1.2 V | 300 ohm or less | | 260 ohm ss_cold |
+Every figure below is from `signoff run signoff/ikabb.toml` on 2026-12-24: the channel
+with the extracted core (`ccii1_core`, capacitance only) and every other cell from its
+schematic, with junction areas and estimated wire loads. Mismatch rows use 20 samples with
+the fixed seed.
 
-What is still open, with its reason, is listed in `signoff/pending`, which the sign-off
-run prints. That list holds the THD row at ff_hot, the behavioural model, the control
-logic's bench and flow, the drawn core, the planted faults and the datasheet. It also
-holds a failure that the locked corners do not see: hot at 1.62 V the gain steps reach
-7.2 dB, because the PMOS cascodes run out of headroom (doc/crossings.md, from
-`make crossings`).
+| Figure | Specification | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|---|
+| Gain step (dB) | 6.0 +/- 0.3 | 6.012 to 6.018 | 6.005 to 6.017 | 6.015 to 6.019 | 6.013 to 6.019 | 6.008 to 6.017 |
+| Gain step under mismatch (dB) | 6.0 +/- 0.3 | 5.887 to 6.153 | 5.853 to 6.186 | 5.907 to 6.134 | 5.852 to 6.190 | 5.907 to 6.131 |
+| -3 dB corner, narrow (kHz) | 490 to 910 | 658 to 660 | 531 to 534 | 838 to 839 | 901 to 902 | 494.5 to 497 |
+| -3 dB corner, wide (kHz) | 1960 to 3640 | 2633 to 2649 | 2111 to 2127 | 3372 to 3390 | 3585 to 3602 | 1982 to 1999 |
+| Range ratio | 3.8 to 4.2 | 4.001 to 4.020 | 3.975 to 3.988 | 4.024 to 4.047 | 3.978 to 3.998 | 4.008 to 4.027 |
+| Attenuation at 3.5 MHz, narrow (dB) | 40 or more | 61.8 | 67.1 | 54.8 | 52.6 | 67.3 |
+| Attenuation at 14 MHz, wide (dB) | 40 or more | 52.5 | 56.0 | 48.0 | 47.2 | 55.6 |
+| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -50.9 | -53.8 | -47.3 | -52.5 | -48.7 |
+| Follower phase margin (deg) | 55 or more | 64.7 | 58.2 | 65.5 | 63.3 | 65.0 |
+| Full-scale tone beside a blocker, 18 dB (dB) | within 1 | 0.15 | 0.10 | 0.29 | 0.42 | 0.00 |
+| Passband ripple, stretch (dB) | 0.7 or less | 1.04 | 0.59 | 1.74 | 1.12 | 0.93 |
+
+Input noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 50.6 uVrms at 27 C and
+57.6 uVrms at 85 C (tt, limit 60 uV). Supply current at 18 dB in the wide range is 0.84 mA
+at tt (limit 2.2 mA). The project's own rows hold the floating range switch under 300 ohm
+(186 ohm at worst), the smallest Vds less Vdsat of any signal device at 0.05 V (0.065 V at
+worst, and 0.063 V under 20 mismatch samples at ss_cold and ff_hot_high_rc), the
+full-scale gain near 0.9 of the corner within 1 dB (0.13 dB at worst) and the switched-out
+segment's load on stage 2's b under 30 fF (7.9 fF).
+
+The drawn core passes `signoff run signoff/ccii1_core.toml`: zero DRC errors, an LVS
+match, and a current step at z of 5.93 to 6.11 dB for each code under 20 mismatch
+samples at all five corners. `signoff run signoff/hot_low_supply.toml` keeps the crossings
+at 1.62 V and 85 C that broke the first cut: steps 6.008 to 6.018 dB, narrow corner 500 to
+848 kHz, THD -47.6 dBc at worst and the floating switch at 246 ohm.
+
+What is still open, with its reason, is listed in `signoff/pending`, which CI prints
+whole. It holds the behavioural model with its agreement row, the control logic's bench,
+reset test and flow, the last two planted faults, the datasheet, and the two stretch rows
+that are missed (ripple up to 1.74 dB, THD -47.3 dBc against -55 dBc). Only
+`SIGNOFF PASS` is signed off, so the channel's configuration stays `SIGNOFF OPEN` until
+those parts are built.
 
 ## Using it
 
@@ -58,22 +76,27 @@ pending list.
 
 ```
 make            # netlists from the xschem cells, then every bench once at tt
+make layout     # the drawn core's GDS from its Magic script
 make test       # unit tests of the figures code, then signoff run on each configuration
 make crossings  # the shortest benches at the crossings of the specified ranges, outside CI
 ```
 
-`.ci/run` installs what the project uses and runs `make test`. While designing, one bench
-runs at one corner with `signoff sim signoff/ikabb.toml BENCH --corner tt`.
+`.ci/run` installs what the project uses and runs `make test`. The configurations are
+`signoff/ikabb.toml` (the channel, on the locked limits), `signoff/ccii1_core.toml` (the
+drawn core alone) and `signoff/hot_low_supply.toml` (the mended crossings). While
+designing, one bench runs at one corner with `signoff sim signoff/ikabb.toml BENCH
+--corner tt`, and `--schematic` runs the core's schematic in place of its extraction.
 
 ## Layout of the project
 
 | Folder | What it holds |
 |---|---|
-| xschem/ | leaf cells: bias, ccii1, ccii2, gain_array, zout and the four capacitor banks |
+| xschem/ | leaf cells: bias, ccii1_core (typed out by ccii1_core.py), ccii2, zout and the four capacitor banks |
+| layout/ | ccii1_core.tcl, the Magic script that draws the core |
 | spice/ | hand-written levels: stage1, stage2, ctrl (kit cells) and the top ikabb |
 | rtl/ | ctrl.sv, the same decode as spice/ctrl.spice |
 | benches/ | plain ngspice decks, one for each figure group, and the bench board |
 | ikabb/ | the figures code that the benches' post scripts run |
-| tests/ | unit tests of the figures code |
-| signoff/ | the configuration, the cells and benches it shares with the crossing runs (channel/, crossings/), the copied locked limits and the pending list |
+| tests/ | unit tests of the figures code, their inputs in cases/, and the planted faults in faults/ |
+| signoff/ | the configurations, the cells and benches they share (channel/), the crossing runs (crossings/), the copied locked limits and the pending list |
 | doc/ | design notes, the design review table and the failures met |

@@ -86,24 +86,37 @@ renumbers them. The project row holds the smallest at 0.05 V.
 | Stack | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
 | x1 PMOS (unit and cascode) | 0.109 | 0.092 | 0.118 | 0.095 | 0.104 |
-| x1 NMOS | 0.202 | 0.225 | 0.097 | 0.237 | 0.094 |
-| z1 PMOS | 0.108 | 0.091 | 0.117 | 0.094 | 0.106 |
-| z1 NMOS | 0.205 | 0.225 | 0.096 | 0.237 | 0.103 |
-| x1 pair | 0.115 | 0.111 | 0.109 | 0.108 | 0.116 |
-| z2 PMOS | 0.080 | 0.076 | 0.077 | 0.068 | 0.087 |
-| z2 NMOS | 0.333 | 0.293 | 0.382 | 0.483 | 0.196 |
-| x2 mirror | 0.324 | 0.588 | 0.072 | 0.556 | 0.115 |
+| x1 NMOS | 0.202 | 0.219 | 0.098 | 0.231 | 0.094 |
+| z1 PMOS | 0.108 | 0.091 | 0.117 | 0.095 | 0.107 |
+| z1 NMOS | 0.203 | 0.219 | 0.095 | 0.230 | 0.102 |
+| x1 pair | 0.115 | 0.111 | 0.109 | 0.107 | 0.116 |
+| z2 PMOS | 0.077 | 0.073 | 0.075 | 0.065 | 0.084 |
+| z2 NMOS | 0.349 | 0.316 | 0.393 | 0.501 | 0.210 |
+| x2 mirror | 0.329 | 0.594 | 0.077 | 0.563 | 0.119 |
 
-All figures are in volts.
+All figures are in volts. Under 20 mismatch samples the smallest margin is 0.063 V at
+ff_hot_high_rc and 0.065 V at ss_cold, both on z2's PMOS stack, which a project row
+holds at 0.05 V too.
+
+## Offset and full scale
+
+out's DC offset against vocm is 0.6 to 5.0 mV at code 3 without mismatch. Under 20
+mismatch samples it reaches 41 mV at ff_hot_high_rc and 51 mV at ss_cold, mostly from the
+DC match of the eight gain slices' PMOS units and NMOS sinks, which stage 2 passes and z2
+multiplies by four. A 600 mVpp tone near 0.9 of the corner at 18 dB keeps its gain within
+0.14 dB of the small-signal gain in every sample. Its THD, which no row holds, is -39 to
+-44 dBc near the narrow corner and -34 to -39 dBc near the wide one at ff_hot_high_rc, and
+-43 to -49 and -36 to -40 dBc at ss_cold. Stage 2 then runs at 59 % modulation, as stage 1
+does at the THD row's 300 mVpp, with less loop gain near its own corner.
 
 ## Stability and linearity
 
 Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. The worst
 phase margin is 58.2 deg, in CCII1 at ss_cold, where the crossing is 71 MHz. At ff_hot it
-is 38 MHz. Extraction first cost 10 deg, mostly from diffusion on the x device's drain
+is 38 MHz. CCII1's loop gain at 140 kHz is 42 to 53 dB over the corners and codes. Extraction first cost 10 deg, mostly from diffusion on the x device's drain
 node p, which the layout now keeps on inner columns.
 
-THD at 300 mVpp in is -47.2 dBc at worst (ff_hot, wide range) and -50.9 dBc at tt. Split
+THD at 300 mVpp in is -47.3 dBc at worst (ff_hot, wide range) and -50.9 dBc at tt. Split
 by node, the second harmonic at ff_hot sits in x1's current, which is the follower error
 at a 59 % modulated class-A output. The stretch target of -55 dBc is met at ss_cold and
 ss_cold_low_rc only.
@@ -119,14 +132,15 @@ both ranges between ss_cold_low_rc and ff_hot_high_rc.
 
 | Range | Lowest (ff_hot_high_rc) | Highest (ss_cold_low_rc) | Limits | Sigma under mismatch |
 |---|---|---|---|---|
-| Narrow | 496.0 kHz | 904.6 kHz | 490 to 910 kHz | 0.35 % at ff_hot_high_rc |
-| Wide | 1982 kHz | 3602 kHz | 1960 to 3640 kHz | 0.35 % at ff_hot_high_rc |
+| Narrow | 494.5 kHz | 902.1 kHz | 490 to 910 kHz | 0.05 to 0.08 % |
+| Wide | 1982 kHz | 3602 kHz | 1960 to 3640 kHz | 0.06 to 0.10 % |
 
-Room is therefore about 1.2 % at the narrow low end, 0.6 % at its high end, 1.1 % in the
-wide range at both ends, which is 2 to 3 sigma of the corner's mismatch.
+The room left is 0.9 % at both ends of the narrow range and 1.0 to 1.1 % in the wide
+range, more than ten sigma of the corner's mismatch (20 samples at each corner, the wide
+resistors having cut it from about 0.7 %).
 
 ## Noise
 
-Input noise is 50.6 uVrms at 27 C and 57.5 uVrms at 85 C against 60 uV. The shares at
-85 C are the stage 1 resistors 33.0 uV, x1's output units 24.0, the gain array 23.0, x1's
-sinks 21.7, stage 2 18.2, the pair and mirror 16.8 and the bias 2.7.
+Input noise is 50.6 uVrms at 27 C and 57.6 uVrms at 85 C against 60 uV. The shares at
+85 C are the stage 1 resistors 33.1 uV, x1's output units 24.1, the gain array 22.9, x1's
+sinks 21.4, stage 2 18.4, the pair and mirror 16.9 and the bias 2.7.

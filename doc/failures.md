@@ -141,9 +141,29 @@ tail needed Cc = 80 um for 60 deg and gave -47.0 dBc.
 
 ## Phase margin of 44 deg on the extracted core
 
-Extraction added 134 fF to gp, 152 fF to the mirror node and 310 fF beside Cc, and the
-margin fell from 59 to 44 deg at ss_cold. Cc went from 60 to 70 um a side with the Widlar
-tail.
+The first extraction of the core left CCII1 with 44 deg at ss_cold against 59 deg on its
+schematic, with the same gm, gds and gate capacitance in every device. The x device's
+drain node p carried 167 um2 of diffusion against 60 um2 in the schematic, because the
+unused halves of the x slots' cascodes were tied to p and Magic wrote the whole net's
+diffusion once more on one of them. The layout now ties every dummy to its rail and puts
+p, q and the pair's drains on inner columns. With Cc at 70 um a side and the Widlar tail,
+the extracted core gives 58.2 deg.
+
+## Gain step of 5.76 dB under mismatch
+
+With W = 20, L = 1 units the step under mismatch read 5.76 dB at ss_cold with the locked
+seed and 6.34 dB with another seed, a sigma of 0.09 to 0.11 dB, because the units matched
+to 1.9 % in gm when cold. The units are now 40 / 2, four times the gate area at the same
+W/L, and the sigma is 0.04 to 0.06 dB. The longer units load gp more, which the retuned
+compensation absorbs.
+
+## 14 mV of offset from one split slice
+
+Slice 1 is drawn in two halves to centre it in the array, and each half drew its NMOS
+sink as one 3 um device where every other slot had one 6 um device. LVS merged them, but
+the narrow devices carried about 6 % more current, and out moved by 14 mV whenever en1 was
+on. The sink unit is now two 3 um fingers in the schematic and in every slot of the
+layout, and the offset at tt is 1.8 mV.
 
 ## Rz too short to draw
 
