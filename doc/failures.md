@@ -1,8 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-the schematic at tt unless a corner is named, from `signoff sim` and `signoff run` of
-signoff/ikabb.toml on 2026-12-24.
+`signoff sim` and `signoff run` of signoff/ikabb.toml on 2026-12-24, at tt unless a corner
+is named. They are from the schematic up to the entry on the extracted core's phase
+margin, and from the channel with the extracted core from there on.
 
 ## Input noise of 102 uV at 18 dB
 
