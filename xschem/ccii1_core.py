@@ -33,15 +33,15 @@ PORTS = ["vdd", "vss", "y", "fb", "xo", "gp", "z", "nb", "nc", "pc", "pb", "tb",
 
 def conveyor(sheet):
     sheet.text(-80, -240, "mirror load")
-    sheet.text(-80, -210, "Nine unit widths for each 10 uA, so M4 keeps its\n"
-                          "saturation above gp at ff, 85 C while gp swings\n"
-                          "with a full-scale x current.")
+    sheet.text(-80, -210, "W/L 270 at 150 uA, so M4 keeps its saturation\n"
+                          "above gp at ff, 85 C while gp swings with a\n"
+                          "full-scale x current.")
     sheet.mos(0, 0, "M3", PMOS, **MIRROR, drain="d2", gate="d2", source="vdd", body="vdd")
     sheet.mos(280, 0, "M4", PMOS, **MIRROR, drain="gp", gate="d2", source="vdd", body="vdd")
     sheet.text(-80, 110, "pair cascodes")
     sheet.text(-80, 140, "Their gates ride on the tail node through Mls, so\n"
                          "the pair keeps about 0.15 V across it whatever y\n"
-                         "does, and the gain at gp rises by 7 dB.")
+                         "does, and the follower's loop gain rises by 5 to 8 dB.")
     sheet.mos(0, 200, "M2c", NMOS_LVT, **PAIR, drain="d2", gate="vcg", source="d1", body="vss")
     sheet.mos(280, 200, "M1c", NMOS_LVT, **PAIR, drain="gp", gate="vcg", source="g1", body="vss")
     sheet.mos(560, 200, "Mlp", PMOS, **UNIT_BIAS, drain="vcg", gate="pb", source="vdd", body="vdd")
@@ -56,7 +56,7 @@ def conveyor(sheet):
     sheet.text(-80, 690, "Thirty copies of the tb diode at equal density.")
     sheet.mos(140, 860, "Mt", NMOS, **TAIL, drain="s", gate="tb", source="vss", body="vss")
     sheet.text(720, -240, "compensation")
-    sheet.text(720, -210, "Cc makes gp the dominant pole. Rz, about 200 ohm,\n"
+    sheet.text(720, -210, "Cc makes gp the dominant pole. Rz, about 260 ohm,\n"
                           "puts a zero near the unity crossing. More Rz lifts\n"
                           "the loop gain above the zero and the crossing with it.")
     sheet.mim(800, 0, "Cc", CC_SIDE, CC_SIDE, "cz", "vdd")
