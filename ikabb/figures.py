@@ -91,7 +91,9 @@ def ac(folder):
             lines += [(f"f3db_{span}_khz", corner / 1e3), (f"atten_{span}_db", reference - stop),
                       ("ripple_db", measure.ripple(freq, gain, corner)), (f"gain_{span}_c{code}_db", reference)]
     for span in RANGES:
-        lines += [("step_db", gains[span, code + 1] - gains[span, code]) for code in range(3)]
+        for code in range(3):
+            step = gains[span, code + 1] - gains[span, code]
+            lines += [("step_db", step), (f"step_{span}_c{code}{code + 1}_db", step)]
     lines += [("range_ratio", f3["wide", code] / f3["narrow", code]) for code in CODES]
     return lines
 

@@ -27,10 +27,26 @@ def test_ac_figures_from_analytic_responses(tmp_path):
     for name, value in lines:
         values.setdefault(name, []).append(value)
     assert values["step_db"] == pytest.approx([20 * np.log10(2)] * 6, abs=1e-3)
+    assert values["step_narrow_c01_db"] == pytest.approx([20 * np.log10(2)], abs=1e-3)
+    assert values["step_wide_c23_db"] == pytest.approx([20 * np.log10(2)], abs=1e-3)
     assert values["f3db_narrow_khz"] == pytest.approx([700] * 4, rel=3e-3)
     assert values["f3db_wide_khz"] == pytest.approx([2800] * 4, rel=3e-3)
     assert values["range_ratio"] == pytest.approx([4.0] * 4, rel=3e-3)
     assert values["atten_narrow_db"] == pytest.approx([10 * np.log10(1 + 5 ** 4)] * 4, abs=0.05)
+
+
+def test_ac_names_each_step_by_range_and_codes(tmp_path):
+    freq = np.logspace(3, np.log10(30e6), 1001)
+    # unequal gains per code, so a step assigned to the wrong codes or range shows
+    gains = {0: [1.0, 2.0, 3.0, 8.0], 1: [1.0, 4.0, 5.0, 6.0]}
+    for index, f0 in enumerate((0.7e6, 2.8e6)):
+        for code in range(4):
+            write_response(tmp_path / f"ac_r{index}_c{code}.dat", freq, biquad(freq, f0, 1 / np.sqrt(2), gains[index][code]))
+    values = dict(figures.ac(tmp_path))
+    assert values["step_narrow_c01_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-3)
+    assert values["step_narrow_c23_db"] == pytest.approx(20 * np.log10(8.0 / 3.0), abs=1e-3)
+    assert values["step_wide_c01_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-3)
+    assert values["step_wide_c12_db"] == pytest.approx(20 * np.log10(5.0 / 4.0), abs=1e-3)
 
 
 def test_ac_fails_on_a_missing_file(tmp_path):

@@ -69,7 +69,7 @@ def x_device(sheet):
     sheet.text(x0, -210, "Four PMOS units, W/L 20 for 0.17 V of Vdsat at\n"
                          "ff, 85 C, so the unit and its cascode fit between\n"
                          "1.62 V and x at 1.15 V. 80 um2 of gate each holds\n"
-                         "the gain step's sigma near 0.04 dB at ss_cold.")
+                         "the first gain step's sigma under 0.09 dB.")
     for k in range(4):
         sheet.mos(x0 + 80 + 280 * k, 0, f"Mo{k}", PMOS, **UNIT_P, drain="p", gate="gp", source="vdd", body="vdd")
     sheet.text(x0, 230, "x cascodes")

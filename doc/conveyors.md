@@ -18,7 +18,7 @@ common-centroid row.
 
 | Device | Type | W / L (um) | Current | Why |
 |---|---|---|---|---|
-| PMOS unit (x: 4, slices: 8) | pfet_01v8_lvt | 40 / 2, nf 2 | 10 uA | W/L 20 gives 0.17 V of Vdsat at ff, 85 C; 80 um2 of gate gives a step sigma near 0.04 dB |
+| PMOS unit (x: 4, slices: 8) | pfet_01v8_lvt | 40 / 2, nf 2 | 10 uA | W/L 20 gives 0.17 V of Vdsat at ff, 85 C; 80 um2 of gate holds the first step's sigma under 0.09 dB |
 | PMOS cascode (x: 4, slices: 8 to z, 8 to dump) | pfet_01v8_lvt | 32 / 0.5 | 10 uA | about 0.1 V of Vdsat, short for a high pole at p |
 | NMOS sink (x: 4, slices: 8) | nfet_01v8 | 6 / 16, nf 2 | 10 uA | 0.5 V of Vdsat, so its thermal noise current is low |
 | NMOS cascode | nfet_01v8_lvt | 8 / 0.5 | 10 uA | lvt keeps nc 0.3 V under a 1.62 V supply |
