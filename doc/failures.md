@@ -155,7 +155,7 @@ the extracted core gives 58.2 deg.
 With W = 20, L = 1 units the step under mismatch read 5.76 dB at ss_cold with the locked
 seed and 6.34 dB with another seed, a sigma of 0.09 to 0.11 dB, because the units matched
 to 1.9 % in gm when cold. The units are now 40 / 2, four times the gate area at the same
-W/L, and the sigma is 0.04 to 0.06 dB. The longer units load gp more, which the retuned
+W/L, and the sigma over all six steps is 0.04 to 0.06 dB. The longer units load gp more, which the retuned
 compensation absorbs.
 
 ## 14 mV of offset from one split slice
