@@ -58,7 +58,10 @@ The drawn core passes `signoff run signoff/ccii1_core.toml`: zero DRC errors, an
 match, and a current step at z of 5.93 to 6.11 dB for each code under 20 mismatch
 samples at all five corners. `signoff run signoff/hot_low_supply.toml` keeps the crossings
 at 1.62 V and 85 C that broke the first cut: steps 6.008 to 6.018 dB, narrow corner 500 to
-848 kHz, THD -47.6 dBc at worst and the floating switch at 246 ohm.
+848 kHz, THD -47.6 dBc at worst and the floating switch at 246 ohm. Two planted faults,
+each a patch applied to a copy, are caught: the core instance's en2 pins swapped in
+spice/stage1.spice (by the channel's gain step row) and one slice's cascode gates drawn on
+the wrong enable tracks (by the core's LVS).
 
 What is still open, with its reason, is listed in `signoff/pending`, which CI prints
 whole. It holds the behavioural model with its agreement row, the control logic's bench,
@@ -70,7 +73,8 @@ those parts are built.
 ## Using it
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice,
-xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the tests.
+xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the
+tests.
 `signoff` judges what the project builds. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
