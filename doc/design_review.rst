@@ -211,7 +211,7 @@ and worked the offset and code-change cases with decks of its own.
      - broke gain step under mismatch
      - Units at four times the gate area, same W/L.
      - ``gain_step_mismatch`` at all five corners
-     - Fixed. Units 40 / 2; steps 5.852 to 6.190 dB over 20 samples at every corner. The first step, one unit to two, spreads most, with a sigma of 0.087 dB at ss_cold_low_rc, which the row ``gain_step_sigma`` holds under 0.1 dB.
+     - Fixed. Units 40 / 2; steps 5.852 to 6.190 dB over 20 samples at every corner. The first step, one unit to two, spreads most, with a sigma of 0.090 dB at ss_cold_low_rc, which the row ``gain_step_sigma`` holds under 0.1 dB.
    * - R2
      - Offset at out under mismatch: sigma 44 mV at ss_cold, and a sample at +74 mV left z2's cascodes 0.04 V at the full-scale crest.
      - cost margin

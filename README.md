@@ -35,7 +35,7 @@ the fixed seed.
 |---|---|---|---|---|---|---|
 | Gain step (dB) | 6.0 +/- 0.3 | 6.012 to 6.018 | 6.005 to 6.017 | 6.015 to 6.019 | 6.013 to 6.019 | 6.008 to 6.017 |
 | Gain step under mismatch (dB) | 6.0 +/- 0.3 | 5.887 to 6.153 | 5.853 to 6.186 | 5.907 to 6.134 | 5.852 to 6.190 | 5.907 to 6.131 |
-| Sigma of the first step under mismatch (dB) | (project row, 0.1 or less) | 0.069 | 0.086 | 0.059 | 0.088 | 0.058 |
+| Sigma of the first step under mismatch (dB) | (project row, 0.1 or less) | 0.071 | 0.089 | 0.060 | 0.090 | 0.060 |
 | -3 dB corner, narrow (kHz) | 490 to 910 | 658 to 660 | 531 to 534 | 838 to 839 | 901 to 902 | 494.5 to 497 |
 | -3 dB corner, wide (kHz) | 1960 to 3640 | 2633 to 2649 | 2111 to 2127 | 3372 to 3390 | 3585 to 3602 | 1982 to 1999 |
 | Range ratio | 3.8 to 4.2 | 4.001 to 4.020 | 3.975 to 3.988 | 4.024 to 4.047 | 3.978 to 3.998 | 4.008 to 4.027 |
