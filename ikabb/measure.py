@@ -71,13 +71,19 @@ def phase_margin(freq, loop):
     return 180.0 + float(angle), unity
 
 
-def _periods(time, signal, frequency, periods):
+def _window_start(time, signal, frequency, periods):
+    """Start of the last whole periods of a checked record."""
     _checked(time, signal)
     span = periods / frequency
     if time[-1] - time[0] < span * 0.999:
         raise MeasureError("the record is shorter than the analysis window")
+    return time[-1] - span
+
+
+def _periods(time, signal, frequency, periods):
+    start = _window_start(time, signal, frequency, periods)
     points = 64 * periods * 16
-    grid = np.linspace(time[-1] - span, time[-1], points, endpoint=False)
+    grid = np.linspace(start, time[-1], points, endpoint=False)
     return np.interp(grid, time, signal), grid
 
 
@@ -106,11 +112,8 @@ def mean(time, signal, frequency, periods=4):
 
 def least(time, signal, frequency, periods=4):
     """Smallest value of a record over its last whole periods, from the simulated points."""
-    _checked(time, signal)
-    span = periods / frequency
-    if time[-1] - time[0] < span * 0.999:
-        raise MeasureError("the record is shorter than the analysis window")
-    return float(signal[time >= time[-1] - span].min())
+    start = _window_start(time, signal, frequency, periods)
+    return float(signal[time >= start].min())
 
 
 def headroom(time, vds, vdsat, frequency, periods=4):

@@ -67,8 +67,9 @@ What is still open, with its reason, is listed in `signoff/pending`, which CI pr
 whole. It holds the behavioural model with its agreement row, the control logic's bench,
 reset test and flow, the last two planted faults, the datasheet, and the two stretch rows
 that are missed (ripple up to 1.74 dB, THD -47.3 dBc against -55 dBc). Only
-`SIGNOFF PASS` is signed off, so the channel's configuration stays `SIGNOFF OPEN` until
-those parts are built.
+`SIGNOFF PASS` is signed off, so the channel's configuration, which CI runs last, ends
+`SIGNOFF OPEN` until those parts are built, while the core's and the crossings'
+configurations end `SIGNOFF PASS`.
 
 ## Using it
 
