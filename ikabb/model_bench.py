@@ -1,0 +1,348 @@
+"""Block simulations that give the model its values, and the model bench and sweep that use them."""
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from ikabb import model
+from ikabb.model import CODES, CORNER_HZ, RANGES, Bank, Channel, Conveyor, ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "benches" / "model"
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+# Netlist values
+def number(word):
+    match = re.fullmatch(r"(?i)([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", word)
+    if not match:
+        raise ModelError(f"'{word}' is not a number")
+    return float(match[1]) * SCALES[(match[2] or "").lower()] if match[2] else float(match[1])
+
+
+def netlist_lines(path):
+    """Element lines of a SPICE file by subcircuit ('' for the top level), with continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line or line[0] == "*":
+            continue
+        if line[0] == "+" and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, inside = {"": {}}, ""
+    for line in lines:
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = words[1].lower()
+            found[inside] = {}
+        elif first == ".ends":
+            inside = ""
+        elif first[0] != ".":
+            found[inside][first] = words[1:]
+    return found
+
+
+def element(elements, name, nodes):
+    """The words of one element, whose first nodes must be the ones given."""
+    words = elements.get(name)
+    if words is None:
+        raise ModelError(f"the netlist has no {name}")
+    if [word.lower() for word in words[:len(nodes)]] != list(nodes):
+        raise ModelError(f"{name} is on {' '.join(words[:len(nodes)])}, and the model expects {' '.join(nodes)}")
+    return words[len(nodes):]
+
+
+# resistors of the channel: the model's name, the subcircuit, the instance and its two ends
+RESISTORS = {"s1_r1": ("stage1", "xr1", ("in", "a")), "s1_r2": ("stage1", "xr2", ("x", "a")),
+             "s1_r3": ("stage1", "xr3", ("b", "vcm")), "s2_r1": ("stage2", "xr1", ("a", "x")),
+             "s2_r2": ("stage2", "xr2", ("b", "vcm")), "rl": ("channel", "xrl", ("out", "vocm"))}
+WIRES = {"s1_cwx": ("stage1", "cwx", ("x", "vss")), "s1_cwb": ("stage1", "cwb", ("b", "vss")),
+         "s2_cwx": ("stage2", "cwx", ("x", "vss")), "s2_cwb": ("stage2", "cwb", ("b", "vss")),
+         "cwz1": ("channel", "cwz1", ("z1", "vss")), "cwout": ("channel", "cwout", ("out", "vss")),
+         "rsource": ("", "rsource", ("source", "in")), "cpin": ("", "cpin", ("in", "0")),
+         "rvcm": ("", "rvcm", ("vcm_source", "vcm")), "rvocm": ("", "rvocm", ("vocm_source", "vocm")),
+         "radc": ("", "radc", ("out", "adc")), "cadc": ("", "cadc", ("adc", "0"))}
+
+
+def circuit_values(root=ROOT):
+    """The resistors' kit devices and the wire loads and board values, read from the channel's netlists."""
+    elements = {}
+    for name in ("spice/stage1.spice", "spice/stage2.spice", "spice/ikabb.spice", "benches/board.inc"):
+        for subckt, lines in netlist_lines(Path(root) / name).items():
+            elements.setdefault(subckt, {}).update(lines)
+    resistors = {}
+    for key, (subckt, name, nodes) in RESISTORS.items():
+        words = element(elements.get(subckt, {}), name, (*nodes, "vss"))
+        device = words[0]
+        length = next((word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("l=")), None)
+        if not device.lower().startswith("sky130_fd_pr__res_") or length is None:
+            raise ModelError(f"{subckt} {name} is not a kit resistor with a length")
+        resistors[key] = (device, length)
+    wires = {key: number(element(elements.get(subckt, {}), name, nodes)[0]) for key, (subckt, name, nodes) in WIRES.items()}
+    return resistors, wires
+
+
+def resistor_deck(resistors):
+    """A deck that reads each resistor's value and substrate capacitance at 1 MHz."""
+    lines = ["ikabb model block: the filter resistors' values and substrate capacitance, typed out by ikabb.model_bench"]
+    for key, (device, length) in resistors.items():
+        lines += [f"xd_{key} d_{key} e_{key} 0 {device} L={length}",
+                  f"vd_{key} d_{key} 0 dc 1.0 ac 1",
+                  f"ve_{key} e_{key} 0 dc 1.0 ac 0",
+                  f"xc_{key} c_{key} c_{key} 0 {device} L={length}",
+                  f"vc_{key} c_{key} 0 dc 1.0 ac 1"]
+    names = " ".join(f"i(ve_{key}) i(vc_{key})" for key in resistors)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "ac lin 1 1meg 1meg",
+              f"wrdata resistors.dat {names}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Records
+def read_record(path, names):
+    """Complex vectors of an ngspice wrdata file written with wr_vecnames, by name, with the frequency."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    expected = ["frequency"] + [name for name in names for _ in (0, 1)]
+    if not lines or [word.lower() for word in lines[0]] != expected:
+        raise ModelError(f"{path.name} does not hold frequency and the complex {', '.join(names)}")
+    try:
+        rows = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path.name} has a line that is not numeric") from None
+    if len(rows) == 0 or rows.ndim != 2 or rows.shape[1] != len(expected) or not np.all(np.isfinite(rows)):
+        raise ModelError(f"{path.name} holds no rows, short rows or non-finite values")
+    record = {"frequency": rows[:, 0]}
+    for index, name in enumerate(names):
+        record[name] = rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]
+    return record
+
+
+def at(record, name, frequency):
+    """A complex vector interpolated at one frequency on a log axis."""
+    freq = record["frequency"]
+    if not freq[0] <= frequency <= freq[-1]:
+        raise ModelError(f"{frequency:g} Hz is outside the record")
+    x = np.log(freq)
+    value = record[name]
+    return complex(np.interp(np.log(frequency), x, value.real), np.interp(np.log(frequency), x, value.imag))
+
+
+# Parameters from the blocks
+LOW_HZ = 10e3
+PORT_NAMES = ("v(x)", "i(vx)", "i(vy)", "i(vz)")
+
+
+def conveyor(folder, stem, codes):
+    """A conveyor's values in each range from its three runs: y driven, x driven through its resistor, z driven.
+
+    vx carries the current from the resistor into x, so the current that leaves x is -i(vx).
+    """
+    runs = {code: {port: read_record(folder / f"{stem}_{port}{suffix}.dat", PORT_NAMES) for port in ("y", "drive", "z")}
+            for code, suffix in codes.items()}
+    found = {}
+    for span in RANGES:
+        frequency = CORNER_HZ[span]
+        omega = 2 * np.pi * frequency
+        first = runs[next(iter(codes))]
+        zx = at(first["drive"], "v(x)", frequency) / at(first["drive"], "i(vx)", frequency)
+        follower = at(first["y"], "v(x)", frequency) - zx * at(first["y"], "i(vx)", frequency)
+        cy = -at(first["y"], "i(vy)", frequency).imag / omega
+        inner = {}
+        for point in (LOW_HZ, frequency):
+            copied = -at(first["drive"], "i(vz)", point) / at(first["drive"], "i(vx)", point)
+            inner[point] = (at(first["y"], "i(vz)", point) / copied + at(first["y"], "i(vx)", point)) / at(first["y"], "v(x)", point)
+        alpha, tau, gz, cz = {}, {}, {}, {}
+        for code, run in runs.items():
+            low = -at(run["drive"], "i(vz)", LOW_HZ) / at(run["drive"], "i(vx)", LOW_HZ)
+            high = -at(run["drive"], "i(vz)", frequency) / at(run["drive"], "i(vx)", frequency)
+            alpha[code] = low.real
+            tau[code] = (high / low).imag / omega
+            admittance = -at(run["z"], "i(vz)", frequency)
+            gz[code], cz[code] = admittance.real, admittance.imag / omega
+        if zx.real <= 0 or not 0.9 < abs(follower) < 1.1 or min(alpha.values()) <= 0:
+            raise ModelError(f"{stem}: x resistance {zx:.3g}, follower gain {follower:.4g} or alpha {alpha} is not a conveyor's")
+        found[span] = Conveyor(abs(follower), zx.real, zx.imag / omega, inner[LOW_HZ].real, inner[frequency].imag / omega, cy, alpha, tau, gz, cz)
+    return found
+
+
+BANK_NAMES = ("i(va1n)", "i(va1w)", "i(va3n)", "i(va3w)", "i(va2n)", "i(va2w)", "i(va4n)", "i(va4w)",
+              "i(vb2n)", "i(vb2w)", "i(vb4n)", "i(vb4w)", "i(vb2bn)", "i(vb2bw)", "i(vb4bn)", "i(vb4bw)")
+
+
+def banks(folder):
+    """Each bank as a series RC between its plates, with its plate loads, read at its range's corner."""
+    record = read_record(folder / "banks.dat", BANK_NAMES)
+    found = {}
+    for span, tag in zip(RANGES, "nw"):
+        frequency = CORNER_HZ[span]
+        omega = 2 * np.pi * frequency
+
+        def series(admittance):
+            impedance = 1 / admittance
+            if impedance.imag >= 0:
+                raise ModelError(f"a bank is not capacitive in the {span} range")
+            return dict(c=-1 / (omega * impedance.imag), rs=impedance.real)
+
+        def load(name):
+            return at(record, name, frequency).imag / omega
+
+        found[span] = {
+            "s1c1": Bank(**series(at(record, f"i(va1{tag})", frequency))),
+            "s2c1": Bank(**series(at(record, f"i(va3{tag})", frequency))),
+            "s1c2": Bank(**series(at(record, f"i(vb2{tag})", frequency)),
+                         ca=(at(record, f"i(va2{tag})", frequency) - at(record, f"i(vb2{tag})", frequency)).imag / omega,
+                         cb=load(f"i(vb2b{tag})")),
+            "s2c2": Bank(**series(at(record, f"i(vb4{tag})", frequency)),
+                         ca=(at(record, f"i(va4{tag})", frequency) - at(record, f"i(vb4{tag})", frequency)).imag / omega,
+                         cb=load(f"i(vb4b{tag})")),
+        }
+    return found
+
+
+def resistors(folder, keys):
+    names = [name for key in keys for name in (f"i(ve_{key})", f"i(vc_{key})")]
+    record = read_record(folder / "resistors.dat", names)
+    omega = 2 * np.pi * record["frequency"][0]
+    found = {}
+    for key in keys:
+        conductance = record[f"i(ve_{key})"][0].real
+        substrate = -record[f"i(vc_{key})"][0].imag / omega
+        if conductance <= 0 or substrate < 0:
+            raise ModelError(f"resistor {key} reads {conductance:g} S and {substrate:g} F")
+        found[key] = (1 / conductance, substrate)
+    return found
+
+
+# Running the decks
+ERROR_LINE = re.compile(r"(?im)^.*\b(error|singular matrix|timestep too small|no such vector)\b.*$")
+
+
+def compose(path, header, netlist):
+    """A deck from benches/model with the corner's header and the cells in front, its includes made absolute."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    title, *body = path.read_text().splitlines()
+
+    def absolute(match):
+        return f"{match[1]} {(path.parent / match[2]).resolve()}"
+
+    body = [re.sub(r"(?i)^(\.include)\s+['\"]?([^'\"\s]+)['\"]?", absolute, line) for line in body]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in the folder with ngspice, and fail on any error it reports."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    problems = ERROR_LINE.findall(done.stdout + done.stderr)
+    if done.returncode != 0 or problems:
+        raise ModelError(f"ngspice failed on {deck.name} (exit {done.returncode}): {problems[:1]}; see {log}")
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise ModelError(f"${missing.args[0]} is not set; the bench runs under signoff") from None
+
+
+def characterise(folder, header, netlist, temperature):
+    """Every value of the model at this corner, from the block decks and the netlists."""
+    devices, wires = circuit_values()
+    simulate(folder, "model_ccii1", compose(BLOCKS / "ccii1.sp", header, netlist))
+    simulate(folder, "model_ccii2", compose(BLOCKS / "ccii2.sp", header, netlist))
+    simulate(folder, "model_banks", compose(BLOCKS / "banks.sp", header, netlist))
+    deck = resistor_deck(devices).split("\n", 1)
+    simulate(folder, "model_resistors", f"{deck[0]}\n.include {header}\n{deck[1]}")
+    first = conveyor(folder, "ccii1", {code: f"_c{code}" for code in CODES})
+    second = conveyor(folder, "ccii2", {0: ""})
+    conveyors = {span: {"ccii1": first[span], "ccii2": second[span]} for span in RANGES}
+    return Channel(resistors(folder, devices), banks(folder), conveyors, wires, temperature)
+
+
+def transistor_corners(folder, header, netlist):
+    simulate(folder, "model_channel", compose(BLOCKS / "channel.sp", header, netlist))
+    return {span: read_record(folder / f"channel_r{index}.dat", ["v(out)"]) for index, span in enumerate(RANGES)}
+
+
+def agreement(channel, records):
+    """Model and transistor corners at code 0 in each range, on the transistor run's frequencies."""
+    figures, errors = [], {}
+    for span in RANGES:
+        freq = records[span]["frequency"]
+        transistor = model.f3db(freq, records[span]["v(out)"])
+        modelled = model.f3db(freq, model.response(channel, 0, span, freq))
+        errors[span] = model.corner_error_pct(modelled, transistor)
+        figures += [(f"f3db_model_{span}_khz", modelled / 1e3), (f"f3db_transistor_{span}_khz", transistor / 1e3),
+                    (f"f3db_error_{span}_pct", errors[span])]
+    worst, _ = model.worst_error(errors)
+    return [("f3db_error_pct", worst)] + figures
+
+
+def parameter_figures(channel):
+    figures = []
+    for span in RANGES:
+        first, second = channel.conveyors[span]["ccii1"], channel.conveyors[span]["ccii2"]
+        for tag, unit in (("1", first), ("2", second)):
+            figures += [(f"rx{tag}_{span}_ohm", unit.rx), (f"lx{tag}_{span}_uh", unit.lx * 1e6),
+                        (f"follower{tag}_pole_{span}_mhz", unit.rx / unit.lx / (2 * np.pi) / 1e6 if unit.lx > 0 else float("inf")),
+                        (f"follower{tag}_gain_{span}", unit.follower), (f"gx{tag}_{span}_us", unit.gx * 1e6),
+                        (f"cx{tag}_{span}_ff", unit.cx * 1e15), (f"cy{tag}_{span}_ff", unit.cy * 1e15)]
+    first, second = channel.conveyors["narrow"]["ccii1"], channel.conveyors["narrow"]["ccii2"]
+    figures += [(f"alpha_c{code}", first.alpha[code]) for code in CODES]
+    figures += [(f"gz1_c{code}_us", first.gz[code] * 1e6) for code in CODES]
+    figures += [(f"cz1_c{code}_ff", first.cz[code] * 1e15) for code in CODES]
+    figures += [("alpha2", second.alpha[0]), ("gz2_us", second.gz[0] * 1e6), ("cz2_ff", second.cz[0] * 1e15)]
+    for name, (ohm, substrate) in channel.resistors.items():
+        figures += [(f"{name}_ohm", ohm), (f"{name}_substrate_ff", substrate * 1e15)]
+    for span in RANGES:
+        for name, bank in channel.banks[span].items():
+            figures += [(f"{name}_{span}_pf", bank.c * 1e12), (f"{name}_{span}_rs_ohm", bank.rs)]
+    return figures
+
+
+def bench():
+    folder, header, netlist, temperature = environment()
+    channel = characterise(folder, header, netlist, temperature)
+    figures = agreement(channel, transistor_corners(folder, header, netlist)) + parameter_figures(channel)
+    (folder / "model_parameters.json").write_text(json.dumps(to_json(channel), indent=1))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def to_json(channel):
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if hasattr(value, "__dataclass_fields__"):
+            return {key: plain(getattr(value, key)) for key in value.__dataclass_fields__}
+        if isinstance(value, tuple):
+            return list(value)
+        return value
+
+    return plain(channel)
+
+
+def main(command):
+    try:
+        return {"bench": bench}[command]()
+    except (ModelError, OSError) as error:
+        print(f"Error: {error}", file=os.sys.stderr)
+        return 1
