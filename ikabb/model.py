@@ -245,18 +245,27 @@ def ideal_channel(resistors, capacitors, source_ohm):
 # Input noise
 @dataclasses.dataclass
 class NoiseSources:
-    """Noise densities of the blocks, as functions of frequency: A^2/Hz for currents, V^2/Hz for voltages.
+    """Noise densities of the conveyors on a frequency grid: A^2/Hz for currents, V^2/Hz for voltages.
 
-    x1 and x2 are currents at the conveyors' x nodes (sinks, output units and bias), y1 and y2
-    the pairs' input voltages, z1 and z2 the z units' own currents at their outputs.
+    x1 and x2 are currents into the conveyors' x nodes (sinks and output units), y1 and y2
+    the pairs' input voltages (pair, mirror and compensation), z1 and z2 the z units' own
+    currents at their outputs, with the bias.
     """
 
-    x1: object
-    y1: object
-    z1: object
-    x2: object
-    y2: object
-    z2: object
+    frequency: list
+    x1: list
+    y1: list
+    z1: list
+    x2: list
+    y2: list
+    z2: list
+
+    def at(self, name, freq):
+        """One density at the given frequencies, interpolated on log axes."""
+        grid, values = np.log(self.frequency), np.log(np.maximum(getattr(self, name), 1e-60))
+        if np.min(freq) < self.frequency[0] * 0.999 or np.max(freq) > self.frequency[-1] * 1.001:
+            raise ModelError("noise asked for outside the block's noise run")
+        return np.exp(np.interp(np.log(freq), grid, values))
 
 
 def input_noise(channel, sources, code, span, freq):
@@ -284,18 +293,19 @@ def input_noise(channel, sources, code, span, freq):
     for name, (a, b) in RESISTOR_NODES.items():
         ohm = channel.resistors[name][0]
         parts[name] = four_kt / ohm * np.abs(to_out(a) - to_out(b)) ** 2
-    parts["rsource"] = four_kt / channel.wires["rsource"] * np.abs(to_out("in")) ** 2
+    for name, (a, b) in BOARD_NODES.items():
+        parts[name] = four_kt / channel.wires[name] * np.abs(to_out(a) - (to_out(b) if b != "0" else 0)) ** 2
 
     # conveyors: x and z currents into their nodes; a y voltage as a current through the follower's branch
     k1, k2 = len(NODES), len(NODES) + 1
-    parts["x1"] = sources.x1(freq) * np.abs(to_out("x1")) ** 2
-    parts["z1"] = sources.z1(freq) * np.abs(to_out("a2")) ** 2
-    parts["x2"] = sources.x2(freq) * np.abs(to_out("x2")) ** 2
-    parts["z2"] = sources.z2(freq) * np.abs(to_out("out")) ** 2
+    parts["x1"] = sources.at("x1", freq) * np.abs(to_out("x1")) ** 2
+    parts["z1"] = sources.at("z1", freq) * np.abs(to_out("a2")) ** 2
+    parts["x2"] = sources.at("x2", freq) * np.abs(to_out("x2")) ** 2
+    parts["z2"] = sources.at("z2", freq) * np.abs(to_out("out")) ** 2
     follower1 = channel.conveyors[span]["ccii1"].follower
     follower2 = channel.conveyors[span]["ccii2"].follower
-    parts["y1"] = sources.y1(freq) * np.abs(follower1 * solved[:, out, k1]) ** 2
-    parts["y2"] = sources.y2(freq) * np.abs(follower2 * solved[:, out, k2]) ** 2
+    parts["y1"] = sources.at("y1", freq) * np.abs(follower1 * solved[:, out, k1]) ** 2
+    parts["y2"] = sources.at("y2", freq) * np.abs(follower2 * solved[:, out, k2]) ** 2
 
     density = {name: np.sqrt(value) / np.abs(gain) for name, value in parts.items()}
     total = np.sqrt(sum(value for value in parts.values())) / np.abs(gain)
@@ -304,14 +314,22 @@ def input_noise(channel, sources, code, span, freq):
 
 RESISTOR_NODES = {"s1_r1": ("in", "a1"), "s1_r2": ("x1", "a1"), "s1_r3": ("b1", "vcm"),
                   "s2_r1": ("a2", "x2"), "s2_r2": ("b2", "vcm"), "rl": ("out", "vocm")}
+BOARD_NODES = {"rsource": ("in", "0"), "rvcm": ("vcm", "0"), "rvocm": ("vocm", "0"), "radc": ("out", "adc")}
 
 
-def integrated(freq, density, low=1e3, high=700e3):
-    """rms over a band, trapezoidal on the given points."""
+def integrated(freq, density, low=1e3, high=700e3, inside=False):
+    """rms over a band, trapezoidal on the given points; inside cuts the band from a wider grid."""
+    freq, power = np.asarray(freq), np.asarray(density) ** 2
+    if inside:
+        grid = np.log(freq)
+        points = np.log(np.concatenate(([low], freq[(freq > low) & (freq < high)], [high])))
+        if points[0] < grid[0] - 1e-9 or points[-1] > grid[-1] + 1e-9:
+            raise ModelError("the noise band is not covered by the frequency points")
+        freq, power = np.exp(points), np.interp(points, grid, power)
     band = (freq >= low * 0.999) & (freq <= high * 1.001)
     if band.sum() < 2 or freq[band][0] > low * 1.01 or freq[band][-1] < high * 0.99:
         raise ModelError("the noise band is not covered by the frequency points")
-    return float(np.sqrt(np.trapezoid(density[band] ** 2, freq[band])))
+    return float(np.sqrt(np.trapezoid(power[band], freq[band])))
 
 
 def main(argv):

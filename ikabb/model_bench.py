@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ikabb import model
-from ikabb.model import CODES, CORNER_HZ, RANGES, Bank, Channel, Conveyor, ModelError
+from ikabb import figures, model
+from ikabb.model import CODES, CORNER_HZ, RANGES, Bank, Channel, Conveyor, ModelError, NoiseSources
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
@@ -225,6 +225,122 @@ def resistors(folder, keys):
     return found
 
 
+# Noise of the blocks
+def read_raw(path):
+    """The real vectors of an ngspice ascii rawfile, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path.name} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError):
+        raise ModelError(f"{path.name} is not an ascii rawfile") from None
+    if len(values) != count * points or points < 2:
+        raise ModelError(f"{path.name} holds {len(values)} values, not {count} vectors of {points} points")
+    table = np.array(values).reshape(points, count).T
+    return dict(zip(names, table))
+
+
+DEVICE_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__\w+$|^onoise_r\.(.+)\.x0\.r(?:body|head)$")
+
+
+def noise_groups(record, assign):
+    """Each source's z noise current density in A^2/Hz, from the devices' spectra.
+
+    assign maps an instance path to x, y or z, or to None for the bench's own load.
+    """
+    groups = {"x": 0.0, "y": 0.0, "z": 0.0}
+    counted = 0
+    for name, density in record.items():
+        match = DEVICE_TOTAL.match(name)
+        if not match:
+            continue
+        group = assign((match[1] or match[2]).split("."))
+        if group is not None:
+            groups[group] = groups[group] + density ** 2
+            counted += 1
+    if counted == 0 or any(np.isscalar(value) for value in groups.values()):
+        raise ModelError("a block's noise run holds no device spectrum for one of its groups")
+    return groups
+
+
+CORE_GROUPS = {"x1_sink": "x", "x1_output": "x", "x1_pair_and_mirror": "y", "x1_compensation": "y", "gain_array": "z"}
+CCII2_Y = re.compile(r"^x(m[1-4]|mt|rz)$")
+CCII2_X = re.compile(r"^x(mo\d+|mpc|ms\d+)$")
+
+
+def ccii1_device(roles):
+    def assign(path):
+        if path[0] == "xcore":
+            if path[1] not in roles:
+                raise ModelError(f"{path[1]} is not in the core netlist")
+            return CORE_GROUPS[roles[path[1]]]
+        if path[0] == "xbias":
+            return "z"
+        if path[0] == "xr2":
+            return None
+        raise ModelError(f"the CCII1 noise run holds an unknown device {'.'.join(path)}")
+
+    return assign
+
+
+def ccii2_device(path):
+    if path[0] == "xconv" and CCII2_Y.match(path[1]):
+        return "y"
+    if path[0] == "xconv" and CCII2_X.match(path[1]):
+        return "x"
+    if path[0] in ("xz", "xbias"):
+        return "z"
+    if path[0] == "xr1":
+        return None
+    raise ModelError(f"the CCII2 noise run holds an unknown device {'.'.join(path)}")
+
+
+def refer(groups, freq, unit, code, load):
+    """x and y sources from the z current of the block, where x is loaded by one resistor to AC ground."""
+    impedance = unit.rx + 2j * np.pi * freq * unit.lx
+    inner = unit.gx + 2j * np.pi * freq * unit.cx
+    alpha = unit.alpha[code]
+    from_x = alpha * load / (load + impedance) * (1 - inner * impedance)
+    from_y = alpha * unit.follower / (load + impedance) * (1 + inner * load)
+    return groups["x"] / np.abs(from_x) ** 2, groups["y"] / np.abs(from_y) ** 2, groups["z"]
+
+
+NOISE_CODE = 3
+
+
+def noise_sources(folder, channel):
+    roles = figures.core_roles(folder)
+    if roles is None:
+        raise ModelError("cells.spice holds no ccii1_core netlist")
+    first, second = read_raw(folder / "ccii1_noise.raw"), read_raw(folder / "ccii2_noise.raw")
+    if "frequency" not in first or not np.array_equal(first.get("frequency"), second.get("frequency")):
+        raise ModelError("the two noise runs do not share one frequency grid")
+    freq = first["frequency"]
+    conveyors = channel.conveyors["narrow"]
+    x1, y1, z1 = refer(noise_groups(first, ccii1_device(roles)), freq, conveyors["ccii1"], NOISE_CODE, channel.resistors["s1_r2"][0])
+    x2, y2, z2 = refer(noise_groups(second, ccii2_device), freq, conveyors["ccii2"], 0, channel.resistors["s2_r1"][0])
+    return NoiseSources(*(list(map(float, values)) for values in (freq, x1, y1, z1, x2, y2, z2)))
+
+
+# The noise bench sweeps dec 20 from 1 kHz, whose last point under 700 kHz is 631 kHz, and ngspice
+# integrates up to that point only. The model gives the band of the specification and that one.
+NOISE_BENCH_TOP_HZ = 1e3 * 10 ** (np.floor(20 * np.log10(700e3 / 1e3)) / 20)
+
+
+def noise_figures(channel, sources):
+    freq = np.logspace(3, np.log10(700e3), 401)
+    total, parts = model.input_noise(channel, sources, NOISE_CODE, "narrow", freq)
+    figures = [("noise_model_uvrms", model.integrated(freq, total) * 1e6),
+               ("noise_model_to_631k_uvrms", model.integrated(freq, total, high=NOISE_BENCH_TOP_HZ, inside=True) * 1e6)]
+    return figures + [(f"noise_model_{name}_uv", model.integrated(freq, density) * 1e6) for name, density in parts.items()]
+
+
 # Running the decks
 ERROR_LINE = re.compile(r"(?im)^.*\b(error|singular matrix|timestep too small|no such vector)\b.*$")
 
@@ -320,8 +436,10 @@ def parameter_figures(channel):
 def bench():
     folder, header, netlist, temperature = environment()
     channel = characterise(folder, header, netlist, temperature)
+    sources = noise_sources(folder, channel)
     figures = agreement(channel, transistor_corners(folder, header, netlist)) + parameter_figures(channel)
-    (folder / "model_parameters.json").write_text(json.dumps(to_json(channel), indent=1))
+    figures += noise_figures(channel, sources)
+    (folder / "model_parameters.json").write_text(json.dumps({"channel": to_json(channel), "noise": to_json(sources)}, indent=1))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

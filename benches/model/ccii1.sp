@@ -23,6 +23,8 @@ vdrive drive 0 dc 1.0 ac 0
 xr2 xr drive 0 sky130_fd_pr__res_high_po_5p73 L=50.49
 vx xr x dc 0
 vz z 0 dc 1.0 ac 0
+* z's current as a voltage, for the noise run
+hsense zsense 0 vz 1
 xcore vdd 0 y x x gp z iref nc pc pb tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
 
 .control
@@ -38,5 +40,11 @@ foreach gaincode 0 1 2 3
     alter v{$port} acmag = 0
   end
 end
+
+* noise current into z's short at code 3, each device's spectrum kept
+set filetype = ascii
+noise v(zsense) vdrive dec 10 1k 1meg 1
+setplot previous
+write ccii1_noise.raw
 .endc
 .end

@@ -16,6 +16,8 @@ vz z 0 dc {vdd/2} ac 0
 xconv vdd 0 y x x gp nb2 pc2 tb ccii2
 xz vdd 0 gp pc2 nb2 z zout
 cwgp gp 0 20f
+* z's current as a voltage, for the noise run
+hsense zsense 0 vz 1
 
 .control
 set wr_singlescale
@@ -26,5 +28,11 @@ foreach port y drive z
   wrdata ccii2_{$port}.dat v(x) i(vx) i(vy) i(vz)
   alter v{$port} acmag = 0
 end
+
+* noise current into z's short, each device's spectrum kept
+set filetype = ascii
+noise v(zsense) vdrive dec 10 1k 1meg 1
+setplot previous
+write ccii2_noise.raw
 .endc
 .end
