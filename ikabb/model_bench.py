@@ -144,6 +144,20 @@ LOW_HZ = 10e3
 PORT_NAMES = ("v(x)", "i(vx)", "i(vy)", "i(vz)")
 
 
+def split(run, point):
+    """alpha(s) and the inner load gx + s cx, from the z currents of the drive and y runs.
+
+    In the drive run x hardly moves, so z copies alpha (1 - inner zx) of the current out of x.
+    In the y run x moves with y, and z copies alpha (i + inner x).
+    """
+    impedance = at(run["drive"], "v(x)", point) / at(run["drive"], "i(vx)", point)
+    driven = -at(run["drive"], "i(vz)", point) / at(run["drive"], "i(vx)", point)
+    out_y = -at(run["y"], "i(vx)", point)
+    ratio = at(run["y"], "i(vz)", point) / out_y / driven
+    inner = (ratio - 1) / (at(run["y"], "v(x)", point) / out_y + ratio * impedance)
+    return driven / (1 - inner * impedance), inner
+
+
 def conveyor(folder, stem, codes):
     """A conveyor's values in each range from its three runs: y driven, x driven through its resistor, z driven.
 
@@ -159,16 +173,12 @@ def conveyor(folder, stem, codes):
         zx = at(first["drive"], "v(x)", frequency) / at(first["drive"], "i(vx)", frequency)
         follower = at(first["y"], "v(x)", frequency) - zx * at(first["y"], "i(vx)", frequency)
         cy = -at(first["y"], "i(vy)", frequency).imag / omega
-        inner = {}
-        for point in (LOW_HZ, frequency):
-            copied = -at(first["drive"], "i(vz)", point) / at(first["drive"], "i(vx)", point)
-            inner[point] = (at(first["y"], "i(vz)", point) / copied + at(first["y"], "i(vx)", point)) / at(first["y"], "v(x)", point)
+        inner = {point: split(first, point)[1] for point in (LOW_HZ, frequency)}
         alpha, tau, gz, cz = {}, {}, {}, {}
         for code, run in runs.items():
-            low = -at(run["drive"], "i(vz)", LOW_HZ) / at(run["drive"], "i(vx)", LOW_HZ)
-            high = -at(run["drive"], "i(vz)", frequency) / at(run["drive"], "i(vx)", frequency)
+            low, high = split(run, LOW_HZ)[0], split(run, frequency)[0]
             alpha[code] = low.real
-            tau[code] = (high / low).imag / omega
+            tau[code] = (high / low.real).imag / omega
             admittance = -at(run["z"], "i(vz)", frequency)
             gz[code], cz[code] = admittance.real, admittance.imag / omega
         if zx.real <= 0 or not 0.9 < abs(follower) < 1.1 or min(alpha.values()) <= 0:
