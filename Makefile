@@ -43,6 +43,14 @@ crossings: netlists
 unit:
 	python3 -m pytest -q tests
 
+# the control decode: its testbench and power-up test, then the stock OpenROAD flow
+.PHONY: logic flow
+logic:
+	@tb/run.sh
+
+flow:
+	@flow/run.sh
+
 # the whole sign-off on each configuration; only SIGNOFF PASS is signed off
 signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
