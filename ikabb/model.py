@@ -191,10 +191,14 @@ def response(channel, code, span, freq):
     return net.solve()[:, NODES.index("out")]
 
 
+# passband gain is read here, as the ac bench reads it
+LOW_HZ = 10e3
+
+
 def f3db(freq, gain):
-    """The -3 dB corner against the gain at 10 kHz, as the ac bench reads it."""
+    """The -3 dB corner against the gain at 10 kHz."""
     gain_db = 20 * np.log10(np.abs(gain))
-    return measure.corner(freq, gain_db, measure.gain_at(freq, gain_db, 10e3))
+    return measure.corner(freq, gain_db, measure.gain_at(freq, gain_db, LOW_HZ))
 
 
 def worst_error(errors):

@@ -140,7 +140,7 @@ def at(record, name, frequency):
 
 
 # Parameters from the blocks
-LOW_HZ = 10e3
+LOW_HZ = model.LOW_HZ
 PORT_NAMES = ("v(x)", "i(vx)", "i(vy)", "i(vz)")
 
 
@@ -415,8 +415,11 @@ def agreement(channel, records):
         transistor = model.f3db(freq, records[span]["v(out)"])
         modelled = model.f3db(freq, model.response(channel, 0, span, freq))
         errors[span] = model.corner_error_pct(modelled, transistor)
+        gains = [model.measure.gain_at(freq, 20 * np.log10(np.abs(gain)), model.LOW_HZ)
+                 for gain in (model.response(channel, 0, span, freq), records[span]["v(out)"])]
         figures += [(f"f3db_model_{span}_khz", modelled / 1e3), (f"f3db_transistor_{span}_khz", transistor / 1e3),
-                    (f"f3db_error_{span}_pct", errors[span])]
+                    (f"f3db_error_{span}_pct", errors[span]),
+                    (f"gain_model_{span}_db", gains[0]), (f"gain_transistor_{span}_db", gains[1])]
     worst, _ = model.worst_error(errors)
     return [("f3db_error_pct", worst)] + figures
 
@@ -535,7 +538,7 @@ def sweep_rows(channel):
         for code in CODES:
             gain = model.response(channel, code, span, freq)
             gain_db = 20 * np.log10(np.abs(gain))
-            gains[code] = model.measure.gain_at(freq, gain_db, 10e3)
+            gains[code] = model.measure.gain_at(freq, gain_db, model.LOW_HZ)
             ideal = 20 * np.log10(model.SLICES_ON[code])
             step = gains[code] - gains[code - 1] if code else None
             rows.append((span, code, gains[code], gains[code] - ideal, model.f3db(freq, gain) / 1e3, step))
