@@ -231,7 +231,7 @@ def ideal_gain(code, channel):
 
 
 def ideal_channel(resistors, capacitors, source_ohm):
-    """A channel with ideal conveyors and no parasitics: resistors by name in ohm, capacitors (stage, C) in F by range."""
+    """A channel with ideal conveyors and no parasitics: resistors by name in ohm, and the banks by range in F."""
     conveyors = {}
     for span in RANGES:
         conveyors[span] = {
@@ -241,7 +241,7 @@ def ideal_channel(resistors, capacitors, source_ohm):
         }
     banks = {span: {name: Bank(value) for name, value in capacitors[span].items()} for span in RANGES}
     wires = dict.fromkeys(("cpin", "cadc", "s1_cwx", "s1_cwb", "s2_cwx", "s2_cwb", "cwz1", "cwout"), 0.0)
-    # the board's 100 ohm returns and the ADC's 200 ohm carry no current without their capacitors
+    # vcm and vocm are held stiff, and the ADC's 200 ohm carries nothing once cadc is gone
     wires |= {"rsource": source_ohm, "rvcm": 1e-9, "rvocm": 1e-9, "radc": 200.0}
     return Channel({name: (value, 0.0) for name, value in resistors.items()}, banks, conveyors, wires)
 
