@@ -276,7 +276,29 @@ def core_roles(folder):
     return roles
 
 
+# the band that the row integrates over, in Hz
+NOISE_BAND_HZ = (1e3, 700e3)
+
+
+def noise_band(folder):
+    """The first and last frequency of the noise sweep, which ngspice's totals integrate between."""
+    text = (folder / "noise_band.txt").read_text() if (folder / "noise_band.txt").is_file() else ""
+    ends = []
+    for name in ("lowest", "highest"):
+        match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+        if not match:
+            raise measure.MeasureError(f"noise_band.txt has no {name} frequency")
+        try:
+            ends.append(float(match[1]))
+        except ValueError:
+            raise measure.MeasureError(f"noise_band.txt gives {match[1]} as the {name} frequency") from None
+    return tuple(ends)
+
+
 def noise(folder):
+    band = noise_band(folder)
+    if any(abs(end - wanted) > 1e-3 * wanted for end, wanted in zip(band, NOISE_BAND_HZ)):
+        raise measure.MeasureError(f"the noise sweep runs from {band[0]:g} to {band[1]:g} Hz, not over 1 kHz to 700 kHz")
     text = (folder / "noise_all.txt").read_text() if (folder / "noise_all.txt").is_file() else ""
     total = re.search(r"(?m)^\s*inoise_total\s*=\s*(\S+)", text)
     if not total:

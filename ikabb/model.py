@@ -21,9 +21,9 @@ SLICES_ON = {0: 1, 1: 2, 2: 4, 3: 8}
 X1_UNITS = 4
 Z2_RATIO = 4
 
-# 0.1 dB Chebyshev pole pairs, normalised to the -3 dB corner: (frequency, Q)
-CHEBYSHEV_LOW_Q = (0.6506, 0.619)
-CHEBYSHEV_HIGH_Q = (0.9507, 2.183)
+# 0.01 dB Chebyshev pole pairs, normalised to the -3 dB corner: (frequency, Q)
+CHEBYSHEV_LOW_Q = (0.7770, 0.5745)
+CHEBYSHEV_HIGH_Q = (0.9656, 1.724)
 
 
 class ModelError(measure.MeasureError):

@@ -1,10 +1,10 @@
 * Stage 2: current-mode lowpass biquad on CCII2, equal capacitors
 .subckt stage2 vdd vss a vcm z2 xo x nb2 pc2 tb narrow
 
-* filter resistors, R1 2.95 kohm, R2 53.7 kohm at tt, Q = sqrt(R2/R1)/2 = 2.13
+* filter resistors, R1 2.95 kohm, R2 35.1 kohm at tt, Q = sqrt(R2/R1)/2 = 1.72
 * R2 stays 1.41 um wide, since its substrate capacitance lands on b, which must stay small.
 XR1 a x vss sky130_fd_pr__res_high_po_5p73 L=50.82
-XR2 b vcm vss sky130_fd_pr__res_high_po_1p41 L=231.96
+XR2 b vcm vss sky130_fd_pr__res_high_po_1p41 L=151.49
 
 * range banks
 XC1 a narrow vss cbank_s2c1

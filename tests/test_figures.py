@@ -88,8 +88,11 @@ inoise_total_r.xdut.xch.xs1.xr3.x0.rbody = 4.0e-05
 inoise_total_r.xdut.xch.xs1.xr3.x0.rbody_thermal = 4.0e-05
 """
 
+NOISE_BAND = "lowest = 1.000000e+03\nhighest = 7.000000e+05\n"
+
 
 def test_noise_total_and_shares(tmp_path):
+    (tmp_path / "noise_band.txt").write_text(NOISE_BAND)
     (tmp_path / "noise_all.txt").write_text(NOISE_TEXT)
     values = dict(figures.noise(tmp_path))
     assert values["noise_uvrms"] == pytest.approx(50.0)
@@ -99,10 +102,27 @@ def test_noise_total_and_shares(tmp_path):
 
 
 def test_noise_fails_without_total_or_resistor_noise(tmp_path):
+    (tmp_path / "noise_band.txt").write_text(NOISE_BAND)
     (tmp_path / "noise_all.txt").write_text(NOISE_TEXT.replace("inoise_total = 5.0e-05\n", ""))
     with pytest.raises(measure.MeasureError):
         figures.noise(tmp_path)
     (tmp_path / "noise_all.txt").write_text(NOISE_TEXT.replace("4.0e-05", "0.0"))
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)
+
+
+def test_noise_fails_on_a_band_short_of_700_khz_or_without_one(tmp_path):
+    (tmp_path / "noise_all.txt").write_text(NOISE_TEXT)
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)
+    # the last point of a 20-a-decade sweep from 1 kHz
+    (tmp_path / "noise_band.txt").write_text(NOISE_BAND.replace("7.000000e+05", "6.309573e+05"))
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)
+    (tmp_path / "noise_band.txt").write_text(NOISE_BAND.replace("1.000000e+03", "1.000000e+04"))
+    with pytest.raises(measure.MeasureError):
+        figures.noise(tmp_path)
+    (tmp_path / "noise_band.txt").write_text("lowest = 1.000000e+03\nhighest = seven\n")
     with pytest.raises(measure.MeasureError):
         figures.noise(tmp_path)
 
@@ -279,6 +299,7 @@ inoise_total_r.xdut.xch.xs1.xr3.x0.rbody = 7.0e-05
 
 def test_noise_groups_extracted_core_by_its_nets(tmp_path):
     shutil.copy(CASES / "noise" / "cells.spice", tmp_path / "cells.spice")
+    (tmp_path / "noise_band.txt").write_text(NOISE_BAND)
     (tmp_path / "noise_all.txt").write_text(EXTRACTED_NOISE_TEXT)
     values = dict(figures.noise(tmp_path))
     assert values["share_x1_pair_and_mirror_uv"] == pytest.approx(10.0)
@@ -289,6 +310,7 @@ def test_noise_groups_extracted_core_by_its_nets(tmp_path):
 
 
 def test_noise_fails_on_extracted_core_without_its_netlist(tmp_path):
+    (tmp_path / "noise_band.txt").write_text(NOISE_BAND)
     (tmp_path / "noise_all.txt").write_text(EXTRACTED_NOISE_TEXT)
     with pytest.raises(measure.MeasureError):
         figures.noise(tmp_path)

@@ -32,7 +32,7 @@ def test_corner_of_the_chebyshev_pairs_is_f3():
 def test_swapped_pole_pairs_move_the_corner():
     (f1, q1), (f2, q2) = model.CHEBYSHEV_LOW_Q, model.CHEBYSHEV_HIGH_Q
     swapped = biquad(FREQ, f1 * 700e3, q2) * biquad(FREQ, f2 * 700e3, q1)
-    assert model.f3db(FREQ, swapped) == pytest.approx(0.859 * 700e3, rel=5e-3)
+    assert model.f3db(FREQ, swapped) == pytest.approx(0.9375 * 700e3, rel=5e-3)
 
 
 def test_corner_refuses_a_flat_response():
@@ -43,7 +43,7 @@ def test_corner_refuses_a_flat_response():
 # The ideal channel against the closed forms
 def ideal_values(f3):
     """Element values that put stage 1 on the low-Q pair and stage 2 on the high-Q pair."""
-    source, r1, r2, r3 = 1e3, 2.58e3, 2.93e3, 25.1e3
+    source, r1, r2, r3 = 1e3, 2.58e3, 2.93e3, 20.9e3
     w0, q = 2 * np.pi * model.CHEBYSHEV_LOW_Q[0] * f3, model.CHEBYSHEV_LOW_Q[1]
     ra = source + r1
     product = (ra + r2) / (ra * r2 * r3 * w0 ** 2)
