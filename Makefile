@@ -40,6 +40,12 @@ crossings: netlists
 	@set -e; for corner in $(CROSSINGS); do for bench in ac loop switch_ron; do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0; done; done
 
+.PHONY: datasheet
+
+# the datasheet's plots and figures table from their own runs, outside CI; needs matplotlib
+datasheet: netlists
+	python3 doc/datasheet_plots.py
+
 unit:
 	python3 -m pytest -q tests
 
