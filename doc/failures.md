@@ -183,3 +183,24 @@ array and the headroom bench could not find its devices, because extraction renu
 them. The noise shares now group the core's devices by the nets they connect to, and the
 headroom bench reads each core device through a replica whose terminals copy the core's
 nets.
+
+## Noise of 65.1 uV at 85 C over the whole band
+
+The noise bench swept `dec 20 1k 700k`, and ngspice stops a decade sweep at its last grid
+point under the stop frequency, so the totals ran from 1 kHz to 631 kHz only. The
+behavioural model showed the gap first (64.9 uV to 700 kHz against the bench's 57.6 uV).
+Over the whole band the channel read 57.5 uV at 27 C and 65.1 uV at 85 C, against 60 uV.
+The top tenth of the band carried a fifth of the noise power, because everything that
+enters at CCII1's x and at z1 reaches the input through stage 1's denominator, which grows
+as the low-Q pair rolls off. The bench now sweeps a linear grid that ends on 700 kHz and
+prints the ends of its sweep, which the figures code checks.
+
+The fix moved the filter from a 0.1 dB to a 0.01 dB Chebyshev response. Stage 1's pair
+rises from 0.651 f3 (Q 0.619) to 0.777 f3 (Q 0.575), so its denominator at 700 kHz falls by
+about a fifth, and stage 2's Q drops from 2.18 to 1.72. Stage 1 keeps R1 and R2, takes
+C1 = 2 C2 and R3 = 20.9 kohm, and stage 2's R2 went to 35.1 kohm with 23.8 pF capacitors.
+The wide segments were re-centred by 2 %, since the lower Q lets the conveyors' delay pull
+the wide corner down less. Noise is now 50.9 uV at 27 C and 57.3 uV at 85 C. The ideal
+attenuation at five times the corner falls from 64 to 61 dB, and the worst on transistors
+is 45.8 dB (wide, ss_cold_low_rc). Ripple at ff_hot fell from 1.74 to 1.51 dB and THD there
+rose from -47.3 to -48.2 dBc.
