@@ -40,6 +40,9 @@ THD_LIMIT_DBC = -46
 THD_STRETCH_DBC = -55
 FULL_SCALE_MVPP = 600
 
+# what the runs read besides the kit
+CIRCUIT_FILES = ["spice", "xschem", "layout", "benches", "signoff"]
+
 SOURCE = "channel with the extracted core (ccii1_core, capacitance only), every other cell from its schematic"
 COLOURS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd"]
 
@@ -76,6 +79,7 @@ def run_all():
     # Mismatch samples run in parallel under signoff, so every run is held to two CPUs.
     os.sched_setaffinity(0, sorted(os.sched_getaffinity(0))[:2])
     RUNS.mkdir(parents=True, exist_ok=True)
+    simulated = checkout()
     for corner in CORNERS:
         for bench in ("ac", "fullscale", "fullscale_fifth", "startup"):
             simulate(bench, corner)
@@ -83,7 +87,16 @@ def run_all():
         simulate("ac", corner, MISMATCH_SAMPLES)
     simulate("thd_level", "tt")
     simulate("noise_spectrum", "tt", at="temp=" + ",".join(str(temp) for temp in NOISE_TEMPS))
-    (RUNS / "date.txt").write_text(datetime.date.today().isoformat() + "\n")
+    (RUNS / "date.txt").write_text(f"{datetime.date.today().isoformat()} at {simulated}\n")
+
+
+def checkout():
+    """The commit that the runs simulated, and any circuit or bench file that differed from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = [line[3:] for line in git("status", "--porcelain", "--", *CIRCUIT_FILES).splitlines()]
+    return f"commit {commit}" + (f" with local changes to {', '.join(changed)}" if changed else "")
 
 
 # Reading the runs
