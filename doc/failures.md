@@ -204,3 +204,21 @@ the wide corner down less. Noise is now 50.9 uV at 27 C and 57.3 uV at 85 C. The
 attenuation at five times the corner falls from 64 to 61 dB, and the worst on transistors
 is 45.8 dB (wide, ss_cold_low_rc). Ripple at ff_hot fell from 1.74 to 1.51 dB and THD there
 rose from -47.3 to -48.2 dBc.
+
+## Wide-range ripple of 1.5 dB at ff_hot
+
+The stretch row asks for 0.7 dB of ripple. With the 0.01 dB response the narrow range
+peaks by 0.21 to 0.32 dB at ff_hot, but the wide range peaks by 1.42 to 1.51 dB, because
+CCII2 is slowest hot and its lag raises stage 2's Q against poles four times higher. Three
+attempts, each re-centred and run at the five corners on scratch copies:
+
+- Unequal wide capacitors in stage 2 (C1 to C2 of 3, same product) lowered Q in the wide
+  range alone. Ripple fell to 0.53 dB with every other row met, but stage 2 then no longer
+  has equal capacitors, which the specification asks for, so it was not taken.
+- A lower stage 2 Q through R2 (Q times 0.87, equal capacitors) left the narrow range
+  drooping, moved its corner 2 % between codes and put the range ratio at 4.55 to 4.76.
+- A 3 pF MIM lead capacitor across stage 2's R1, against the rising x impedance, cut the
+  ripple to 0.55 dB but took CCII2's phase margin to 24 to 36 deg and the wide attenuation
+  to 41.5 dB.
+
+The ripple therefore stays at 1.51 dB at ff_hot and the row is listed as missed.
