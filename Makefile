@@ -66,7 +66,6 @@ test: unit signoff
 clean:
 	rm -rf build
 
-
 # the model's full gain and range sweep at every corner and its noise against the noise bench, outside CI;
 # results and failures go to doc/model_sweep.md
 .PHONY: model-sweep
