@@ -321,15 +321,9 @@ RESISTOR_NODES = {"s1_r1": ("in", "a1"), "s1_r2": ("x1", "a1"), "s1_r3": ("b1", 
 BOARD_NODES = {"rsource": ("in", "0"), "rvcm": ("vcm", "0"), "rvocm": ("vocm", "0"), "radc": ("out", "adc")}
 
 
-def integrated(freq, density, low=1e3, high=700e3, inside=False):
-    """rms over a band, trapezoidal on the given points; inside cuts the band from a wider grid."""
+def integrated(freq, density, low=1e3, high=700e3):
+    """rms over a band, trapezoidal on the given points."""
     freq, power = np.asarray(freq), np.asarray(density) ** 2
-    if inside:
-        grid = np.log(freq)
-        points = np.log(np.concatenate(([low], freq[(freq > low) & (freq < high)], [high])))
-        if points[0] < grid[0] - 1e-9 or points[-1] > grid[-1] + 1e-9:
-            raise ModelError("the noise band is not covered by the frequency points")
-        freq, power = np.exp(points), np.interp(points, grid, power)
     band = (freq >= low * 0.999) & (freq <= high * 1.001)
     if band.sum() < 2 or freq[band][0] > low * 1.01 or freq[band][-1] < high * 0.99:
         raise ModelError("the noise band is not covered by the frequency points")

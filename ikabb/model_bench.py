@@ -340,16 +340,10 @@ def noise_sources(folder, channel):
     return NoiseSources(*(list(map(float, values)) for values in (freq, x1, y1, z1, x2, y2, z2)))
 
 
-# The noise bench sweeps dec 20 from 1 kHz, whose last point under 700 kHz is 631 kHz, and ngspice
-# integrates up to that point only. The model gives the band of the specification and that one.
-NOISE_BENCH_TOP_HZ = 1e3 * 10 ** (np.floor(20 * np.log10(700e3 / 1e3)) / 20)
-
-
 def noise_figures(channel, sources):
     freq = np.logspace(3, np.log10(700e3), 401)
     total, parts = model.input_noise(channel, sources, NOISE_CODE, "narrow", freq)
-    figures = [("noise_model_uvrms", model.integrated(freq, total) * 1e6),
-               ("noise_model_to_631k_uvrms", model.integrated(freq, total, high=NOISE_BENCH_TOP_HZ, inside=True) * 1e6)]
+    figures = [("noise_model_uvrms", model.integrated(freq, total) * 1e6)]
     return figures + [(f"noise_model_{name}_uv", model.integrated(freq, density) * 1e6) for name, density in parts.items()]
 
 
@@ -590,10 +584,8 @@ def sweep():
 def noise_section(failures):
     """Model noise at 18 dB in the narrow range against the noise bench, at 27 and 85 C at tt."""
     lines = ["## Input noise at tt, 18 dB, narrow range", "",
-             "The noise bench sweeps dec 20 from 1 kHz, whose last point below 700 kHz is 631 kHz, and ngspice",
-             "integrates to that point. The model is given over that band, to compare like with like, and over",
-             "the specification's 1 kHz to 700 kHz.", "",
-             "| Temperature (C) | Transistors to 631 kHz (uV) | Model to 631 kHz (uV) | Model to 700 kHz (uV) |", "|---|---|---|---|"]
+             "Both are integrated from 1 kHz to 700 kHz.", "",
+             "| Temperature (C) | Transistors (uV) | Model (uV) |", "|---|---|---|"]
     text, failure = signoff_sim("noise", "tt")
     if failure:
         failures.append(f"noise bench: {failure}")
@@ -608,7 +600,7 @@ def noise_section(failures):
             continue
         folder = RUNS / "ikabb.sim.model" / "spec" / "model" / folder_name
         try:
-            lines.append(f"| {temperature} | {float(bench[1]):.1f} | {printed(folder, 'noise_model_to_631k_uvrms'):.1f} | {printed(folder, 'noise_model_uvrms'):.1f} |")
+            lines.append(f"| {temperature} | {float(bench[1]):.1f} | {printed(folder, 'noise_model_uvrms'):.1f} |")
         except ModelError as error:
             failures.append(f"noise at {temperature} C: {error}")
     return lines + [""]

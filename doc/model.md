@@ -47,13 +47,13 @@ ranges, the narrow one comes first.
 
 | Parameter | Block simulation that gives it | Value at tt |
 |---|---|---|
-| Stage 1 R1, R2, R3 | resistor deck typed out from spice/stage1.spice, 1 MHz | 2584, 2933, 25068 ohm |
-| Stage 2 R1, R2, and RL | the same deck, from spice/stage2.spice and spice/ikabb.spice | 2951, 53700, 6361 ohm |
+| Stage 1 R1, R2, R3 | resistor deck typed out from spice/stage1.spice, 1 MHz | 2584, 2933, 20854 ohm |
+| Stage 2 R1, R2, and RL | the same deck, from spice/stage2.spice and spice/ikabb.spice | 2951, 35167, 6361 ohm |
 | Resistor substrate capacitance | the same deck, both ends driven together | 17 to 67 fF |
-| Stage 1 C1, C2 | benches/model/banks.sp | 96.95 and 32.91 pF, 24.27 and 8.17 pF |
-| Stage 2 C1, C2 | benches/model/banks.sp | 19.39 and 19.50 pF, 4.87 and 4.84 pF |
+| Stage 1 C1, C2 | benches/model/banks.sp | 73.27 and 37.31 pF, 18.62 and 9.39 pF |
+| Stage 2 C1, C2 | benches/model/banks.sp | 23.80 and 23.94 pF, 6.06 and 6.03 pF |
 | Narrow bank series resistance (s1c1, s1c2, s2c1, s2c2) | benches/model/banks.sp | 4.2, 72, 17, 72 ohm |
-| Floating bank plate loads at a and b | benches/model/banks.sp | 250 and 47 fF (stage 1), 161 and 47 fF (stage 2) |
+| Floating bank plate loads at a and b | benches/model/banks.sp | 283 and 47 fF (stage 1), 198 and 47 fF (stage 2) |
 | alpha, codes 0 to 3 | benches/model/ccii1.sp, z current over x current at 10 kHz | 0.250, 0.500, 1.000, 2.000 |
 | rx1 | ccii1.sp, x driven through stage 1's R2 | 22.5 and 22.9 ohm |
 | Lx1 (follower pole) | the same run | 11.07 uH (0.32 MHz) |
@@ -101,14 +101,14 @@ These are model against extracted-core channel figures, from
 
 | Corner | Model, narrow (kHz) | Transistors, narrow (kHz) | Model, wide (kHz) | Transistors, wide (kHz) | f3db_error_pct |
 |---|---|---|---|---|---|
-| tt | 657.2 | 658.9 | 2628.1 | 2648.9 | 0.78 |
-| ss_cold | 532.5 | 533.4 | 2116.2 | 2127.2 | 0.52 |
-| ff_hot | 835.1 | 837.6 | 3357.2 | 3390.4 | 0.98 |
-| ss_cold_low_rc | 898.8 | 901.0 | 3573.7 | 3602.3 | 0.80 |
-| ff_hot_high_rc | 495.3 | 496.3 | 1986.2 | 1998.7 | 0.62 |
+| tt | 655.3 | 656.5 | 2628.7 | 2644.5 | 0.60 |
+| ss_cold | 529.9 | 530.7 | 2111.1 | 2120.1 | 0.42 |
+| ff_hot | 833.5 | 835.2 | 3365.6 | 3391.7 | 0.77 |
+| ss_cold_low_rc | 898.4 | 900.1 | 3581.8 | 3604.1 | 0.62 |
+| ff_hot_high_rc | 492.7 | 493.4 | 1981.7 | 1990.5 | 0.44 |
 
-The specification allows 5 %. The model sits low in both ranges, by 0.15 to 0.3 % narrow and
-0.5 to 1.0 % wide. Its passband gain at code 0 matches the channel within 0.003 dB at tt.
+The specification allows 5 %. The model sits low in both ranges, by 0.1 to 0.2 % narrow and
+0.4 to 0.8 % wide. Its passband gain at code 0 matches the channel within 0.003 dB at tt.
 A first cut without the inner load gx + s cx was 2.6 % low in the wide range at tt, so
 that load, which the z copies repeat, carries most of the agreement.
 
@@ -123,8 +123,7 @@ its error against 20 log of 1, 2, 4 and 8, the corner and the step for every cod
 ranges, and compares the model's noise with the `noise` bench at tt. doc/model_sweep.md
 holds its last results, failures included.
 
-At 18 dB in the narrow range the model gives 49.1 uV at 27 C and 55.1 uV at 85 C against
-the noise bench's 50.6 and 57.6 uV. Both are integrated to 631 kHz, because the noise bench
-sweeps dec 20 from 1 kHz and ngspice integrates only up to its last point below 700 kHz.
-Over the whole 1 kHz to 700 kHz band the model gives 57.3 uV at 27 C and 64.9 uV at 85 C,
-since the input-referred noise is highest at the top of the band.
+At 18 dB in the narrow range, from 1 kHz to 700 kHz, the model gives 50.8 uV at 27 C and
+57.1 uV at 85 C against the noise bench's 50.9 and 57.3 uV. The model first showed that the
+noise bench stopped at 631 kHz, the last point of its old decade sweep under 700 kHz, which
+had hidden the top of the band, where the input-referred noise is highest.
