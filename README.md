@@ -2,7 +2,7 @@
 
 ikabb is a current-mode receiver baseband channel for a DECT-class cordless transceiver
 on SKY130. It sits between the down-conversion mixer and the ADC, and gives fourth-order
-0.1 dB Chebyshev channel selection with a 700 kHz corner (or 2.8 MHz in its wide range)
+0.01 dB Chebyshev channel selection with a 700 kHz corner (or 2.8 MHz in its wide range)
 and 0 to 18 dB of gain in 6 dB steps, from a 1.8 V supply. The first stage is a
 Sallen-Key transadmittance biquad built on a class-A second-generation current conveyor
 (CCII1), whose gain is set by switching equal unit mirrors on its z output, outside the
@@ -26,56 +26,47 @@ doc/ccii1_core_layout.png shows the drawn core.
 
 ## Results
 
-Every figure below is from `signoff run signoff/ikabb.toml` on 2026-12-24: the channel
-with the extracted core (`ccii1_core`, capacitance only) and every other cell from its
-schematic, with junction areas and estimated wire loads. Mismatch rows use 20 samples with
-the fixed seed.
+doc/datasheet.md is the channel's datasheet: how it is used, its pins and operating
+conditions, every figure at the five locked corners with its source and run, the figures
+that no row holds, and plots. The short version, from `signoff run signoff/ikabb.toml` on
+2026-12-24 on the channel with the extracted core (every other cell from its schematic):
 
-| Figure | Specification | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
-|---|---|---|---|---|---|---|
-| Gain step (dB) | 6.0 +/- 0.3 | 6.012 to 6.018 | 6.005 to 6.017 | 6.015 to 6.019 | 6.013 to 6.019 | 6.008 to 6.017 |
-| Gain step under mismatch (dB) | 6.0 +/- 0.3 | 5.887 to 6.153 | 5.853 to 6.186 | 5.907 to 6.134 | 5.852 to 6.190 | 5.907 to 6.131 |
-| Sigma of the first step under mismatch (dB) | (project row, 0.1 or less) | 0.071 | 0.089 | 0.060 | 0.090 | 0.060 |
-| -3 dB corner, narrow (kHz) | 490 to 910 | 658 to 660 | 531 to 534 | 838 to 839 | 901 to 902 | 494.5 to 497 |
-| -3 dB corner, wide (kHz) | 1960 to 3640 | 2633 to 2649 | 2111 to 2127 | 3372 to 3390 | 3585 to 3602 | 1982 to 1999 |
-| Range ratio | 3.8 to 4.2 | 4.001 to 4.020 | 3.975 to 3.988 | 4.024 to 4.047 | 3.978 to 3.998 | 4.008 to 4.027 |
-| Attenuation at 3.5 MHz, narrow (dB) | 40 or more | 61.8 | 67.1 | 54.8 | 52.6 | 67.3 |
-| Attenuation at 14 MHz, wide (dB) | 40 or more | 52.5 | 56.0 | 48.0 | 47.2 | 55.6 |
-| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -50.9 | -53.8 | -47.3 | -52.5 | -48.7 |
-| Follower phase margin (deg) | 55 or more | 64.7 | 58.2 | 65.5 | 63.3 | 65.0 |
-| Full-scale tone beside a blocker, 18 dB (dB) | within 1 | 0.15 | 0.10 | 0.29 | 0.42 | 0.00 |
-| Passband ripple, stretch (dB) | 0.7 or less | 1.04 | 0.59 | 1.74 | 1.12 | 0.93 |
+| Figure | Specification | Worst over the five corners |
+|---|---|---|
+| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.005 to 6.019, and 5.852 to 6.190 |
+| -3 dB corner, narrow and wide (kHz) | 490 to 910, 1960 to 3640 | 493.4 to 903.7, 1981 to 3606 |
+| Range ratio | 3.8 to 4.2 | 3.977 to 4.061 |
+| Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.0, 45.8 |
+| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -48.2 |
+| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) | 60 or less | 50.9, 57.3 |
+| Supply current at 18 dB, wide, tt (mA) | 2.2 or less | 0.84 |
+| Follower phase margin (deg) | 55 or more | 58.2 |
+| Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.46 |
+| Model against transistors, -3 dB corner (%) | 5 or less | 0.77 |
+| Logic testbench failures, unknown outputs after power-up | 0 | 0, 0 |
+| Routed logic: worst slack (ns), routing violations | 0 or more, 0 | 0.216, 0 |
 
-Input noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 50.6 uVrms at 27 C and
-57.6 uVrms at 85 C (tt, limit 60 uV). Supply current at 18 dB in the wide range is 0.84 mA
-at tt (limit 2.2 mA). The project's own rows hold the floating range switch under 300 ohm
-(186 ohm at worst), the smallest Vds less Vdsat of any signal device at 0.05 V (0.065 V at
-worst, and 0.063 V under 20 mismatch samples at ss_cold and ff_hot_high_rc), the
-full-scale gain near 0.9 of the corner within 1 dB (0.13 dB at worst) and the switched-out
-segment's load on stage 2's b under 30 fF (7.9 fF).
+That configuration ends `SIGNOFF PASS`, and so do `signoff/ccii1_core.toml` (the drawn core:
+zero DRC errors, an LVS match, and the core's current step of 5.93 to 6.11 dB under 20
+mismatch samples at every corner) and `signoff/hot_low_supply.toml` (the crossings at
+1.62 V and 85 C that broke the first cut). Four planted faults, each a patch applied to a
+copy, are caught: the core instance's en2 pins swapped (by the gain step row), zout with
+seven units where eight are meant (by the typical function row, and the model reads it as
+alpha2 = 3.5), en3 decoded from either gain bit (by the logic testbench) and one slice's
+cascode gates drawn on the wrong enable tracks (by the core's LVS).
 
-The drawn core passes `signoff run signoff/ccii1_core.toml`: zero DRC errors, an LVS
-match, and a current step at z of 5.93 to 6.11 dB for each code under 20 mismatch
-samples at all five corners. `signoff run signoff/hot_low_supply.toml` keeps the crossings
-at 1.62 V and 85 C that broke the first cut: steps 6.008 to 6.018 dB, narrow corner 500 to
-848 kHz, THD -47.6 dBc at worst and the floating switch at 246 ohm. Two planted faults,
-each a patch applied to a copy, are caught: the core instance's en2 pins swapped in
-spice/stage1.spice (by the channel's gain step row) and one slice's cascode gates drawn on
-the wrong enable tracks (by the core's LVS).
-
-What is still open, with its reason, is listed in `signoff/pending`, which CI prints
-whole. It holds the behavioural model with its agreement row, the control logic's bench,
-reset test and flow, the last two planted faults, the datasheet, and the two stretch rows
-that are missed (ripple up to 1.74 dB, THD -47.3 dBc against -55 dBc). Only
-`SIGNOFF PASS` is signed off, so the channel's configuration, which CI runs last, ends
-`SIGNOFF OPEN` until those parts are built, while the core's and the crossings'
-configurations end `SIGNOFF PASS`.
+The two stretch rows are missed, and `signoff/pending`, which CI prints whole, lists them
+with their reasons: passband ripple reaches 1.51 dB at ff_hot (0.7 dB stretch) and THD
+-48.2 dBc (-55 dBc stretch). It also lists finds in the shared documents that the project
+cannot edit.
 
 ## Using it
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice,
-xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the
-tests.
+xschem, Magic, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the
+tests. The datasheet's plots also need matplotlib, which CI does not install because it
+does not draw them.
 `signoff` judges what the project builds. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
@@ -85,6 +76,10 @@ make            # netlists from the xschem cells, then every bench once at tt
 make layout     # the drawn core's GDS from its Magic script
 make test       # unit tests of the figures code, then signoff run on each configuration
 make crossings  # the shortest benches at the crossings of the specified ranges, outside CI
+make logic      # the control logic's testbench and power-up test, on the RTL and on spice/ctrl.spice
+make flow       # the control logic through the stock OpenROAD flow, then its timing at slow and fast
+make model-sweep  # the behavioural model at every code, range and corner, into doc/model_sweep.md
+make datasheet  # the datasheet's runs and plots, into doc/, outside CI
 ```
 
 `.ci/run` installs what the project uses and runs `make test`. The configurations are
@@ -101,8 +96,10 @@ designing, one bench runs at one corner with `signoff sim signoff/ikabb.toml BEN
 | layout/ | ccii1_core.tcl, the Magic script that draws the core |
 | spice/ | hand-written levels: stage1, stage2, ctrl (kit cells) and the top ikabb |
 | rtl/ | ctrl.sv, the same decode as spice/ctrl.spice |
-| benches/ | plain ngspice decks, one for each figure group, and the bench board |
-| ikabb/ | the figures code that the benches' post scripts run |
-| tests/ | unit tests of the figures code, their inputs in cases/, and the planted faults in faults/ |
-| signoff/ | the configurations, the cells and benches they share (channel/), the crossing runs (crossings/), the copied locked limits and the pending list |
-| doc/ | design notes, the design review table and the failures met |
+| tb/ | the control logic's testbench and power-up test, and their scripts |
+| flow/ | the control logic's OpenROAD configuration, constraints and timing script |
+| benches/ | plain ngspice decks, one for each figure group, the bench board, the model's block decks (model/) and the datasheet's runs (datasheet/) |
+| ikabb/ | the figures code that the benches' post scripts run, the behavioural model and the datasheet's measurements |
+| tests/ | unit tests of the figures, model and flow code, their inputs in cases/, and the planted faults in faults/ |
+| signoff/ | the configurations, the cells and benches they share (channel/), the crossing runs (crossings/), the datasheet's runs (datasheet/), the copied locked limits and the pending list |
+| doc/ | the datasheet, design notes, the model, the logic, the design review table and the failures met |
