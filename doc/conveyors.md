@@ -116,10 +116,9 @@ phase margin is 58.2 deg, in CCII1 at ss_cold, where the crossing is 71 MHz. At 
 is 38 MHz. CCII1's loop gain at 140 kHz is 42 to 53 dB over the corners and codes. Extraction first cost 10 deg, mostly from diffusion on the x device's drain
 node p, which the layout now keeps on inner columns.
 
-THD at 300 mVpp in is -47.3 dBc at worst (ff_hot, wide range) and -50.9 dBc at tt. Split
+THD at 300 mVpp in is -48.2 dBc at worst (ff_hot, wide range) and -52.0 dBc at tt. Split
 by node, the second harmonic at ff_hot sits in x1's current, which is the follower error
-at a 59 % modulated class-A output. The stretch target of -55 dBc is met at ss_cold and
-ss_cold_low_rc only.
+at a 59 % modulated class-A output. The stretch target of -55 dBc is met at ss_cold only.
 
 ## Corner centring
 
@@ -128,14 +127,16 @@ the channel's corner with the process. With 0.69 um bodies the narrow corner rea
 at ss, 1.98 V and 895 kHz at ff, 1.62 V, both at -40 C with low RC. The low-value filter
 resistors are now 5.73 um wide, stage 1's R3 and RL 2.85 um, and stage 2's R2 1.41 um,
 since its substrate capacitance lands on b. The capacitor banks were then scaled to centre
-both ranges between ss_cold_low_rc and ff_hot_high_rc.
+both ranges between ss_cold_low_rc and ff_hot_high_rc. The filter is a 0.01 dB Chebyshev
+response, because the 0.1 dB one put too much of the noise at the top of the band
+(doc/failures.md), and the banks were centred again for it.
 
 | Range | Lowest (ff_hot_high_rc) | Highest (ss_cold_low_rc) | Limits | Sigma under mismatch |
 |---|---|---|---|---|
-| Narrow | 494.5 kHz | 902.1 kHz | 490 to 910 kHz | 0.05 to 0.08 % |
-| Wide | 1982 kHz | 3602 kHz | 1960 to 3640 kHz | 0.06 to 0.10 % |
+| Narrow | 493.4 kHz | 903.7 kHz | 490 to 910 kHz | 0.05 to 0.08 % |
+| Wide | 1981 kHz | 3606 kHz | 1960 to 3640 kHz | 0.06 to 0.10 % |
 
-The room left is 0.9 % at both ends of the narrow range and 1.0 to 1.1 % in the wide
+The room left is 0.7 % at both ends of the narrow range and 0.9 to 1.1 % in the wide
 range, more than ten sigma of the corner's mismatch (20 samples at each corner, the wide
 resistors having cut it from about 0.7 %).
 
