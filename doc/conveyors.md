@@ -85,16 +85,16 @@ renumbers them. The project row holds the smallest at 0.05 V.
 
 | Stack | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| x1 PMOS (unit and cascode) | 0.109 | 0.092 | 0.118 | 0.095 | 0.104 |
-| x1 NMOS | 0.202 | 0.219 | 0.098 | 0.231 | 0.094 |
-| z1 PMOS | 0.108 | 0.091 | 0.117 | 0.095 | 0.107 |
-| z1 NMOS | 0.203 | 0.219 | 0.095 | 0.230 | 0.102 |
-| x1 pair | 0.115 | 0.111 | 0.109 | 0.107 | 0.116 |
-| z2 PMOS | 0.077 | 0.073 | 0.075 | 0.065 | 0.084 |
-| z2 NMOS | 0.349 | 0.316 | 0.393 | 0.501 | 0.210 |
-| x2 mirror | 0.329 | 0.594 | 0.077 | 0.563 | 0.119 |
+| x1 PMOS (unit and cascode) | 0.109 | 0.092 | 0.118 | 0.095 | 0.107 |
+| x1 NMOS | 0.204 | 0.219 | 0.100 | 0.231 | 0.098 |
+| z1 PMOS | 0.108 | 0.092 | 0.117 | 0.095 | 0.114 |
+| z1 NMOS | 0.207 | 0.219 | 0.098 | 0.230 | 0.108 |
+| x1 pair | 0.115 | 0.111 | 0.109 | 0.108 | 0.116 |
+| z2 PMOS | 0.078 | 0.073 | 0.075 | 0.066 | 0.085 |
+| z2 NMOS | 0.351 | 0.319 | 0.394 | 0.502 | 0.212 |
+| x2 mirror | 0.329 | 0.594 | 0.077 | 0.564 | 0.119 |
 
-All figures are in volts. Under 20 mismatch samples the smallest margin is 0.063 V at
+All figures are in volts. Under 20 mismatch samples the smallest margin is 0.065 V at
 ff_hot_high_rc and 0.065 V at ss_cold, both on z2's PMOS stack, which a project row
 holds at 0.05 V too.
 
