@@ -3,7 +3,6 @@
     python3 -m ikabb.datasheet BENCH [FOLDER]
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -204,18 +203,7 @@ BENCHES = {"thd_level": thd_level, "noise_spectrum": noise_spectrum, "startup": 
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ikabb.datasheet {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
-    try:
-        lines = BENCHES[argv[1]](folder)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures.main(argv, BENCHES, "ikabb.datasheet")
 
 
 if __name__ == "__main__":

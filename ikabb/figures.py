@@ -335,13 +335,13 @@ BENCHES = {"ac": ac, "loop": loop, "thd": thd, "function": function, "noise": no
            "headroom": headroom, "fullscale": fullscale}
 
 
-def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m ikabb.figures {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+def main(argv, benches=BENCHES, module="ikabb.figures"):
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     try:
-        lines = BENCHES[argv[1]](folder)
+        lines = benches[argv[1]](folder)
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
