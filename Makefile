@@ -35,7 +35,7 @@ typical: netlists
 	@set -e; for bench in $(BENCHES); do signoff sim signoff/ikabb.toml $$bench --corner tt --samples 0; done
 
 # the shortest benches at the crossings of the specified ranges, outside CI; see doc/crossings.md
-CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply slow_hot_slow_passives low_rc_cold high_rc_hot
+CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply slow_hot_slow_passives low_rc_cold high_rc_hot slow_cold_fast_passives_low_supply
 crossings: netlists
 	@set -e; for corner in $(CROSSINGS); do for bench in ac loop switch_ron; do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0; done; done

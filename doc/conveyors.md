@@ -133,15 +133,18 @@ response, because the 0.1 dB one put too much of the noise at the top of the ban
 
 | Range | Lowest (ff_hot_high_rc) | Highest (ss_cold_low_rc) | Limits | Sigma under mismatch |
 |---|---|---|---|---|
-| Narrow | 493.4 kHz | 903.7 kHz | 490 to 910 kHz | 0.05 to 0.08 % |
-| Wide | 1981 kHz | 3606 kHz | 1960 to 3640 kHz | 0.06 to 0.10 % |
+| Narrow | 493.4 kHz | 903.7 kHz | 490 to 910 kHz | 0.06 % |
+| Wide | 1981 kHz | 3606 kHz | 1960 to 3640 kHz | 0.09 % |
 
 The room left is 0.7 % at both ends of the narrow range and 0.9 to 1.1 % in the wide
-range, more than ten sigma of the corner's mismatch (20 samples at each corner, the wide
-resistors having cut it from about 0.7 %).
+range, 11 to 12 sigma of the corner's mismatch (20 samples at ss_cold_low_rc and
+ff_hot_high_rc from the datasheet's runs, doc/datasheet_figures.md). The wide resistors
+cut that sigma from about 0.7 %. In the wide range the highest corner no longer needs the
+highest supply, because at ss, -40 C with low RC it reads 3609 kHz at 1.62 V against
+3606 kHz at 1.98 V (doc/crossings.md).
 
 ## Noise
 
-Input noise is 50.6 uVrms at 27 C and 57.6 uVrms at 85 C against 60 uV. The shares at
-85 C are the stage 1 resistors 33.1 uV, x1's output units 24.1, the gain array 22.9, x1's
-sinks 21.4, stage 2 18.4, the pair and mirror 16.9 and the bias 2.7.
+Input noise from 1 kHz to 700 kHz is 50.9 uVrms at 27 C and 57.3 uVrms at 85 C against
+60 uV. The shares at 85 C are the stage 1 resistors 30.8 uV, x1's output units 24.3, the
+gain array 23.1, x1's sinks 21.6, stage 2 20.8, the pair and mirror 16.6 and the bias 3.0.
