@@ -1,12 +1,13 @@
 Design review
 =============
 
-The design was reviewed three times by reviewers who had no part in it. The plan was
+The design was reviewed four times by reviewers who had no part in it. The plan was
 reviewed before any circuit work, with only the requirements and the plan to hand. The
 first cut was read as netlists and measured figures after it landed. The revised design
 (new bias, pair cascodes, steered slices, wide resistors) was given, with the
 specification, to one more reviewer who worked concrete cases by calculation and by
-simulation on a clone. Each row gives the failing case as it was shown, its severity, the
+simulation on a clone. The move from a 0.1 dB to a 0.01 dB Chebyshev response was given
+the same way to a fourth reviewer. Each row gives the failing case as it was shown, its severity, the
 fix, the bench or run that covers it, and where it stands. "Now" figures are from
 ``signoff run signoff/ikabb.toml`` on 2026-12-24, with the extracted core in every bench
 and the other cells from their schematics.
@@ -29,13 +30,13 @@ Review of the plan
      - blocks noise
      - Low-impedance stage 1 with C1 = 3 C2, long strong-inversion x devices, each source budgeted.
      - ``noise`` at 27 and 85 C, with each block's share printed
-     - Met. 50.6 uV at 27 C, 57.6 uV at 85 C.
+     - Met after finding C1. 50.9 uV at 27 C, 57.3 uV at 85 C, over the whole 1 kHz to 700 kHz band.
    * - 2
      - Range ratio 3.61 to 3.75 with Cw = C/4, from the conveyor delay.
      - blocks range ratio
      - Wide capacitors set on the typical bench.
      - ``ac`` at every code and corner
-     - Met. 3.975 to 4.047.
+     - Met. 3.977 to 4.061.
    * - 3
      - An off unit starved at its cascode loads gp with a triode device and moves the follower with the code.
      - costs range ratio and margin
@@ -59,7 +60,7 @@ Review of the plan
      - costs attenuation
      - C1 = 3 C2, fast followers, an output pole as fallback.
      - ``ac`` at every corner
-     - Met without the fallback. 47.2 dB at worst, ss_cold_low_rc.
+     - Met without the fallback. 45.8 dB at worst, ss_cold_low_rc, with C1 = 2 C2 since finding C1 (see C2).
    * - 7
      - Stage 2 node swing at full scale leaves the pair's input range at ss_cold.
      - costs full-scale linearity
@@ -140,7 +141,7 @@ Second round, after the first cut
      - hid corner, step and THD failures
      - Lock adds ss_cold_low_rc and ff_hot_high_rc.
      - every row at five corners
-     - Met at all five. Narrow 494.5 to 902.1 kHz, wide 1982 to 3602 kHz, steps 6.005 to 6.019 dB, THD -47.3 dBc at worst.
+     - Met at all five. Narrow 493.4 to 903.7 kHz, wide 1981 to 3606 kHz, steps 6.005 to 6.019 dB, THD -48.2 dBc at worst.
    * - 12
      - PMOS units at 0.35 V of overdrive under a cascode biased from a lone diode left the cascode 0.19 V hot at 1.62 V.
      - broke gain step and THD
@@ -241,7 +242,7 @@ and worked the offset and code-change cases with decks of its own.
      - stretch row missed
      - Faster CCII2, or a lower stage 2 Q in the wide range.
      - ``ac`` ripple
-     - Open, listed. 1.74 dB at ff_hot.
+     - Open, listed. 1.51 dB at ff_hot after finding C1; three attempts in doc/failures.md.
    * - R7
      - The phase margin folded a loop past 180 deg back to a positive margin.
      - latent misreport
@@ -259,3 +260,62 @@ The reviewer also checked the operating points at 24 combinations of process, RC
 and temperature, the off slices at every code, start-up with gp, vcg, pc and nc forced to
 the wrong rail, the pair cascodes at the y and x peaks, the stage 2 sinks at out's trough,
 the switches in the wide range and eight more crossings, and found them sound.
+
+Review of the 0.01 dB response
+------------------------------
+
+The noise bench had integrated only to 631 kHz, and over the whole band the channel read
+65.1 uV at 85 C. The filter then moved to a 0.01 dB Chebyshev response, with stage 1 at
+C1 = 2 C2 and R3 = 20.9 kohm and stage 2's R2 at 35.1 kohm (doc/failures.md). The
+reviewer got the specification and the changed design, ran the benches on the design
+at tt, ss_cold_low_rc, ff_hot_high_rc, ss_cold and at five crossings, and worked the noise
+referral, the pole data, the node swings near the corner and stage 2's b node by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - C1
+     - Noise over 1 kHz to 700 kHz at tt, 85 C, with the 0.1 dB response: 65.1 uV against 60 uV. The top tenth of the band carries a fifth of the power, through stage 1's denominator.
+     - blocks noise
+     - 0.01 dB response. Stage 1's denominator falls by about 10 % rms over the band and the input noise by 12 %, confirmed by hand within a point.
+     - ``noise`` with a linear sweep that ends at 700 kHz and prints its ends, checked by the figures code
+     - Met. 57.3 uV at 85 C.
+   * - C2
+     - C1 = 2 C2 undoes part of finding 6: stage 1 carries the 14 MHz floor, 4.2 dB above its ideal biquad at ss_cold_low_rc, and the smaller C1 adds about 2.4 dB to it. The worst wide attenuation is 45.6 dB, at ss, 1.62 V, -40 C, low RC.
+     - low
+     - None. The margin to 40 dB holds at every corner and crossing run.
+     - ``ac`` attenuation rows
+     - 45.8 dB at worst over the locked corners.
+   * - C3
+     - The highest wide corner no longer needs the highest supply: at ss, -40 C, low RC it reads 3608.9 kHz at 1.62 V against 3606.2 kHz at 1.98 V.
+     - low
+     - That combination added to the crossing runs.
+     - ``make crossings``, doc/crossings.md
+     - 3609 kHz, 0.86 % under 3640 kHz, about ten sigma of the corner's mismatch.
+   * - C4
+     - doc/conveyors.md gave ten sigma of corner room from the previous design's samples and the noise shares of the 631 kHz band; this table gave 57.6 uV, 47.2 dB and 1.74 dB.
+     - documents
+     - Figures replaced by those of the 0.01 dB design.
+     - this table, doc/conveyors.md
+     - Fixed. 11 to 12 sigma from the datasheet's mismatch runs.
+   * - C5
+     - The lower ripple costs selectivity: ideal attenuation at five times the corner falls from 64.0 to 60.8 dB, and at DECT's adjacent channel (1.728 MHz) at tt from 41.0 to 38.0 dB ideal.
+     - low
+     - None, no row is broken. The datasheet states it.
+     - ``ac`` at every corner
+     - 37.0 dB at 1.728 MHz at tt, 26.0 dB at worst (ss_cold_low_rc).
+
+The reviewer also found sound: the 0.01 dB pole data and the test values built on them,
+x1's current near the corner, which does not peak because stage 1's Q is under 0.707
+(23 uA), stage 2's
+node swings at full scale near the corner (111 and 116 mV, lower than before), the headroom
+near the corner at ss_cold (0.076 V against 0.073 V at the bench's own frequencies), the
+b node's Q error (3.0 % wide at 30 fF), and the phase margin at the crossings (57.0 deg at
+worst).

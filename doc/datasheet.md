@@ -121,12 +121,15 @@ slice's cascode gates drawn on the wrong enable tracks (by the core's LVS).
 
 The figures below come from doc/datasheet_figures.md, which doc/datasheet_plots.py
 generates from its own runs of the channel with the extracted core (`make datasheet`,
-2026-12-24, on the design described here). That file names each run.
+2026-12-24, on the design described here). That file names each run. The two rejection figures are read
+from the `ac` runs of the sign-off run above.
 
 | Figure | Narrow | Wide | Note |
 |---|---|---|---|
 | Full-scale THD (600 mVpp at out, 18 dB) at a fifth of the corner, tt | -54.5 dBc | -52.1 dBc | -46.8 and -45.4 dBc at ff_hot_high_rc |
 | Full-scale THD near 0.9 of the corner, tt | -44.1 dBc | -35.6 dBc | -34.2 and -30.1 dBc at ff_hot |
+| Rejection at 1.728 MHz (DECT's adjacent channel), every code | 37.0 dB at tt | | 26.0 dB at worst, ss_cold_low_rc |
+| Rejection at 1.152 MHz (the adjacent channel's near edge), every code | 22.6 dB at tt | | 10.9 dB at worst, ss_cold_low_rc |
 | Group delay at 10 kHz, tt | 0.69 us | 0.18 us | |
 | Group delay variation up to the corner, tt | 0.48 us | 0.15 us | |
 | Gain error against 0, 6, 12 and 18 dB, every code | -0.47 to +0.02 dB | -0.47 to +0.02 dB | worst at ss_cold_low_rc, code 0 |
