@@ -82,7 +82,8 @@ make model-sweep  # the behavioural model at every code, range and corner, into 
 make datasheet  # the datasheet's runs and plots, into doc/, outside CI
 ```
 
-`.ci/run` installs what the project uses and runs `make test`. The configurations are
+`.ci/run` installs what the project uses and runs `make test`, which runs the channel's
+configuration last, so its last line is `SIGNOFF PASS ikabb`. The configurations are
 `signoff/ikabb.toml` (the channel, on the locked limits), `signoff/ccii1_core.toml` (the
 drawn core alone) and `signoff/hot_low_supply.toml` (the mended crossings). While
 designing, one bench runs at one corner with `signoff sim signoff/ikabb.toml BENCH
