@@ -47,5 +47,5 @@ THD, because the PMOS cascodes ran out of room and the off slices still conducte
 The floating switch also read 361 ohm at ss, 1.62 V, 85 C. The tracking cascode bias, the
 steered off slices and a wider switch mended all four, and signoff/hot_low_supply.toml
 keeps those three crossings as rows that CI runs: gain steps, narrow corner, THD and the
-floating switch. Its run on the same day gives steps of 6.008 to 6.018 dB, a narrow
-corner of 500 to 848 kHz, THD of -47.6 dBc at worst and the switch at 246 ohm.
+floating switch. Its run on the same day, on the 0.01 dB design, gives steps of 6.008 to 6.018 dB, a
+narrow corner of 498 to 847 kHz, THD of -48.6 dBc at worst and the switch at 246 ohm.
