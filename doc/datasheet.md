@@ -17,13 +17,14 @@ current develops the output across an on-chip res_high_po load.
 
 Connect the mixer to `in` with its common mode on `vcm`, the ADC to `out` with its common
 mode on `vocm`, and feed 10 uA into `iref`. The gain and range pins are static CMOS
-inputs, decoded by kit cells inside the channel. After a gain or range change, allow the
-filter's settling time (a few microseconds in the narrow range) before the ADC samples.
-The channel has no power-down, trim or calibration. Every figure here is untrimmed.
+inputs, decoded by kit cells inside the channel. The settling after a gain or range change
+has not been simulated, so allow at least the filter's own step response before the ADC
+samples. The channel has no power-down, trim or calibration. Every figure here is untrimmed.
 
 The gain from `in` to `out` is alpha times a resistor ratio, where alpha is the number
-of z1 unit mirrors switched on over the four units of CCII1's x device. It tracks over
-process and temperature because both sides of the ratio are the same poly.
+of z1 unit mirrors switched on over the four units of CCII1's x device. Apart from the
+1 kohm source, both sides of the resistor ratio are res_high_po, so the gain error stays
+within -0.47 to +0.02 dB over the five corners (see below).
 
 | Gain code (gain1 gain0) | Units on z1 | Nominal gain |
 |---|---|---|
