@@ -12,11 +12,11 @@ alterparam wide = 0
 alterparam ftone = 140k
 reset
 tran 20n 71.43u 0 20n
-wrdata thd_r0.dat v(out)
+wrdata thd_r0.dat v(out) v(in)
 alterparam wide = 1
 alterparam ftone = 560k
 reset
 tran 5n 17.86u 0 5n
-wrdata thd_r1.dat v(out)
+wrdata thd_r1.dat v(out) v(in)
 .endc
 .end

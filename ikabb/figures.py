@@ -130,12 +130,14 @@ def stimulus(folder):
 
 
 def thd(folder):
+    """THD at out in both ranges, and the level that the 300 mVpp source leaves at the in pin."""
     lines = []
     for index, span in enumerate(RANGES):
-        time, out = read_columns(folder / f"thd_r{index}.dat", 2)
+        time, out, pin = read_columns(folder / f"thd_r{index}.dat", 3)
         frequency = CORNER_HZ[span] / 5
         distortion = measure.thd(time, out, frequency)
-        lines += [("thd_dbc", distortion), (f"thd_{span}_dbc", distortion)]
+        lines += [("thd_dbc", distortion), (f"thd_{span}_dbc", distortion),
+                  (f"in_pp_{span}_mv", 2e3 * measure.tone(time, pin, frequency))]
     return lines
 
 
@@ -146,29 +148,35 @@ def function(folder):
     return [("gain_error_db", abs(gain - ideal_db)), ("tone_gain_db", gain)]
 
 
-# The offset is read where out swings full scale in the narrow range.
+# The offset is read where out swings full scale in the narrow range. Runs at a fifth of
+# the corner and near it are judged apart, so each place has its own figure.
 HEADROOM_OFFSET_RUN = "c3_narrow"
+HEADROOM_PLACES = {"fifth": "", "corner": "_corner"}
 
 
 def headroom(folder):
     stacks = {}
     for stack, device in read_words(folder / "headroom_stacks.txt", "stack device"):
         stacks.setdefault(stack, []).append(device.lower())
-    margins, offset = {}, None
-    for run, frequency in read_words(folder / "headroom_runs.txt", "run frequency"):
+    devices = [device for listed in stacks.values() for device in listed]
+    margins = {place: {} for place in HEADROOM_PLACES}
+    offset = None
+    for run, frequency, place in read_words(folder / "headroom_runs.txt", "run frequency place"):
+        if place not in HEADROOM_PLACES:
+            raise measure.MeasureError(f"headroom_runs.txt: {place} is not a place of the tone")
         frequency = float(frequency)
         table = read_table(folder / f"headroom_{run}.dat")
         if "time" not in table:
             raise measure.MeasureError(f"headroom_{run}.dat has no time column")
         measured = 0
-        for device in (device for devices in stacks.values() for device in devices):
+        for device in devices:
             vds, vdsat = (table.get(f"@m.{device}[{name}]") for name in ("vds", "vdsat"))
             if vds is None and vdsat is None:
                 continue
             if vds is None or vdsat is None:
                 raise measure.MeasureError(f"headroom_{run}.dat has only one of vds and vdsat for {device}")
             margin = measure.headroom(table["time"], vds, vdsat, frequency)
-            margins[device] = min(margin, margins.get(device, np.inf))
+            margins[place][device] = min(margin, margins[place].get(device, np.inf))
             measured += 1
         if measured == 0:
             raise measure.MeasureError(f"headroom_{run}.dat holds none of the listed devices")
@@ -176,41 +184,48 @@ def headroom(folder):
             if "out" not in table or "vocm" not in table:
                 raise measure.MeasureError(f"headroom_{run}.dat lacks out or vocm")
             offset = measure.mean(table["time"], table["out"] - table["vocm"], frequency)
-    missing = [device for devices in stacks.values() for device in devices if device not in margins]
-    if missing:
-        raise measure.MeasureError(f"no run holds {', '.join(missing)}")
+    lines = []
+    for place, suffix in HEADROOM_PLACES.items():
+        missing = [device for device in devices if device not in margins[place]]
+        if missing:
+            raise measure.MeasureError(f"no {place} run holds {', '.join(missing)}")
+        stack_lines = [(f"margin_{stack}{suffix}_v", min(margins[place][device] for device in listed))
+                       for stack, listed in stacks.items()]
+        lines += stack_lines + [(f"headroom{suffix}_v", min(value for _, value in stack_lines))]
     if offset is None:
         raise measure.MeasureError(f"no {HEADROOM_OFFSET_RUN} run for the offset")
-    lines = [(f"margin_{stack}_v", min(margins[device] for device in devices)) for stack, devices in stacks.items()]
-    lines.append(("headroom_v", min(value for _, value in lines)))
     lines.append(("offset_mv", abs(offset) * 1e3))
     return lines
 
 
 # Eight periods are taken after sixteen, which leave the high-Q section settled in either range.
 FULLSCALE_PERIODS = 8
+FULLSCALE_CODES = (0, 3)
 
 
 def fullscale(folder):
     lines = []
-    for index, span in enumerate(RANGES):
-        rows = read_words(folder / f"fullscale_r{index}.txt", "frequency amplitude")
-        if len(rows) != 1:
-            raise measure.MeasureError(f"fullscale_r{index}.txt must give one tone")
-        frequency, amplitude = (float(word) for word in rows[0])
-        freq, gain = response(folder, f"fullscale_ac_r{index}.dat")
-        small_signal = measure.gain_at(freq, gain, frequency)
-        table = read_table(folder / f"fullscale_r{index}.dat")
-        if not {"time", "out", "vocm"} <= table.keys():
-            raise measure.MeasureError(f"fullscale_r{index}.dat lacks time, out or vocm")
-        time, out = table["time"], table["out"]
-        swing = measure.tone(time, out, frequency, FULLSCALE_PERIODS)
-        error = abs(20 * np.log10(swing / amplitude) - small_signal)
-        distortion = measure.thd(time, out, frequency, FULLSCALE_PERIODS)
-        offset = abs(measure.mean(time, out - table["vocm"], frequency, FULLSCALE_PERIODS)) * 1e3
-        lines += [("gain_error_db", error), (f"gain_error_{span}_db", error),
-                  (f"thd_fs_{span}_dbc", distortion), (f"out_pp_{span}_mv", 2e3 * swing),
-                  ("offset_mv", offset), (f"offset_{span}_mv", offset)]
+    for code in FULLSCALE_CODES:
+        for index, span in enumerate(RANGES):
+            case = f"c{code}_r{index}"
+            rows = read_words(folder / f"fullscale_{case}.txt", "frequency amplitude")
+            if len(rows) != 1:
+                raise measure.MeasureError(f"fullscale_{case}.txt must give one tone")
+            frequency, amplitude = (float(word) for word in rows[0])
+            freq, gain = response(folder, f"fullscale_ac_{case}.dat")
+            small_signal = measure.gain_at(freq, gain, frequency)
+            table = read_table(folder / f"fullscale_{case}.dat")
+            if not {"time", "out", "vocm"} <= table.keys():
+                raise measure.MeasureError(f"fullscale_{case}.dat lacks time, out or vocm")
+            time, out = table["time"], table["out"]
+            swing = measure.tone(time, out, frequency, FULLSCALE_PERIODS)
+            error = abs(20 * np.log10(swing / amplitude) - small_signal)
+            distortion = measure.thd(time, out, frequency, FULLSCALE_PERIODS)
+            offset = abs(measure.mean(time, out - table["vocm"], frequency, FULLSCALE_PERIODS)) * 1e3
+            tag = f"{span}_c{code}"
+            lines += [(f"gain_error_c{code}_db", error), (f"gain_error_{tag}_db", error),
+                      ("thd_fs_dbc", distortion), (f"thd_fs_{tag}_dbc", distortion),
+                      (f"out_pp_{tag}_mv", 2e3 * swing), ("offset_mv", offset), (f"offset_{tag}_mv", offset)]
     return lines
 
 

@@ -157,12 +157,14 @@ def headroom_run(path, frequency, margins, offset, cascode=None):
     write_table(path, columns)
 
 
-def headroom_folder(folder, x1=(0.05, 0.20), z2=(0.40, 0.09, 0.07), offset=0.004):
+def headroom_folder(folder, x1=(0.05, 0.20), z2=(0.40, 0.09, 0.07), offset=0.004, corner=(0.02, 0.04)):
     for name in ("headroom_stacks.txt", "headroom_runs.txt"):
         shutil.copy(CASES / "headroom" / name, folder / name)
     headroom_run(folder / "headroom_c0_narrow.dat", 140e3, (x1[0], x1[1], z2[0]), -0.02)
     headroom_run(folder / "headroom_c3_narrow.dat", 140e3, (0.13, 0.30, z2[1]), offset, cascode=0.30)
     headroom_run(folder / "headroom_c3_wide.dat", 560e3, (0.13, 0.08, z2[2]), 0.01, cascode=0.25)
+    headroom_run(folder / "headroom_c0_narrow_corner.dat", 630e3, (0.12, 0.11, corner[0]), 0.03, cascode=0.21)
+    headroom_run(folder / "headroom_c3_wide_corner.dat", 2.52e6, (0.14, 0.10, 0.3), 0.05, cascode=corner[1])
 
 
 def test_headroom_margins_by_stack(tmp_path):
@@ -173,6 +175,20 @@ def test_headroom_margins_by_stack(tmp_path):
     assert values["margin_z1_pmos_v"] == pytest.approx(0.25, abs=2e-4)
     assert values["headroom_v"] == pytest.approx(0.05, abs=2e-4)
     assert values["offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_headroom_near_the_corner_is_its_own_figure(tmp_path):
+    headroom_folder(tmp_path)
+    values = dict(figures.headroom(tmp_path))
+    assert values["margin_z2_nmos_corner_v"] == pytest.approx(0.02, abs=2e-4)
+    assert values["margin_z1_pmos_corner_v"] == pytest.approx(0.04, abs=2e-4)
+    assert values["margin_x1_pmos_corner_v"] == pytest.approx(0.10, abs=2e-4)
+    assert values["headroom_corner_v"] == pytest.approx(0.02, abs=2e-4)
+    assert values["headroom_v"] == pytest.approx(0.05, abs=2e-4)
+    headroom_folder(tmp_path, corner=(0.3, -0.01))
+    values = dict(figures.headroom(tmp_path))
+    assert values["headroom_corner_v"] == pytest.approx(-0.01, abs=2e-4)
+    assert values["margin_z1_pmos_corner_v"] == pytest.approx(-0.01, abs=2e-4)
 
 
 def test_headroom_takes_the_worst_stack_and_run_in_either_order(tmp_path):
@@ -204,47 +220,107 @@ def test_headroom_fails_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(measure.MeasureError):
         figures.headroom(tmp_path)
     headroom_folder(tmp_path)
-    (tmp_path / "headroom_runs.txt").write_text("run frequency\nc3_narrow\n")
+    (tmp_path / "headroom_runs.txt").write_text("run frequency place\nc3_narrow 140e3 fifth\n")
     with pytest.raises(measure.MeasureError):
+        figures.headroom(tmp_path)
+    headroom_folder(tmp_path)
+    (tmp_path / "headroom_runs.txt").write_text("run frequency\nc3_narrow 140e3\n")
+    with pytest.raises(measure.MeasureError):
+        figures.headroom(tmp_path)
+    headroom_folder(tmp_path)
+    with (tmp_path / "headroom_runs.txt").open("a") as runs:
+        runs.write("c3_wide 560e3 middle\n")
+    with pytest.raises(measure.MeasureError, match="middle"):
         figures.headroom(tmp_path)
 
 
-def fullscale_range(folder, index, frequency, small_signal_db, tone_db, offset):
+def thd_range(path, frequency, second, pin_amplitude):
+    time = np.linspace(0, 10 / frequency, 4001)
+    phase = 2 * np.pi * frequency * time
+    out = 0.9 + 0.3 * np.sin(phase) + 0.3 * second * np.sin(2 * phase)
+    pin = 1.0 + pin_amplitude * np.sin(phase - 0.3)
+    path.write_text("\n".join(f"{t:.9e} {o:.9e} {p:.9e}" for t, o, p in zip(time, out, pin)) + "\n")
+
+
+def test_thd_prints_both_ranges_and_the_pin_level(tmp_path):
+    thd_range(tmp_path / "thd_r0.dat", 140e3, 0.01, 0.13)
+    thd_range(tmp_path / "thd_r1.dat", 560e3, 0.001, 0.12)
+    lines = figures.thd(tmp_path)
+    values = dict(lines)
+    assert values["thd_narrow_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["thd_wide_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert [value for name, value in lines if name == "thd_dbc"] == pytest.approx([-40.0, -60.0], abs=0.05)
+    assert values["in_pp_narrow_mv"] == pytest.approx(260.0, rel=1e-3)
+    assert values["in_pp_wide_mv"] == pytest.approx(240.0, rel=1e-3)
+
+
+def test_thd_fails_on_a_record_without_the_pin(tmp_path):
+    time = np.linspace(0, 10 / 140e3, 4001)
+    (tmp_path / "thd_r0.dat").write_text("\n".join(f"{t:.9e} {0.9:.9e}" for t in time) + "\n")
+    thd_range(tmp_path / "thd_r1.dat", 560e3, 0.001, 0.12)
+    with pytest.raises(measure.MeasureError):
+        figures.thd(tmp_path)
+
+
+def fullscale_case(folder, case, frequency, small_signal_db, tone_db, offset, second=0.01):
     freq = frequency * np.linspace(0.97, 1.03, 5)
-    write_response(folder / f"fullscale_ac_r{index}.dat", freq, 10 ** (small_signal_db / 20) * np.exp(-1j * freq / frequency))
+    write_response(folder / f"fullscale_ac_{case}.dat", freq, 10 ** (small_signal_db / 20) * np.exp(-1j * freq / frequency))
     amplitude = 0.3 / 10 ** (small_signal_db / 20)
-    (folder / f"fullscale_r{index}.txt").write_text(f"frequency amplitude\n{frequency:g} {amplitude:.9g}\n")
+    (folder / f"fullscale_{case}.txt").write_text(f"frequency amplitude\n{frequency:g} {amplitude:.9g}\n")
     time = np.linspace(0, 24 / frequency, 24 * 400 + 1)
     tone = amplitude * 10 ** (tone_db / 20)
-    out = 0.9 + offset + tone * np.sin(2 * np.pi * frequency * time) + 0.01 * tone * np.sin(4 * np.pi * frequency * time)
+    out = 0.9 + offset + tone * np.sin(2 * np.pi * frequency * time) + second * tone * np.sin(4 * np.pi * frequency * time)
     out[time < 4 / frequency] += 0.1
-    write_table(folder / f"fullscale_r{index}.dat", {"time": time, "out": out, "vocm": 0.9 + 0 * time})
+    write_table(folder / f"fullscale_{case}.dat", {"time": time, "out": out, "vocm": 0.9 + 0 * time})
     return 2e3 * tone
 
 
+def fullscale_folder(folder, code0=(0.4, 0.1), code3=(0.5, 0.2), second=(0.01, 0.01, 0.1, 0.01)):
+    """Four cases: codes 0 and 3, narrow and wide, with the given gain losses and second harmonics."""
+    swings = {}
+    for code, losses, seconds in ((0, code0, second[:2]), (3, code3, second[2:])):
+        gain = 0.3 if code == 0 else 17.3
+        swings[code, "narrow"] = fullscale_case(folder, f"c{code}_r0", 630e3, gain, gain - losses[0], -0.013, seconds[0])
+        swings[code, "wide"] = fullscale_case(folder, f"c{code}_r1", 2.52e6, gain, gain + losses[1], 0.002, seconds[1])
+    return swings
+
+
 def test_fullscale_gain_error_thd_and_offset(tmp_path):
-    narrow = fullscale_range(tmp_path, 0, 630e3, 17.3, 16.8, -0.013)
-    wide = fullscale_range(tmp_path, 1, 2.52e6, 17.1, 17.3, 0.002)
+    swings = fullscale_folder(tmp_path)
     lines = figures.fullscale(tmp_path)
     values = dict(lines)
-    assert values["gain_error_narrow_db"] == pytest.approx(0.5, abs=0.01)
-    assert values["gain_error_wide_db"] == pytest.approx(0.2, abs=0.01)
-    assert [value for name, value in lines if name == "gain_error_db"] == pytest.approx([0.5, 0.2], abs=0.01)
-    assert values["thd_fs_narrow_dbc"] == pytest.approx(-40.0, abs=0.05)
-    assert values["thd_fs_wide_dbc"] == pytest.approx(-40.0, abs=0.05)
-    assert values["out_pp_narrow_mv"] == pytest.approx(narrow, rel=1e-3)
-    assert values["out_pp_wide_mv"] == pytest.approx(wide, rel=1e-3)
-    assert values["offset_narrow_mv"] == pytest.approx(13.0, abs=0.01)
-    assert values["offset_wide_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["gain_error_narrow_c3_db"] == pytest.approx(0.5, abs=0.01)
+    assert values["gain_error_wide_c3_db"] == pytest.approx(0.2, abs=0.01)
+    assert values["gain_error_narrow_c0_db"] == pytest.approx(0.4, abs=0.01)
+    assert [value for name, value in lines if name == "gain_error_c3_db"] == pytest.approx([0.5, 0.2], abs=0.01)
+    assert [value for name, value in lines if name == "gain_error_c0_db"] == pytest.approx([0.4, 0.1], abs=0.01)
+    assert values["thd_fs_narrow_c3_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert values["thd_fs_wide_c0_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["out_pp_narrow_c0_mv"] == pytest.approx(swings[0, "narrow"], rel=1e-3)
+    assert values["out_pp_wide_c3_mv"] == pytest.approx(swings[3, "wide"], rel=1e-3)
+    assert values["offset_narrow_c0_mv"] == pytest.approx(13.0, abs=0.01)
+    assert values["offset_wide_c3_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_fullscale_thd_lists_every_case_in_either_order(tmp_path):
+    fullscale_folder(tmp_path, second=(0.1, 0.01, 0.01, 0.03))
+    first = [value for name, value in figures.fullscale(tmp_path) if name == "thd_fs_dbc"]
+    fullscale_folder(tmp_path, second=(0.01, 0.03, 0.1, 0.01))
+    second = [value for name, value in figures.fullscale(tmp_path) if name == "thd_fs_dbc"]
+    assert max(first) == pytest.approx(-20.0, abs=0.05) and max(second) == pytest.approx(-20.0, abs=0.05)
+    assert first == pytest.approx([-20.0, -40.0, -40.0, -30.46], abs=0.05)
 
 
 def test_fullscale_fails_on_missing_or_garbled_stimulus(tmp_path):
-    fullscale_range(tmp_path, 0, 630e3, 17.3, 16.8, 0.0)
-    fullscale_range(tmp_path, 1, 2.52e6, 17.1, 17.3, 0.0)
-    (tmp_path / "fullscale_r1.txt").write_text("frequency amplitude\n2.52e6\n")
+    fullscale_folder(tmp_path)
+    (tmp_path / "fullscale_c3_r1.txt").write_text("frequency amplitude\n2.52e6\n")
     with pytest.raises(measure.MeasureError):
         figures.fullscale(tmp_path)
-    (tmp_path / "fullscale_r1.txt").unlink()
+    (tmp_path / "fullscale_c3_r1.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        figures.fullscale(tmp_path)
+    fullscale_folder(tmp_path)
+    (tmp_path / "fullscale_c0_r0.dat").unlink()
     with pytest.raises(measure.MeasureError):
         figures.fullscale(tmp_path)
 
