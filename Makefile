@@ -70,4 +70,4 @@ clean:
 # results and failures go to doc/model_sweep.md
 .PHONY: model-sweep
 model-sweep: netlists
-	python3 -m ikabb.model sweep
+	python3 -m ikabb.model_bench sweep

@@ -1,11 +1,6 @@
-"""Behavioural model of the channel: two biquads on conveyors with their tracking errors and parasitics, and input noise.
-
-    python3 -m ikabb.model bench      the signoff command bench, in $SIGNOFF_DIR
-    python3 -m ikabb.model sweep      every code and range at the five corners, into doc/model_sweep.md
-"""
+"""Behavioural model of the channel: two biquads on conveyors with their tracking errors and parasitics, and input noise."""
 
 import dataclasses
-import sys
 
 import numpy as np
 
@@ -215,6 +210,36 @@ def corner_error_pct(model_hz, transistor_hz):
     return (model_hz - transistor_hz) / transistor_hz * 100
 
 
+# Passband gain at each code, against 0 dB at code 0 and 20 log 2 a step
+STEP_DB = 20 * np.log10(2)
+
+
+def passband_gains(channel):
+    """Gain in dB at 10 kHz, by range and code."""
+    return {(span, code): float(20 * np.log10(np.abs(response(channel, code, span, [LOW_HZ])[0])))
+            for span in RANGES for code in CODES}
+
+
+def gain_errors(gains):
+    """Each code's gain less code x 20 log 2, by range and code; every code of both ranges must be there."""
+    missing = [f"{span} code {code}" for span in RANGES for code in CODES if (span, code) not in gains]
+    if missing:
+        raise ModelError(f"no passband gain for {', '.join(missing)}")
+    errors = {}
+    for (span, code), gain in gains.items():
+        if not np.isfinite(gain):
+            raise ModelError(f"the passband gain for {span} code {code} is {gain}")
+        errors[span, code] = gain - STEP_DB * code
+    return errors
+
+
+def worst_gain_error(gains):
+    """The largest gain error's magnitude in dB, with the range and code it came from."""
+    errors = gain_errors(gains)
+    span, code = max(errors, key=lambda key: abs(errors[key]))
+    return abs(errors[span, code]), span, code
+
+
 # Closed forms of the two sections with ideal conveyors, R1 of stage 1 including the source
 def stage1_transadmittance(s, alpha, r1, r2, r3, c1, c2):
     return alpha / (r1 * r2 * r3 * c1 * c2 * s * s + r2 * (r3 * c2 + r1 * (c1 + c2)) * s + r1 + r2)
@@ -329,16 +354,3 @@ def integrated(freq, density, low=1e3, high=700e3):
         raise ModelError("the noise band is not covered by the frequency points")
     return float(np.sqrt(np.trapezoid(power[band], freq[band])))
 
-
-def main(argv):
-    commands = ("bench", "sweep")
-    if len(argv) != 2 or argv[1] not in commands:
-        print(f"usage: python3 -m ikabb.model {{{','.join(commands)}}}", file=sys.stderr)
-        return 2
-    from ikabb import model_bench
-
-    return model_bench.main(argv[1])
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -97,6 +99,72 @@ def test_corner_error_is_signed_against_the_transistors():
         model.corner_error_pct(700e3, 0.0)
 
 
+# Passband gain at each code
+def unity_channel():
+    """The ideal channel with RL equal to the source, R1 and R2, so that code 0 is 0 dB."""
+    resistors, capacitors, source = ideal_values(700e3)
+    resistors["rl"] = source + resistors["s1_r1"] + resistors["s1_r2"]
+    return model.ideal_channel(resistors, {"narrow": capacitors, "wide": capacitors}, source)
+
+
+def step_gains(narrow, wide):
+    """Gains that sit the given errors in dB above code x 20 log 2."""
+    return {(span, code): model.STEP_DB * code + errors[code] for span, errors in (("narrow", narrow), ("wide", wide))
+            for code in model.CODES}
+
+
+def test_unity_channel_sits_on_the_steps():
+    errors = model.gain_errors(model.passband_gains(unity_channel()))
+    assert max(abs(error) for error in errors.values()) < 1e-3
+    assert model.STEP_DB == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_gain_errors_of_known_alphas():
+    channel = unity_channel()
+    channel.conveyors["narrow"]["ccii1"].alpha[1] *= 1.25
+    channel.conveyors["wide"]["ccii2"].alpha[0] = 3.5
+    errors = model.gain_errors(model.passband_gains(channel))
+    assert errors["narrow", 1] == pytest.approx(1.938, abs=2e-3)
+    for code in (0, 2, 3):
+        assert errors["narrow", code] == pytest.approx(0.0, abs=1e-3)
+    for code in model.CODES:
+        assert errors["wide", code] == pytest.approx(-1.160, abs=2e-3)
+    assert model.worst_gain_error(model.passband_gains(channel)) == (pytest.approx(1.938, abs=2e-3), "narrow", 1)
+
+
+def test_worst_gain_error_takes_the_larger_magnitude_in_either_order():
+    small, large = [0.0, 0.1, -0.2, 0.3], [0.0, -0.45, 0.1, 0.2]
+    assert model.worst_gain_error(step_gains(small, large)) == (pytest.approx(0.45), "wide", 1)
+    assert model.worst_gain_error(step_gains(large, small)) == (pytest.approx(0.45), "narrow", 1)
+    assert model.worst_gain_error(step_gains([0.0, 0.0, 0.0, -0.6], [0.5, 0.0, 0.0, 0.0])) == (pytest.approx(0.6), "narrow", 3)
+    assert model.worst_gain_error(step_gains([0.5, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, -0.6])) == (pytest.approx(0.6), "wide", 3)
+
+
+def test_a_missing_or_garbled_gain_raises():
+    gains = step_gains([0.0] * 4, [0.0] * 4)
+    del gains["wide", 2]
+    with pytest.raises(ModelError, match="wide code 2"):
+        model.worst_gain_error(gains)
+    with pytest.raises(ModelError, match="narrow code 3"):
+        model.worst_gain_error(step_gains([0.0, 0.0, 0.0, np.nan], [0.0] * 4))
+
+
+def test_gain_figures_lead_with_the_worst_error():
+    channel = unity_channel()
+    channel.conveyors["narrow"]["ccii2"].alpha[0] = 3.5
+    printed = dict(model_bench.gain_figures(channel))
+    assert model_bench.gain_figures(channel)[0][0] == "gain_error_db"
+    assert printed["gain_error_db"] == pytest.approx(1.160, abs=2e-3)
+    assert printed["gain_model_wide_c3_db"] == pytest.approx(18.062, abs=2e-3)
+    assert printed["gain_error_narrow_c2_db"] == pytest.approx(-1.160, abs=2e-3)
+
+
+def test_the_model_reads_without_its_bench():
+    done = subprocess.run([sys.executable, "-c", "import sys, ikabb.model; print('ikabb.model_bench' in sys.modules)"],
+                          cwd=Path(__file__).parent.parent, capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "False"
+
+
 # Conveyor values from block records
 TRUE = dict(follower=1.0005, rx=25.0, lx=10e-6, gx=0.4e-6, cx=300e-15, cy=80e-15, alpha=0.5, tau=-2e-10, gz=0.2e-6, cz=210e-15)
 LOAD = 2.93e3
@@ -142,6 +210,15 @@ def test_a_missing_conveyor_run_raises(tmp_path):
     block_runs(tmp_path, TRUE)
     (tmp_path / "ccii_z.dat").unlink()
     with pytest.raises(ModelError, match="ccii_z.dat is missing"):
+        model_bench.conveyor(tmp_path, "ccii", {0: ""})
+
+
+def test_a_garbled_conveyor_run_raises(tmp_path):
+    block_runs(tmp_path, TRUE)
+    record = tmp_path / "ccii_drive.dat"
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
+    with pytest.raises(ModelError, match="not numeric"):
         model_bench.conveyor(tmp_path, "ccii", {0: ""})
 
 

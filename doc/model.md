@@ -4,7 +4,11 @@ The model in ikabb/model.py is the channel written as nodal equations and solved
 frequency with NumPy. Its values come from block simulations at the same corner, so it
 follows the transistors through process, supply and temperature without a fitted constant.
 ikabb/model_bench.py runs those blocks, compares the model with the channel on transistors,
-and runs the full sweeps that CI leaves out.
+and runs the full sweeps that CI leaves out. The model imports nothing that simulates, so it
+can be read and tested alone, and the command line is the bench's:
+
+    python3 -m ikabb.model_bench bench    the signoff command bench, in $SIGNOFF_DIR
+    python3 -m ikabb.model_bench sweep    every code and range at the five corners (make model-sweep)
 
 ## Equations
 
@@ -76,9 +80,7 @@ ranges, the narrow one comes first.
 
 The z copies' tau is under 0.14 ns in both conveyors, and the wide banks' series
 resistance is negligible. Note that a change to the follower or the z copies moves the model
-with the transistors, since it reads them from its blocks. A planted slip in zout (seven units
-where eight are meant) moves alpha2 to 3.50 and the gain at code 0 from -0.20 to -1.35 dB in
-both the model and the channel (tests/faults/zout_seven_units.patch, run on a copy).
+with the transistors, since it reads them from its blocks.
 
 The noise of each block comes from ngspice's spectrum of every device at z's short, grouped
 by what the device does. In the core the groups follow the devices' nets, because extraction
@@ -112,9 +114,48 @@ The specification allows 5 %. The model sits low in both ranges, by 0.1 to 0.2 %
 A first cut without the inner load gx + s cx was 2.6 % low in the wide range at tt, so
 that load, which the z copies repeat, carries most of the agreement.
 
+The model's gain at code 0 in each range is printed beside the transistor run's
+(gain_model_narrow_db and gain_transistor_narrow_db, and the same for wide).
+
 Above about four times the corner the model falls faster than the channel, which floors
 near -72 dB through paths the model does not hold. Attenuation rows are therefore left to
 the transistor benches.
+
+## Passband gain
+
+A unit count that is wrong in the gain array or in zout scales alpha or alpha2, and so the
+gain, but it moves no pole, so the corner agreement above cannot see it. The bench therefore
+also evaluates the model at 10 kHz at every code in both ranges and prints each gain
+(gain_model_narrow_c0_db and so on), its error against the ideal step
+(gain_error_narrow_c0_db), and gain_error_db, the largest magnitude of those errors. The
+project row model_gain holds gain_error_db at 0.5 dB or less.
+
+The reference is 0 dB at code 0 and 20 log 2 (6.02 dB) more for each code. 0 dB is the
+specification's gain at code 0, and the function row measures the channel against it too.
+6.02 dB is the exact step of the array, which doubles the units that are on. A reference
+built from the resistors (RL over R1, R2 and the source) was not used, because a resistor
+slip would then hide in it. The error therefore holds the resistors' own ratio,
+RL / (1 kohm + R1 + R2), which is -0.20 dB at tt and grows where the resistors are low
+against the fixed 1 kohm source.
+
+| Corner | Error at code 0, narrow (dB) | At code 3, narrow (dB) | At code 0, wide (dB) | At code 3, wide (dB) | gain_error_db |
+|---|---|---|---|---|---|
+| tt | -0.205 | -0.220 | -0.203 | -0.219 | 0.220 |
+| ss_cold | -0.131 | -0.157 | -0.132 | -0.158 | 0.158 |
+| ff_hot | -0.351 | -0.361 | -0.347 | -0.358 | 0.361 |
+| ss_cold_low_rc | -0.472 | -0.486 | -0.471 | -0.484 | 0.486 |
+| ff_hot_high_rc | -0.019 | -0.041 | -0.018 | -0.041 | 0.041 |
+
+These are from `signoff sim signoff/ikabb.toml model --corner CORNER --samples 0` at each
+corner on 2026-12-24, extracted core, other cells from their schematics. Codes 1 and 2 lie
+between codes 0 and 3. ss_cold_low_rc sits 0.014 dB inside the limit, because its low
+resistors put RL furthest below the source and R1 + R2. The error grows by about 0.015 dB
+from code 0 to code 3, where alpha falls slightly short of 2.
+
+The planted slip in zout (seven units where eight are meant,
+tests/faults/zout_seven_units.patch, run on a copy) moves alpha2 to 3.50 and gain_error_db
+at tt to 1.367 dB, so model_gain catches it. The code 0 gain falls from -0.20 to -1.35 dB in
+the model and in the channel alike.
 
 ## Sweeps and noise
 
