@@ -86,6 +86,7 @@ def run_all():
     for corner in MISMATCH_CORNERS:
         simulate("ac", corner, MISMATCH_SAMPLES)
     simulate("thd_level", "tt")
+    simulate("fullscale_frequency", "tt")
     simulate("noise_spectrum", "tt", at="temp=" + ",".join(str(temp) for temp in NOISE_TEMPS))
     (RUNS / "date.txt").write_text(f"{datetime.date.today().isoformat()} at {simulated}\n")
 
@@ -228,6 +229,33 @@ def plot_thd(records):
     footer(figure, run_name("thd_level", "tt", quoted=False))
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "datasheet_thd_level.png")
+
+
+def fullscale_frequency_records():
+    return datasheet.fullscale_frequency_records(folders("fullscale_frequency", "tt")[0])
+
+
+def plot_fullscale_frequency(records):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 6), sharey=True)
+    for axis, span in zip(axes, RANGES):
+        for code, colour in ((0, COLOURS[0]), (3, COLOURS[3])):
+            tones = sorted((record for record in records if record["range"] == span and record["code"] == code),
+                           key=lambda record: record["frequency"])
+            axis.semilogx([record["frequency"] / 1e3 for record in tones], [record["thd_dbc"] for record in tones],
+                          "o-", color=colour, label=f"code {code} ({6 * code} dB)")
+        corner_khz = figures.CORNER_HZ[span] / 1e3
+        log_ticks(axis, [round(corner_khz * share) for share in (0.2, 0.4, 0.6, 0.9)])
+        axis.axhline(THD_LIMIT_DBC, color="#d62728", linestyle="--", linewidth=0.8, label="-46 dBc (specification)")
+        axis.axhline(THD_STRETCH_DBC, color="0.4", linestyle="--", linewidth=0.8, label="-55 dBc (stretch)")
+        axis.set_title(f"{span} range")
+        axis.set_xlabel("tone frequency (kHz)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(loc="lower right", fontsize=8)
+    axes[0].set_ylabel("THD, harmonics 2 to 9 (dBc)")
+    figure.suptitle(f"THD of {FULL_SCALE_MVPP} mVpp at out against frequency, tt")
+    footer(figure, run_name("fullscale_frequency", "tt", quoted=False))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "datasheet_fullscale_thd.png")
 
 
 def noise_runs():
@@ -424,6 +452,7 @@ def main():
         plot_codes()
         plot_corners()
         plot_thd(records)
+        plot_fullscale_frequency(fullscale_frequency_records())
         plot_noise(noise)
         write_figures(records, noise)
     except (MeasureError, OSError) as error:

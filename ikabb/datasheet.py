@@ -149,6 +149,51 @@ def thd_level(folder):
     return lines
 
 
+# 600 mVpp at out, read over the last periods as the fullscale bench reads them
+FULL_SCALE_PEAK_V = 0.3
+
+
+def fullscale_frequency_records(folder):
+    """Each tone of the fullscale_frequency bench as range, code, share of the corner, frequency (Hz),
+    source peak (V), out peak (V), gain change (dB) and THD (dBc).
+
+    The deck sizes each source from the small-signal gain at its tone, so out's peak against
+    0.3 V is the large-signal gain against the small-signal one.
+    """
+    folder = Path(folder)
+    records = []
+    for row in figures.read_words(folder / "fullscale_frequency.txt", "range code share frequency amplitude"):
+        span_index, code, share = row[:3]
+        try:
+            span, frequency, peak = RANGES[int(span_index)], float(row[3]), float(row[4])
+        except (ValueError, IndexError):
+            raise MeasureError(f"fullscale_frequency.txt has a garbled row: {' '.join(row)}") from None
+        table = figures.read_table(folder / f"fullscale_frequency_r{span_index}_c{code}_{share}.dat")
+        if not {"time", "out"} <= table.keys():
+            raise MeasureError(f"fullscale_frequency_r{span_index}_c{code}_{share}.dat lacks time or out")
+        time, out = table["time"], table["out"]
+        swing = measure.tone(time, out, frequency, figures.FULLSCALE_PERIODS)
+        records.append({"range": span, "code": int(code), "share": float(share), "frequency": frequency,
+                        "source_v": peak, "out_v": swing, "gain_change_db": 20 * np.log10(swing / FULL_SCALE_PEAK_V),
+                        "thd_dbc": measure.thd(time, out, frequency, figures.FULLSCALE_PERIODS)})
+    return records
+
+
+def fullscale_frequency(folder):
+    records = fullscale_frequency_records(folder)
+    lines = []
+    for record in records:
+        tag = f"{record['range']}_c{record['code']}_{record['frequency'] / 1e3:.0f}k"
+        lines += [(f"thd_{tag}_dbc", record["thd_dbc"]), (f"out_pp_{tag}_mv", 2e3 * record["out_v"]),
+                  (f"gain_change_{tag}_db", record["gain_change_db"])]
+    for span in RANGES:
+        for code in sorted({record["code"] for record in records}):
+            tones = [record["thd_dbc"] for record in records if record["range"] == span and record["code"] == code]
+            if tones:
+                lines.append((f"thd_worst_{span}_c{code}_dbc", max(tones)))
+    return lines
+
+
 def noise_spectra(folder):
     """Input-referred noise density in V/rtHz against frequency, by range."""
     spectra = {}
@@ -199,7 +244,8 @@ def startup(folder):
     return [("startup_us", settled * 1e6), ("after_ramp_us", after_ramp * 1e6)]
 
 
-BENCHES = {"thd_level": thd_level, "noise_spectrum": noise_spectrum, "startup": startup}
+BENCHES = {"thd_level": thd_level, "fullscale_frequency": fullscale_frequency, "noise_spectrum": noise_spectrum,
+           "startup": startup}
 
 
 def main(argv):

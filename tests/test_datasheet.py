@@ -141,6 +141,65 @@ def test_thd_level_fails_on_a_missing_record(tmp_path):
         datasheet.thd_level_records(tmp_path)
 
 
+def write_fullscale_tone(path, frequency, peak, second):
+    time = np.linspace(0, 24 / frequency, 24 * 320 + 1)
+    out = 0.9 + peak * np.sin(2 * np.pi * frequency * time) + second * np.sin(4 * np.pi * frequency * time)
+    path.write_text("time out vocm\n" + "".join(f"{t:.12e} {v:.12e} 0.9\n" for t, v in zip(time, out)))
+
+
+def fullscale_frequency_folder(folder):
+    (folder / "fullscale_frequency.txt").write_text(
+        "range code share frequency amplitude\n0 0 0.2 140000 0.31\n0 0 0.9 630000 0.33\n1 3 0.9 2520000 0.04\n")
+    write_fullscale_tone(folder / "fullscale_frequency_r0_c0_0.2.dat", 140e3, 0.3, 0.003)
+    write_fullscale_tone(folder / "fullscale_frequency_r0_c0_0.9.dat", 630e3, 0.3, 0.0003)
+    write_fullscale_tone(folder / "fullscale_frequency_r1_c3_0.9.dat", 2.52e6, 0.27, 0.0027 * 10 ** 0.25)
+
+
+def test_fullscale_frequency_records_from_written_tones(tmp_path):
+    fullscale_frequency_folder(tmp_path)
+    low, high, wide = datasheet.fullscale_frequency_records(tmp_path)
+    assert (low["range"], low["code"], low["share"], low["frequency"]) == ("narrow", 0, 0.2, 140e3)
+    assert low["thd_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert high["thd_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert low["gain_change_db"] == pytest.approx(0.0, abs=1e-3)
+    assert (wide["range"], wide["code"]) == ("wide", 3)
+    assert wide["out_v"] == pytest.approx(0.27, rel=1e-4)
+    assert wide["gain_change_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-3)
+    assert wide["thd_dbc"] == pytest.approx(-35.0, abs=0.01)
+    assert wide["source_v"] == pytest.approx(0.04)
+
+
+def test_fullscale_frequency_prints_each_tone_and_the_worst(tmp_path):
+    fullscale_frequency_folder(tmp_path)
+    printed = dict(datasheet.fullscale_frequency(tmp_path))
+    assert printed["thd_narrow_c0_630k_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert printed["out_pp_wide_c3_2520k_mv"] == pytest.approx(540.0, rel=1e-4)
+    assert printed["thd_worst_narrow_c0_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert printed["thd_worst_wide_c3_dbc"] == pytest.approx(-35.0, abs=0.01)
+    assert "thd_worst_wide_c0_dbc" not in printed
+
+
+def test_fullscale_frequency_fails_on_a_missing_or_garbled_record(tmp_path):
+    fullscale_frequency_folder(tmp_path)
+    (tmp_path / "fullscale_frequency_r0_c0_0.9.dat").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        datasheet.fullscale_frequency_records(tmp_path)
+    fullscale_frequency_folder(tmp_path)
+    (tmp_path / "fullscale_frequency.txt").write_text("range code share frequency amplitude\n0 0 0.2 140000\n")
+    with pytest.raises(MeasureError):
+        datasheet.fullscale_frequency_records(tmp_path)
+    (tmp_path / "fullscale_frequency.txt").write_text("range code share frequency amplitude\n0 0 0.2 140k 0.31\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        datasheet.fullscale_frequency_records(tmp_path)
+
+
+def test_fullscale_frequency_refuses_a_record_shorter_than_its_window(tmp_path):
+    fullscale_frequency_folder(tmp_path)
+    write_fullscale_tone(tmp_path / "fullscale_frequency_r0_c0_0.2.dat", 140e3 * 4, 0.3, 0.0)
+    with pytest.raises(MeasureError, match="shorter"):
+        datasheet.fullscale_frequency_records(tmp_path)
+
+
 def test_startup_reads_the_ramp_and_the_record(tmp_path):
     time = np.linspace(0, 100e-6, 10001)
     out = 0.9 * (1 - np.exp(-time / 2e-6))
