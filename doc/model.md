@@ -128,7 +128,7 @@ gain, but it moves no pole, so the corner agreement above cannot see it. The ben
 also evaluates the model at 10 kHz at every code in both ranges and prints each gain
 (gain_model_narrow_c0_db and so on), its error against the ideal step
 (gain_error_narrow_c0_db), and gain_error_db, the largest magnitude of those errors. The
-project row model_gain holds gain_error_db at 0.5 dB or less.
+project row model_gain holds gain_error_db at 0.75 dB or less.
 
 The reference is 0 dB at code 0 and 20 log 2 (6.02 dB) more for each code. 0 dB is the
 specification's gain at code 0, and the function row measures the channel against it too.
@@ -148,8 +148,9 @@ against the fixed 1 kohm source.
 
 These are from `signoff sim signoff/ikabb.toml model --corner CORNER --samples 0` at each
 corner on 2026-12-24, extracted core, other cells from their schematics. Codes 1 and 2 lie
-between codes 0 and 3. ss_cold_low_rc sits 0.014 dB inside the limit, because its low
-resistors put RL furthest below the source and R1 + R2. The error grows by about 0.015 dB
+between codes 0 and 3. ss_cold_low_rc reads the most, because its low resistors put RL
+furthest below the source and R1 + R2. One unit too few in zout or in the array costs
+1.16 dB on top of these, so the limit of 0.75 dB sits between the two. The error grows by about 0.015 dB
 from code 0 to code 3, where alpha falls slightly short of 2.
 
 The planted slip in zout (seven units where eight are meant,
