@@ -53,10 +53,10 @@ set stacks = ( $stacks z1_pmos xrep_zunit.msky130_fd_pr__pfet_01v8_lvt z1_pmos x
 set stacks = ( $stacks z1_nmos xrep_zsink.msky130_fd_pr__nfet_01v8 z1_nmos xrep_zncas.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks x1_mirror xrep_mirror.msky130_fd_pr__pfet_01v8_lvt x1_pair xrep_pair.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks x2_pmos xdut.xch.xs2.xconv.xmo0.msky130_fd_pr__pfet_01v8_lvt x2_pmos xdut.xch.xs2.xconv.xmpc.msky130_fd_pr__pfet_01v8_lvt )
-set stacks = ( $stacks x2_nmos xdut.xch.xs2.xconv.xms0.msky130_fd_pr__nfet_01v8 )
+set stacks = ( $stacks x2_nmos xdut.xch.xs2.xconv.xms0.msky130_fd_pr__nfet_01v8_lvt x2_nmos xdut.xch.xs2.xconv.xms2.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks z2_pmos xdut.xch.xs2.xz.xmp0.msky130_fd_pr__pfet_01v8_lvt z2_pmos xdut.xch.xs2.xz.xmpz0.msky130_fd_pr__pfet_01v8_lvt )
-set stacks = ( $stacks z2_nmos xdut.xch.xs2.xz.xmn0.msky130_fd_pr__nfet_01v8 )
-set stacks = ( $stacks x2_mirror xdut.xch.xs2.xconv.xm4.msky130_fd_pr__pfet_01v8_lvt x2_pair xdut.xch.xs2.xconv.xm1.msky130_fd_pr__nfet_01v8_lvt )
+set stacks = ( $stacks z2_nmos xdut.xch.xs2.xz.xmn0.msky130_fd_pr__nfet_01v8_lvt z2_nmos xdut.xch.xs2.xz.xmnz0.msky130_fd_pr__nfet_01v8_lvt )
+set stacks = ( $stacks x2_mirror xdut.xch.xs2.xconv.xm4.msky130_fd_pr__pfet_01v8_lvt x2_pair xdut.xch.xs2.xconv.xm1.msky130_fd_pr__nfet_01v8_lvt x2_pair xdut.xch.xs2.xconv.xms14.msky130_fd_pr__nfet_01v8_lvt )
 
 * stack map and vector list
 echo stack device > headroom_stacks.txt

@@ -11,11 +11,12 @@ XC1 a narrow vss cbank_s2c1
 XC2 a b narrow vss cbank_s2c2
 
 * conveyor and its z output, four copies of the x device
-Xconv vdd vss b x xo gp nb2 pc2 tb ccii2
-Xz vdd vss gp pc2 nb2 z2 zout
+Xconv vdd vss b x xo gp gn nc2 nb2 pc2 tb ccii2
+Xz vdd vss gp gn pc2 nc2 z2 zout
 
 * estimated wire loads, with b kept short because it may carry 30 fF at most besides C2
 Cwx x vss 30f
 Cwb b vss 10f
 Cwgp gp vss 20f
+Cwgn gn vss 20f
 .ends

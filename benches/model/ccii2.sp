@@ -13,9 +13,10 @@ vdrive drive 0 dc 1.0 ac 0
 xr1 xr drive 0 sky130_fd_pr__res_high_po_5p73 L=50.82
 vx xr x dc 0
 vz z 0 dc {vdd/2} ac 0
-xconv vdd 0 y x x gp nb2 pc2 tb ccii2
-xz vdd 0 gp pc2 nb2 z zout
+xconv vdd 0 y x x gp gn nc2 nb2 pc2 tb ccii2
+xz vdd 0 gp gn pc2 nc2 z zout
 cwgp gp 0 20f
+cwgn gn 0 20f
 * z's current as a voltage, for the noise run
 hsense zsense 0 vz 1
 
