@@ -13,15 +13,15 @@ T {floating range capacitor, Cs switched in for the narrow range} -120 -300 0 0 
 T {c0 is the top plate (capm, via3 to metal4) and c1 the metal3 bottom plate, as Magic extracts the kit's cell} -120 -270 0 0 0.2 0.2 {}
 T {Both bottom plates sit on a, so b sees only top plates and the switch drains.} -120 -240 0 0 0.2 0.2 {}
 T {wide segment} -20 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.81 L=29.85 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=32.93 L=29.85 MF=3 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=b}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=a}
-T {Cw 5.75 pF = 2 fF/um2 x (W + 0.15)(L + 0.15) x MF at tt} 20 50 0 0 0.2 0.2 {}
+T {Cw 5.95 pF = 2 fF/um2 x (W + 0.15)(L + 0.15) x MF at tt} 20 50 0 0 0.2 0.2 {}
 T {narrow segment} -20 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C2 model=cap_mim_m3_1 W=32.46 L=29.85 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C2 model=cap_mim_m3_1 W=33.13 L=29.85 MF=9 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l3 lab=plate}
 C {lab_pin.sym} 0 280 0 0 {name=l4 lab=a}
-T {Cs 17.61 pF, same formula, narrow total 23.36 pF} 20 300 0 0 0.2 0.2 {}
+T {Cs 17.97 pF, same formula, narrow total 23.93 pF} 20 300 0 0 0.2 0.2 {}
 T {range switch, native NMOS, drain on b} 300 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 250 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l5 lab=b}
@@ -35,7 +35,7 @@ C {capa.sym} 0 500 0 0 {name=C3 m=1 value=3f}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=plate}
 C {lab_pin.sym} 0 530 0 0 {name=l14 lab=vss}
 T {floating-plate load, an estimate: metal4 strap and via stack to the gate, about 3 fF} 20 520 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=C4 m=1 value=0.193p}
+C {capa.sym} 0 700 0 0 {name=C4 m=1 value=0.198p}
 C {lab_pin.sym} 0 670 0 0 {name=l15 lab=a}
 C {lab_pin.sym} 0 730 0 0 {name=l16 lab=vss}
 T {bottom-plate load of both capacitors on a, an estimate: metal3 to substrate 12.37 aF/um2} 20 720 0 0 0.2 0.2 {}

@@ -68,15 +68,15 @@ C {lab_pin.sym} 120 760 0 0 {name=l26 lab=tb}
 C {lab_pin.sym} 160 790 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 160 760 0 1 {name=l28 lab=vss}
 T {cascode gate} 560 330 0 0 0.2 0.2 {}
-T {Ms15, W=1 L=1 at 10 uA, sits vcg one
+T {Ms15, W=1 L=1.5 at 10 uA, sits vcg one
 large Vgs above s, so the pair keeps
-about 0.15 V as y moves.} 560 360 0 0 0.2 0.2 {}
+about 0.2 V as y moves.} 560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 0 0 {name=Mo11 L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 210 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 240 0 0 {name=l30 lab=pl}
 C {lab_pin.sym} 660 270 0 1 {name=l31 lab=vcg}
 C {lab_pin.sym} 660 240 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 480 0 0 {name=Ms15 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 480 0 0 {name=Ms15 L=1.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 450 0 1 {name=l33 lab=vcg}
 C {lab_pin.sym} 620 480 0 0 {name=l34 lab=vcg}
 C {lab_pin.sym} 660 510 0 1 {name=l35 lab=s}
@@ -113,9 +113,10 @@ C {lab_pin.sym} 1860 0 0 0 {name=l49 lab=gp}
 C {lab_pin.sym} 1900 30 0 1 {name=l50 lab=p}
 C {lab_pin.sym} 1900 0 0 1 {name=l51 lab=vdd}
 T {x cascodes} 1520 110 0 0 0.2 0.2 {}
-T {W=8 L=0.5 a unit, as in zout, so both copies see
-the same delay. Short for a pole well above the crossing.} 1520 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=Mpc L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS W=16 L=0.5 and NMOS W=8 L=0.5 a unit, as in zout,
+so both copies see the same delay on each row. Short for
+a pole well above the crossing.} 1520 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=Mpc L=0.5 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=l52 lab=p}
 C {lab_pin.sym} 1580 240 0 0 {name=l53 lab=pc2}
 C {lab_pin.sym} 1620 270 0 1 {name=l54 lab=xo}
