@@ -113,10 +113,10 @@ C {lab_pin.sym} 1860 0 0 0 {name=l49 lab=gp}
 C {lab_pin.sym} 1900 30 0 1 {name=l50 lab=p}
 C {lab_pin.sym} 1900 0 0 1 {name=l51 lab=vdd}
 T {x cascodes} 1520 110 0 0 0.2 0.2 {}
-T {PMOS W=16 L=0.5 and NMOS W=8 L=0.5 a unit, as in zout,
+T {PMOS W=16 L=0.6 and NMOS W=8 L=0.5 a unit, as in zout,
 so both copies see the same delay on each row. Short for
 a pole well above the crossing.} 1520 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=Mpc L=0.5 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=Mpc L=0.6 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=l52 lab=p}
 C {lab_pin.sym} 1580 240 0 0 {name=l53 lab=pc2}
 C {lab_pin.sym} 1620 270 0 1 {name=l54 lab=xo}

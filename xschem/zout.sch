@@ -17,7 +17,7 @@ T {push units} -700 40 0 0 0.2 0.2 {}
 T {The PMOS unit of CCII2's x device,
 W=12 L=1 at Iq.} -700 70 0 0 0.2 0.2 {}
 T {cascodes} -700 160 0 0 0.2 0.2 {}
-T {PMOS W=16 L=0.5 on pc2, NMOS W=8
+T {PMOS W=16 L=0.6 on pc2, NMOS W=8
 L=0.5 on nc2, as on the x device, so
 the z2 copy keeps the x device's delay
 on both rows.} -700 190 0 0 0.2 0.2 {}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=pu0}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=Mpz0 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=Mpz0 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=pu0}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=pc2}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=z}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 340 30 0 1 {name=l19 lab=pu1}
 C {lab_pin.sym} 340 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 160 0 0 {name=Mpz1 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 160 0 0 {name=Mpz1 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 130 0 1 {name=l21 lab=pu1}
 C {lab_pin.sym} 300 160 0 0 {name=l22 lab=pc2}
 C {lab_pin.sym} 340 190 0 1 {name=l23 lab=z}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 660 -30 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l34 lab=gp}
 C {lab_pin.sym} 660 30 0 1 {name=l35 lab=pu2}
 C {lab_pin.sym} 660 0 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 160 0 0 {name=Mpz2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 160 0 0 {name=Mpz2 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 130 0 1 {name=l37 lab=pu2}
 C {lab_pin.sym} 620 160 0 0 {name=l38 lab=pc2}
 C {lab_pin.sym} 660 190 0 1 {name=l39 lab=z}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 980 -30 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 940 0 0 0 {name=l50 lab=gp}
 C {lab_pin.sym} 980 30 0 1 {name=l51 lab=pu3}
 C {lab_pin.sym} 980 0 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 160 0 0 {name=Mpz3 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 160 0 0 {name=Mpz3 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 130 0 1 {name=l53 lab=pu3}
 C {lab_pin.sym} 940 160 0 0 {name=l54 lab=pc2}
 C {lab_pin.sym} 980 190 0 1 {name=l55 lab=z}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1260 0 0 0 {name=l66 lab=gp}
 C {lab_pin.sym} 1300 30 0 1 {name=l67 lab=pu4}
 C {lab_pin.sym} 1300 0 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 160 0 0 {name=Mpz4 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 160 0 0 {name=Mpz4 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 130 0 1 {name=l69 lab=pu4}
 C {lab_pin.sym} 1260 160 0 0 {name=l70 lab=pc2}
 C {lab_pin.sym} 1300 190 0 1 {name=l71 lab=z}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l82 lab=gp}
 C {lab_pin.sym} 1620 30 0 1 {name=l83 lab=pu5}
 C {lab_pin.sym} 1620 0 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 160 0 0 {name=Mpz5 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 160 0 0 {name=Mpz5 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 130 0 1 {name=l85 lab=pu5}
 C {lab_pin.sym} 1580 160 0 0 {name=l86 lab=pc2}
 C {lab_pin.sym} 1620 190 0 1 {name=l87 lab=z}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1940 -30 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1900 0 0 0 {name=l98 lab=gp}
 C {lab_pin.sym} 1940 30 0 1 {name=l99 lab=pu6}
 C {lab_pin.sym} 1940 0 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 160 0 0 {name=Mpz6 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 160 0 0 {name=Mpz6 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 130 0 1 {name=l101 lab=pu6}
 C {lab_pin.sym} 1900 160 0 0 {name=l102 lab=pc2}
 C {lab_pin.sym} 1940 190 0 1 {name=l103 lab=z}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 2260 -30 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l114 lab=gp}
 C {lab_pin.sym} 2260 30 0 1 {name=l115 lab=pu7}
 C {lab_pin.sym} 2260 0 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 160 0 0 {name=Mpz7 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 160 0 0 {name=Mpz7 L=0.6 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 130 0 1 {name=l117 lab=pu7}
 C {lab_pin.sym} 2220 160 0 0 {name=l118 lab=pc2}
 C {lab_pin.sym} 2260 190 0 1 {name=l119 lab=z}
