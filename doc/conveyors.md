@@ -46,13 +46,79 @@ pair keeps about 0.15 V across it as y swings by 0.15 V.
 
 ## CCII2 and its z output
 
-CCII2 has the same topology with a 40 / 0.5 pair at 100 uA a side, a 90 / 1 mirror and a
-30 x 30 Cc. Its x device is two units, and zout holds eight, so stage 2 multiplies by
-four. Here the units are pfet_01v8_lvt 48 / 2 with cascodes 64 / 1, longer than CCII1's.
-out swings 600 mVpp, and through a short cascode that swing reached the z2 units' drains,
-which made the z2 copy distort more than the x2 current it copies. CCII2's lower unity
-crossing tolerates the longer devices. The NMOS sinks of x2 and z2 (nfet_01v8 8 / 8,
-gate nb2) have no cascode, because out swings down to 0.51 V at 1.62 V.
+CCII2 is class-AB. Its nfet_01v8_lvt pair (40 / 0.5 at 100 uA a side) now has cascodes of
+its own size, as CCII1 has, and a 45 / 1 mirror drives gp. The x device is two push units
+on gp and two pull units on gn, each under a cascode, and zout holds eight copies of both
+rows, so stage 2 multiplies by four and DC cancels at z2. A floating control between gp
+and gn sets the quiescent unit current Iq, and Cg ties gn to gp above the control's own
+pole, so both rows stay in the follower loop at its crossing. Every bias is made inside
+CCII2 from the nb2 and pc2 it receives.
+
+| Device | Type | W / L (um) | Current | Why |
+|---|---|---|---|---|
+| Push unit (x: Mo0, Mo1, zout: 8) | pfet_01v8_lvt | 12 / 1 | Iq | the old 48 / 2 unit's density at half the current, so pc2 still fits, with a quarter of the gate on gp |
+| PMOS cascode (x: Mpc, zout: 8) | pfet_01v8_lvt | 16 / 0.6 a unit | Iq | L between the unit's room (longer is worse at ss_cold) and the cascode's (shorter is worse at ff_hot) |
+| Pull unit (x: Ms0, Ms1, zout: 8) | nfet_01v8_lvt | 12 / 1.5 | Iq | lvt so that the control's NMOS stack fits at 1.62 V |
+| NMOS cascode (x: Ms2, zout: 8) | nfet_01v8_lvt | 8 / 0.5 a unit | Iq | gate on nc2; without it z2's output conductance cost 0.44 dB of gain |
+| Control PMOS Mo2 | pfet_01v8_lvt, own n-well, body on gp | 200 / 1 | 10 uA at Iq | weak inversion, for the replica stack's room |
+| Control NMOS Ms3 | nfet_01v8_lvt | 10 / 1 | 10 uA at Iq | |
+| Ib source Mo3, sink Ms4 | pfet_01v8_lvt, nfet_01v8 | 64 / 2, 32 / 2 | 20 uA | feed the control, so the pair's balance is untouched |
+| Pair cascodes Ms13, Ms14 | nfet_01v8_lvt | 40 / 0.5 | 100 uA | gate on vcg, one Vgs of Ms15 (1 / 1.5 at 10 uA) above the tail node |
+| Mirror M3, M4 | pfet_01v8_lvt | 45 / 1 | 100 uA | half the old gate area, for the mirror pole |
+| Cc, Rz | cap_mim_m3_1, res_high_po_1p41 | 20 x 20, L 6 | | 0.81 pF and about 1.6 kohm from gp to vdd |
+| Cg | cap_mim_m3_1 | 30 x 30 | | 1.8 pF from gp to gn |
+
+Every device of the x stage, the control and the local references is named Mo (PMOS) or Ms
+(NMOS) and a number, because the model bench groups a CCII2 device by those names.
+
+The control is Monticelli's floating pair. Each replica stack runs at 10 uA: two push unit
+copies as a diode from vdd under a diode copy of Mo2 (abp), and two pull unit copies as a
+diode from vss under a diode copy of Ms3 (abn). Where the control carries 10 uA a side, the
+translinear loops put the units at half the replica current. The local references start
+from a copy of the nb2 sink (10 uA), which feeds a PMOS diode (pl). pl feeds an NMOS diode
+(nl) at a low Vdsat for the sinks under abp and gn, the Ib source, the level shift and the
+nc2 stack. nc2 comes from a diode copy of two NMOS cascodes over a 1 / 1.5 device in triode
+with its gate on nc2, which holds the pull units' drains near 0.3 V.
+
+From a bias-point run at tt, Iq is 4.89, 5.30 and 5.71 uA at 1.62, 1.8 and 1.98 V, and
+3.72 uA at ss_cold (1.62 V, -40 C). There the PMOS replica stack reads vdd less 0.758 V
+(unit), 0.640 V (control) and 0.080 V (sink Vdsat), which leaves 0.142 V, and the NMOS
+stack leaves 0.25 V. With 600 mVpp at out (`fullscale` deck at tt, code 0), each z2 unit
+swings from 3.9 to 8.9 uA (push) and from 3.1 to 9.8 uA (pull), so the off side keeps 0.59
+Iq and the eight units deliver about 47 uA peak.
+
+The x device and zout use cascodes of the same size a unit, so that each row reaches z2
+with the x device's delay. The two rows each carry a strongly distorted half (HD2 near
+-18 dBc at 300 mVpp), and only their difference is linear. A short x cascode beside long
+z2 cascodes left a part of those halves in out, as the failure notes record under
+"Class-AB CCII2 distorting through its follower error".
+
+The follower crosses at 2.0 (ss_cold) to 2.8 (ff_hot_high_rc) times its old frequency,
+from `loop` at each corner (schematic CCII2, extracted CCII1 core). Crossings span codes 0
+and 3 in both ranges, and each margin is the lowest of the four.
+
+| Corner | Crossing before (MHz) | Crossing now (MHz) | Margin before (deg) | Margin now (deg) |
+|---|---|---|---|---|
+| tt | 34.8 to 35.7 | 87.7 to 89.5 | 65.0 | 60.9 |
+| ss_cold | 47.8 to 48.8 | 94.0 to 95.7 | 64.2 | 58.5 |
+| ff_hot | 27.4 to 28.4 | 75.3 to 77.0 | 67.8 | 67.7 |
+| ss_cold_low_rc | 46.6 to 47.9 | 97.3 to 99.5 | 65.7 | 61.9 |
+| ff_hot_high_rc | 29.1 to 29.7 | 81.3 to 82.7 | 65.0 | 61.4 |
+
+Stage 2's Q no longer rises with CCII2's lag, so its corners moved, and the stage 2 banks
+were rescaled to centre both ranges again (narrow 492.9 to 905.0 kHz, wide 1975.6 to
+3613.4 kHz between ff_hot_high_rc and ss_cold_low_rc). The ripple at ff_hot, the stretch
+row's worst before, fell from 1.51 to 0.79 dB.
+
+With 600 mVpp at out and the tone at 0.9 of the corner (`fullscale`, schematic CCII2), the
+gain stays within 0.05 dB of the small-signal gain at code 3 at every corner. Full-scale
+THD at tt is -49.5 / -42.0 dBc (narrow / wide) at code 3, against -44.1 / -35.6 before, and
+-48.5 / -43.2 dBc at ff_hot_high_rc, against -41.7 / -36.1. At code 0 and ff_hot_high_rc
+the tone still loses 1.9 to 2.6 dB with THD near -25 dBc, because CCII1's class-A x stage
+cannot source the 46 uA that 600 mVpp in needs. THD at the row's 300 mVpp is -50.5 dBc at tt
+and -46.7 dBc at ff_hot in the wide range, against -52.0 and -48.2 before: the class-AB
+rows' halves leave more second harmonic in out than the class-A copy did, and ff_hot keeps
+0.7 dB of room under the -46 dBc row.
 
 ## Bias
 

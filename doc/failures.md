@@ -222,3 +222,64 @@ attempts, each re-centred and run at the five corners on scratch copies:
   to 41.5 dB.
 
 The ripple therefore stays at 1.51 dB at ff_hot and the row is listed as missed.
+
+## Class-AB CCII2 stuck at 38 MHz
+
+The first class-AB cut of CCII2 kept the old unit sizes (PMOS 48 / 2 with 64 / 1 cascodes,
+now at 5 uA) and added NMOS units of 16 / 2 on gn. The follower crossed at 37.8 MHz at tt
+against 35.6 MHz before. The PMOS cascode of the x device, at half its old current, put a
+pole near 30 MHz at its source, and the units' 960 um2 of gate on gp outweighed Cc. The
+fix keeps the unit density (12 / 1 at 5 uA is the old 48 / 2 at 10 uA), so pc2 still fits,
+with a quarter of the gate, and short cascodes (L = 0.5) on the x device. Cutting Cc alone
+took the phase margin from 70 to 60 deg at tt, and Rz was lengthened to put its zero near
+the new crossing instead.
+
+## Class-AB z2 without NMOS cascodes
+
+The NMOS units first went straight onto out, as the old sinks did. Their output
+conductance, 0.83 uS a unit, loaded out with about 150 kohm against RL, and the passband
+gain fell by 0.44 dB at tt (-0.64 dB at code 0). The NMOS row now has cascodes on nc2,
+made inside CCII2. The first nc2 reference, a 6 / 1 triode device under a cascode copy,
+held the unit drains at 0.16 V, and x2's NMOS stack read 0.040 V in `headroom` at tt. A
+1 / 1.5 triode device holds them near 0.3 V.
+
+## Class-AB control PMOS without room at ss_cold
+
+With the control PMOS at W = 40, L = 1 in its own n-well, the replica stack (unit, control,
+sink) left the sink 0.059 V at ss, 1.62 V, -40 C, under the 0.1 V that the architecture
+asks. At W = 100, L = 0.5 the sink had 0.19 V, but Iq read 6.1 uA at tt: the control sits at
+0.71 V of Vsd against its replica's 0.36 V, and at L = 0.5 that difference moved its
+current. W = 200, L = 1 leaves the sink 0.14 V at ss_cold and sets Iq to 5.6 uA at tt.
+
+## Class-AB CCII2 distorting through its follower error
+
+The class-AB x stage needs a curved drive at gp, since the P and N rows each carry a
+strongly distorted half (HD2 near -18 dBc each at 300 mVpp). With M1 and the 45 / 0.5
+mirror directly on gp, the pair's gain there was about 25, and the curve came back as
+follower error: THD at 300 mVpp was -48.0 dBc (wide) at tt and -45.6 dBc at ff_hot,
+against -52.0 and -48.2 before. A short x cascode beside long z2 cascodes had also given
+the two rows different delays into z2 (-46.6 dBc at tt, wide). These did not help: NMOS
+units 8 / 1.5 or PMOS units 20 / 1 to match the rows' gm (0.3 dB), Cc back to 1.8 pF (no
+change), Iq raised by 1.25 and 1.5 (0.2 and 1.3 dB, at a cost in noise), a 90 / 1 or
+90 / 2 mirror (0.8 and 0.9 dB). The fix gives CCII2's pair cascodes, as CCII1 has, with
+per-unit cascodes of the same size in x2 and z2. With the 90 / 1 mirror the cascodes cost
+the margin (53 deg at ss_cold), so the mirror is 45 / 1.
+
+## Stage 2 corners moving with CCII2's speed
+
+CCII2's lag had lifted stage 2's Q, and the banks were centred on that. The first fast
+cut moved the corners down by 1.2 % (narrow) and 2.6 % (wide), to 488.1 kHz and 1931 kHz at
+ff_hot_high_rc, under both limits. The final conveyor (with pair cascodes) moved them up
+again, to 915.2 kHz and 3671 kHz at ss_cold_low_rc. Stage 2's banks were rescaled each
+time, both capacitors of a range by the same factor, so stage 2's Q is kept. They now
+read 492.9 to 905.0 kHz and 1975.6 to 3613.4 kHz, 0.6 to 0.8 % inside the limits.
+
+## z2 PMOS stack squeezed from one end or the other
+
+The class-AB z2 units carry less current at out's high peak than the class-A units did,
+but the room of the PMOS stack (unit and cascode, from vdd to out at 1.11 V) is still
+about 0.3 V, and the cascode's length decides which device gets it. With 16 / 0.5
+cascodes the cascode kept 0.036 V at ff_hot_high_rc. At 16 / 1 its higher threshold left
+the unit 0.023 V there, and 32 / 1 had left the unit 0.072 V at tt. At 16 / 0.6 the stack
+reads 0.070 V at ff_hot_high_rc (cascode) and 0.073 V at ss_cold_low_rc (unit), against
+0.085 and 0.066 V before.
