@@ -18,9 +18,9 @@ C {iopin.sym} -640 160 0 0 {name=p11 lab=tb}
 T {Every device of the x stage, its class-AB control and its local references
 is named Mo (PMOS) or Ms (NMOS) and a number, the x group of the model bench.} -640 260 0 0 0.2 0.2 {}
 T {mirror load} -80 -240 0 0 0.2 0.2 {}
-T {W=45 L=1 at 100 uA a side: half the gate of the
-old 90 / 1, for the mirror pole at twice the crossing,
-while L=1 keeps M4's output resistance on gp.} -80 -210 0 0 0.2 0.2 {}
+T {W=45 L=1 at 100 uA a side. The old 90 / 1 left 53 deg
+at ss_cold with the pair cascodes; L=1 keeps M4's
+output resistance on gp.} -80 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=1 W=45 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=d2}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 660 510 0 1 {name=l35 lab=s}
 C {lab_pin.sym} 660 480 0 1 {name=l36 lab=vss}
 T {compensation} 960 -240 0 0 0.2 0.2 {}
 T {Cc, about 0.8 pF, sets gp as the dominant pole.
-Rz, about 1.6 kohm, puts its zero near the 90 to
-100 MHz crossing. Cg, about 1.8 pF, carries gp's
+Rz, about 1.6 kohm, puts its zero near the
+crossing, 75 to 100 MHz over the corners. Cg, about 1.8 pF, carries gp's
 swing to gn above the control's own pole, so the
 NMOS row stays in the loop at the crossing.} 960 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=Cc model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
