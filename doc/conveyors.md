@@ -120,6 +120,10 @@ and -46.7 dBc at ff_hot in the wide range, against -52.0 and -48.2 before: the c
 rows' halves leave more second harmonic in out than the class-A copy did, and ff_hot keeps
 0.7 dB of room under the -46 dBc row.
 
+Under 20 mismatch samples (`headroom`) the smallest margin is 0.071 V at ss_cold but
+0.045 V at ff_hot_high_rc, on z2's PMOS stack, under the 0.05 V row. out's offset reaches
+44 and 36 mV there. That row is open, as the failure notes record.
+
 ## Bias
 
 `bias` takes 10 uA into nb and makes every other bias by mirrors, so nothing is

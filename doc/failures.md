@@ -283,3 +283,14 @@ cascodes the cascode kept 0.036 V at ff_hot_high_rc. At 16 / 1 its higher thresh
 the unit 0.023 V there, and 32 / 1 had left the unit 0.072 V at tt. At 16 / 0.6 the stack
 reads 0.070 V at ff_hot_high_rc (cascode) and 0.073 V at ss_cold_low_rc (unit), against
 0.085 and 0.066 V before.
+
+## z2 PMOS stack under mismatch at ff_hot_high_rc
+
+With 16 / 0.6 PMOS cascodes, `headroom` under 20 mismatch samples reads 0.0455 V at
+ff_hot_high_rc (3 samples under 0.05 V, sigma 0.019 V on z2's PMOS stack), against 0.065 V
+before, while ss_cold reads 0.071 V. out's offset is no larger than before (36 mV at
+worst), so the spread comes from the short cascodes themselves, whose threshold spread
+moves the room at out's high peak. This row is still open. A longer cascode gives the
+cascode more room at ff_hot_high_rc but takes it from the unit at ss_cold_low_rc (16 / 1
+left the unit 0.023 V), so the likely fix is a longer cascode with a larger area and a
+pc2 replica redrawn for the new unit and cascode, which the bias cell does not yet hold.
