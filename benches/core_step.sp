@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 .include ../build/netlist/bias.spice
 iiref vdd iref 10u
 ciref iref 0 1p
-xbias vdd 0 iref nc pc tb nb2 pc2 pb bias
+xbias vdd 0 iref nc pc tb nb2 pc2 pb abp abn nl bias
 
 * static enables and their complements
 ven1 en1 0 {on1*vdd}
@@ -24,7 +24,7 @@ vsource source 0 dc 1.0 ac 1
 xr2 x source 0 sky130_fd_pr__res_high_po_5p73 L=50.49
 vy y 0 1.0
 vz z 0 1.0
-xcore vdd 0 y x x gp z iref nc pc pb tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
+xcore vdd 0 y x x gp z iref nc pc pb tb en1 en1_b en2 en2_b en3 en3_b gn abp abn nl ccii1_core
 
 .control
 foreach gaincode 0 1 2 3

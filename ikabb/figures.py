@@ -220,7 +220,7 @@ NOISE_GROUPS = [
     ("stage1_resistors", r"xs1\.xr"),
     ("x1_sink", r"xs1\.xcore\.xms\d\."),
     ("x1_output", r"xs1\.xcore\.xm(o|pc|nc)\d\."),
-    ("x1_pair_and_mirror", r"xs1\.xcore\.xm([1-4t]|[12]c|ls|lp)\."),
+    ("x1_pair_and_mirror", r"xs1\.xcore\.xm([1-4t]|[12]c|ls|lp|c[pnsk])\."),
     ("x1_compensation", r"xs1\.xcore\.xr"),
     ("gain_array", r"xs1\.xcore\."),
     ("stage2", r"xs2\."),
@@ -237,11 +237,13 @@ def core_role(nets, model):
         return "x1_compensation"
     drain, gate, source = nets[:3]
     ends = {drain, source}
-    if gate == "nb" and "q" in ends:
+    # NMOS units on gn, or the class-A sinks on nb that the drawn core still holds
+    if gate in ("gn", "nb") and "q" in ends:
         return "x1_sink"
     if "p" in ends or (gate == "nc" and "q" in ends):
         return "x1_output"
-    if gate in ("y", "fb", "vcg", "d2", "tb", "pb"):
+    # the class-AB control injects at gp and gn, as the mirror does at gp
+    if gate in ("y", "fb", "vcg", "d2", "tb", "pb", "abp", "abn", "nl"):
         return "x1_pair_and_mirror"
     return "gain_array"
 

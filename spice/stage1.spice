@@ -1,5 +1,5 @@
 * Stage 1: transadmittance Sallen-Key biquad on CCII1 with the gain array
-.subckt stage1 vdd vss in vcm z1 xo x nb nc pc pb tb narrow en1 en1_b en2 en2_b en3 en3_b
+.subckt stage1 vdd vss in vcm z1 xo x nb nc pc pb tb narrow en1 en1_b en2 en2_b en3 en3_b abp abn nl
 
 * filter resistors, R1 2.58 kohm, R2 2.93 kohm, R3 20.9 kohm at tt, for the low-Q pair of a 0.01 dB Chebyshev response
 * Scaled to 0.8 of the first-cut impedance for input noise, so R1 + R2 is about 6.4 kohm with the 1 kohm source.
@@ -14,7 +14,7 @@ XC1 a narrow vss cbank_s1c1
 XC2 a b narrow vss cbank_s1c2
 
 * conveyor with its gain array
-Xcore vdd vss b x xo gp z1 nb nc pc pb tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
+Xcore vdd vss b x xo gp z1 nb nc pc pb tb en1 en1_b en2 en2_b en3 en3_b gn abp abn nl ccii1_core
 
 * estimated wire loads of the routes outside the drawn core, from its x and b pins to R2, R3 and C2
 Cwx x vss 10f

@@ -14,8 +14,8 @@ C {iopin.sym} -560 40 0 0 {name=p7 lab=nb2}
 C {iopin.sym} -560 80 0 0 {name=p8 lab=pc2}
 C {iopin.sym} -560 120 0 0 {name=p9 lab=pb}
 T {NMOS reference} -80 -200 0 0 0.2 0.2 {}
-T {The 10 uA iref enters nb.
-Mref is a copy of the NMOS sink unit.} -80 -170 0 0 0.2 0.2 {}
+T {The 10 uA iref enters nb. Mref, nfet_01v8 6/16,
+sets nb for every pull-down copy.} -80 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mref L=16 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nb}
@@ -57,10 +57,10 @@ C {lab_pin.sym} 1100 260 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 1140 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1140 260 0 1 {name=l24 lab=vss}
 T {NMOS cascode bias} 1600 -200 0 0 0.2 0.2 {}
-T {The same arrangement for the sinks: Mncb copies
-the NMOS cascode as a diode, Mnca is about 0.4 of
-the sink unit's W/L in triode, for q at the sinks'
-Vdsat plus about 0.1 V.} 1600 -170 0 0 0.2 0.2 {}
+T {The same arrangement for the NMOS units: Mncb copies
+the NMOS cascode as a diode, Mnca runs in triode and
+holds q near 0.6 V, which leaves the lvt units about
+0.2 V over their Vdsat.} 1600 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -40 0 0 {name=Mncp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 -10 0 1 {name=l25 lab=nc}
 C {lab_pin.sym} 1660 -40 0 0 {name=l26 lab=pb}
@@ -165,3 +165,79 @@ C {lab_pin.sym} 5380 170 0 1 {name=l88 lab=vss}
 C {lab_pin.sym} 5340 200 0 0 {name=l89 lab=nc}
 C {lab_pin.sym} 5380 230 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 5380 200 0 1 {name=l91 lab=vss}
+C {iopin.sym} -560 160 0 0 {name=p10 lab=abp}
+C {iopin.sym} -560 200 0 0 {name=p11 lab=abn}
+C {iopin.sym} -560 240 0 0 {name=p12 lab=nl}
+T {class-AB sink bias} 5840 -200 0 0 0.2 0.2 {}
+T {nl mirrors 10 uA into the control's sink in the core and into
+the abp stack. The wide lvt diode leaves about 0.05 V of
+Vdsat, so the abp stack keeps its room at 1.62 V.} 5840 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5920 0 0 0 {name=Mnlp L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5940 30 0 1 {name=l92 lab=nl}
+C {lab_pin.sym} 5900 0 0 0 {name=l93 lab=pb}
+C {lab_pin.sym} 5940 -30 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 5940 0 0 1 {name=l95 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 200 0 0 {name=Mnl L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5940 170 0 1 {name=l96 lab=nl}
+C {lab_pin.sym} 5900 200 0 0 {name=l97 lab=nl}
+C {lab_pin.sym} 5940 230 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 5940 200 0 1 {name=l99 lab=vss}
+T {abp replica stack} 6400 -200 0 0 0.2 0.2 {}
+T {Two copies of the PMOS unit over two copies of Mcp, at the
+core's density, so vdd - abp is one unit's Vsg plus the
+control's at 5 uA. Mrcp sits in its own n-well on pq, as Mcp
+does on gp, so the stack leaves about 0.2 V for the sink
+at ss, 1.62 V, -40 C.} 6400 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 0 0 0 {name=Mrpu0 L=2 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6500 30 0 1 {name=l100 lab=pq}
+C {lab_pin.sym} 6460 0 0 0 {name=l101 lab=pq}
+C {lab_pin.sym} 6500 -30 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 6500 0 0 1 {name=l103 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 200 0 0 {name=Mrcp0 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6500 230 0 1 {name=l104 lab=abp}
+C {lab_pin.sym} 6460 200 0 0 {name=l105 lab=abp}
+C {lab_pin.sym} 6500 170 0 1 {name=l106 lab=pq}
+C {lab_pin.sym} 6500 200 0 1 {name=l107 lab=pq}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 0 0 0 {name=Mrpu1 L=2 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6780 30 0 1 {name=l108 lab=pq}
+C {lab_pin.sym} 6740 0 0 0 {name=l109 lab=pq}
+C {lab_pin.sym} 6780 -30 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 6780 0 0 1 {name=l111 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 200 0 0 {name=Mrcp1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6780 230 0 1 {name=l112 lab=abp}
+C {lab_pin.sym} 6740 200 0 0 {name=l113 lab=abp}
+C {lab_pin.sym} 6780 170 0 1 {name=l114 lab=pq}
+C {lab_pin.sym} 6780 200 0 1 {name=l115 lab=pq}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6480 400 0 0 {name=Mrpk L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6500 370 0 1 {name=l116 lab=abp}
+C {lab_pin.sym} 6460 400 0 0 {name=l117 lab=nl}
+C {lab_pin.sym} 6500 430 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 6500 400 0 1 {name=l119 lab=vss}
+T {abn replica stack} 7120 -200 0 0 0.2 0.2 {}
+T {The mirror image: two copies of the NMOS unit under two
+copies of Mcn, fed 10 uA from pb.} 7120 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 0 0 0 {name=Mrns L=2 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7220 30 0 1 {name=l120 lab=abn}
+C {lab_pin.sym} 7180 0 0 0 {name=l121 lab=pb}
+C {lab_pin.sym} 7220 -30 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 7220 0 0 1 {name=l123 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 200 0 0 {name=Mrcn0 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7220 170 0 1 {name=l124 lab=abn}
+C {lab_pin.sym} 7180 200 0 0 {name=l125 lab=abn}
+C {lab_pin.sym} 7220 230 0 1 {name=l126 lab=nq}
+C {lab_pin.sym} 7220 200 0 1 {name=l127 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 400 0 0 {name=Mrnu0 L=8 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7220 370 0 1 {name=l128 lab=nq}
+C {lab_pin.sym} 7180 400 0 0 {name=l129 lab=nq}
+C {lab_pin.sym} 7220 430 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 7220 400 0 1 {name=l131 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7480 200 0 0 {name=Mrcn1 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7500 170 0 1 {name=l132 lab=abn}
+C {lab_pin.sym} 7460 200 0 0 {name=l133 lab=abn}
+C {lab_pin.sym} 7500 230 0 1 {name=l134 lab=nq}
+C {lab_pin.sym} 7500 200 0 1 {name=l135 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7480 400 0 0 {name=Mrnu1 L=8 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7500 370 0 1 {name=l136 lab=nq}
+C {lab_pin.sym} 7460 400 0 0 {name=l137 lab=nq}
+C {lab_pin.sym} 7500 430 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 7500 400 0 1 {name=l139 lab=vss}

@@ -11,7 +11,7 @@ PMOS, PMOS_SWITCH, NMOS, NMOS_LVT = "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "
 
 UNIT_P = dict(w=40, length=2, fingers=2)
 CASCODE_P = dict(w=32, length=0.5, fingers=2)
-UNIT_N = dict(w=6, length=16, fingers=2)
+UNIT_N = dict(w=6, length=8, fingers=1)
 CASCODE_N = dict(w=8, length=0.5, fingers=1)
 SWITCH = dict(w=0.42, length=0.15, fingers=1)
 PAIR = dict(w=120, length=0.5, fingers=12)
@@ -19,6 +19,9 @@ MIRROR = dict(w=270, length=1, fingers=45)
 TAIL = dict(w=60, length=1, fingers=15)
 UNIT_BIAS = dict(w=32, length=2, fingers=2)
 SHIFT = dict(w=1, length=1, fingers=1)
+CONTROL_P = dict(w=40, length=0.5, fingers=4)
+CONTROL_N = dict(w=20, length=0.5, fingers=2)
+CONTROL_SINK = dict(w=40, length=1, fingers=4)
 CC_SIDE = 70
 RZ_LENGTH = 1.0
 RZ_MODEL = "res_high_po_2p85"
@@ -28,7 +31,7 @@ SLICES = [None, "en1", "en2", "en2", "en3", "en3", "en3", "en3"]
 GROUPS = ["en1", "en2", "en3"]
 
 PORTS = ["vdd", "vss", "y", "fb", "xo", "gp", "z", "nb", "nc", "pc", "pb", "tb",
-         "en1", "en1_b", "en2", "en2_b", "en3", "en3_b"]
+         "en1", "en1_b", "en2", "en2_b", "en3", "en3_b", "gn", "abp", "abn", "nl"]
 
 
 def conveyor(sheet):
@@ -66,10 +69,10 @@ def conveyor(sheet):
 def x_device(sheet):
     x0 = 1320
     sheet.text(x0, -240, "x source units")
-    sheet.text(x0, -210, "Four PMOS units, W/L 20 for 0.17 V of Vdsat at\n"
-                         "ff, 85 C, so the unit and its cascode fit between\n"
-                         "1.62 V and x at 1.15 V. 80 um2 of gate each holds\n"
-                         "the first gain step's sigma under 0.09 dB.")
+    sheet.text(x0, -210, "Four PMOS units idling at 5 uA, W/L 20, so the unit\n"
+                         "and its cascode fit between 1.62 V and x at 1.15 V.\n"
+                         "80 um2 of gate each, and 48 um2 on each NMOS unit,\n"
+                         "hold the first gain step's sigma at 0.04 dB.")
     for k in range(4):
         sheet.mos(x0 + 80 + 280 * k, 0, f"Mo{k}", PMOS, **UNIT_P, drain="p", gate="gp", source="vdd", body="vdd")
     sheet.text(x0, 230, "x cascodes")
@@ -80,18 +83,33 @@ def x_device(sheet):
     sheet.text(x0, 430, "lvt, so nc stays 0.3 V below a 1.62 V supply.")
     for k in range(4):
         sheet.mos(x0 + 80 + 280 * k, 460, f"Mnc{k}", NMOS_LVT, **CASCODE_N, drain="xo", gate="nc", source="q", body="vss")
-    sheet.text(x0, 560, "x sink units")
-    sheet.text(x0, 590, "Long and in strong inversion, Vdsat about 0.5 V,\n"
-                        "so the thermal noise current that the copies\n"
-                        "carry to z stays low.")
+    sheet.text(x0, 560, "x NMOS units")
+    sheet.text(x0, 590, "lvt at W/L 0.75, about 0.2 V of Vdsat at 5 uA, so the\n"
+                        "abn replica stack fits under 1.62 V and the noise\n"
+                        "current per uA stays near the old sinks'. L 8, because\n"
+                        "the kit's 2 to 4 um bin fails at ff, 85 C.")
     for k in range(4):
-        sheet.mos(x0 + 80 + 280 * k, 760, f"Ms{k}", NMOS, **UNIT_N, drain="q", gate="nb", source="vss", body="vss")
+        sheet.mos(x0 + 80 + 280 * k, 760, f"Ms{k}", NMOS_LVT, **UNIT_N, drain="q", gate="gn", source="vss", body="vss")
+
+
+def control(sheet):
+    x0 = 1320
+    y0 = 1100
+    sheet.text(x0, y0 - 120, "class-AB control")
+    sheet.text(x0, y0 - 90, "Mcp and Mcn float between gp and gn and carry Ib, 10 uA from Mcs into gp\n"
+                            "and out of gn through Mck. With abp and abn from replica stacks in bias,\n"
+                            "each unit idles at 5 uA and the off side keeps about half of that.\n"
+                            "Mcp sits in its own n-well on gp, so its Vsg carries no body effect.")
+    sheet.mos(x0 + 80, y0, "Mcp", PMOS, **CONTROL_P, drain="gn", gate="abp", source="gp", body="gp")
+    sheet.mos(x0 + 360, y0, "Mcn", NMOS_LVT, **CONTROL_N, drain="gp", gate="abn", source="gn", body="vss")
+    sheet.mos(x0 + 640, y0, "Mcs", PMOS, **UNIT_BIAS, drain="gp", gate="pb", source="vdd", body="vdd")
+    sheet.mos(x0 + 920, y0, "Mck", NMOS_LVT, **CONTROL_SINK, drain="gn", gate="nl", source="vss", body="vss")
 
 
 def gain_slices(sheet):
     x0 = 2700
     sheet.text(x0, -340, "gain slices")
-    sheet.text(x0, -310, "Each slice is a copy of one x unit, a quarter of the x device. An off slice\n"
+    sheet.text(x0, -310, "Each slice is a copy of one x unit pair, a quarter of the x device. An off slice\n"
                          "steers both currents to the rails through dump cascodes at the same bias, so\n"
                          "pu and nu hold their on-state levels and gp sees the same load at every code.")
     for k, enable in enumerate(SLICES):
@@ -105,7 +123,7 @@ def gain_slices(sheet):
         sheet.mos(x + 260, 160, f"Mpd{k}", PMOS, **CASCODE_P, drain="vss", gate=pd, source=f"pu{k}", body="vdd")
         sheet.mos(x, 320, f"Mnz{k}", NMOS_LVT, **CASCODE_N, drain="z", gate=nz, source=f"nu{k}", body="vss")
         sheet.mos(x + 260, 320, f"Mnd{k}", NMOS_LVT, **CASCODE_N, drain="vdd", gate=nd, source=f"nu{k}", body="vss")
-        sheet.mos(x, 480, f"Mn{k}", NMOS, **UNIT_N, drain=f"nu{k}", gate="nb", source="vss", body="vss")
+        sheet.mos(x, 480, f"Mn{k}", NMOS_LVT, **UNIT_N, drain=f"nu{k}", gate="gn", source="vss", body="vss")
 
 
 def cascode_switches(sheet):
@@ -142,6 +160,7 @@ def main():
     sheet.text(-1200, -300, "Generated by xschem/ccii1_core.py; edit the script, not this file.")
     conveyor(sheet)
     x_device(sheet)
+    control(sheet)
     gain_slices(sheet)
     cascode_switches(sheet)
     sheet.write(Path(__file__).with_suffix(".sch"))

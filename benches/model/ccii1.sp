@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * bias from the reference current, as in the channel
 iiref vdd iref 10u
 ciref iref 0 1p
-xbias vdd 0 iref nc pc tb nb2 pc2 pb bias
+xbias vdd 0 iref nc pc tb nb2 pc2 pb abp abn nl bias
 
 * static enables and their complements
 ven1 en1 0 {on1*vdd}
@@ -25,7 +25,7 @@ vx xr x dc 0
 vz z 0 dc 1.0 ac 0
 * z's current as a voltage, for the noise run
 hsense zsense 0 vz 1
-xcore vdd 0 y x x gp z iref nc pc pb tb en1 en1_b en2 en2_b en3 en3_b ccii1_core
+xcore vdd 0 y x x gp z iref nc pc pb tb en1 en1_b en2 en2_b en3 en3_b gn abp abn nl ccii1_core
 
 .control
 set wr_singlescale

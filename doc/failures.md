@@ -222,3 +222,27 @@ attempts, each re-centred and run at the five corners on scratch copies:
   to 41.5 dB.
 
 The ripple therefore stays at 1.51 dB at ff_hot and the row is listed as missed.
+
+## nfet_01v8_lvt of 2 to 4 um length stops ngspice at ff, 85 C
+
+The first NMOS unit for the class-AB x stage was nfet_01v8_lvt W = 8, L = 4, nf = 2. At
+ff and 85 C ngspice stopped in the model check ("Vsat at current temperature is not
+positive"), from the kit's bin for 2 to 4 um of length and 7 um or more of width
+(model.2 of the ff file). Every other length we tried ran at ss, tt and ff from -40 to
+85 C. The units went to W = 6, L = 8, nf = 1, which lands in another bin, and the control
+sink to L = 1. New nfet_01v8_lvt sizes should keep out of 2 to 4 um of length.
+
+## Full-scale THD at code 0 and ff_hot_high_rc stays at -26 dBc with class-AB
+
+The class-AB x stage was meant to bring the full-scale tone at code 0 from -26 to
+-40 dBc at ff_hot_high_rc. It did not: -26.0 dBc narrow and -27.3 dBc wide on the
+schematic core, against -26.3 and -27.0 with the class-A one (`fullscale --at code=0`).
+A probe of the same run at 630 kHz shows why. The corner there is 493 kHz, so the tone is
+1.28 times above it, the source needs 1.9 Vpp for 600 mVpp at out, and stage 1's b node
+swings from 0.38 to 1.61 V on a 1.62 V supply (1.62 V crest in the wide range at
+2.52 MHz). x follows b, so the x stage's unit and cascode run out of Vds at the crest,
+and the pair's cascodes too. z1 then carries -18 dBc against -33 dBc at x. The x current
+is no longer the limit: the weaker row keeps 0.27 of Iq or more at 46 uA (classab_bias),
+and the gain error there fell from 1.85 to 0.86 dB (narrow) and 3.05 to 1.40 dB (wide).
+Only less swing at b at this test point can close the row, which is a question for the
+test level or for stage 1's impedance and not for CCII1.
