@@ -33,11 +33,11 @@ xc_y c_y xdut.xch.xs1.b copy
 * core replicas, at the sizes of xschem/ccii1_core.py
 xrep_unit c_p c_gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2
 xrep_pcas c_x c_pc c_p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=2
-xrep_nunit c_q c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=1
+xrep_sink c_q c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=1
 xrep_ncas c_x c_nc c_q 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1
 xrep_zunit c_pu c_gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2
 xrep_zpcas c_z c_pc c_pu vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=2
-xrep_znunit c_nu c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=1
+xrep_zsink c_nu c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=1
 xrep_zncas c_z c_nc c_nu 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1
 xrep_mirror c_gp c_d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=270 L=1 nf=45
 xrep_pair c_g1 c_y c_s 0 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=12
@@ -48,9 +48,9 @@ set wr_vecnames
 
 * signal devices, as pairs of stack and kit device
 set stacks = ( x1_pmos xrep_unit.msky130_fd_pr__pfet_01v8_lvt x1_pmos xrep_pcas.msky130_fd_pr__pfet_01v8_lvt )
-set stacks = ( $stacks x1_nmos xrep_nunit.msky130_fd_pr__nfet_01v8_lvt x1_nmos xrep_ncas.msky130_fd_pr__nfet_01v8_lvt )
+set stacks = ( $stacks x1_nmos xrep_sink.msky130_fd_pr__nfet_01v8_lvt x1_nmos xrep_ncas.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks z1_pmos xrep_zunit.msky130_fd_pr__pfet_01v8_lvt z1_pmos xrep_zpcas.msky130_fd_pr__pfet_01v8_lvt )
-set stacks = ( $stacks z1_nmos xrep_znunit.msky130_fd_pr__nfet_01v8_lvt z1_nmos xrep_zncas.msky130_fd_pr__nfet_01v8_lvt )
+set stacks = ( $stacks z1_nmos xrep_zsink.msky130_fd_pr__nfet_01v8_lvt z1_nmos xrep_zncas.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks x1_mirror xrep_mirror.msky130_fd_pr__pfet_01v8_lvt x1_pair xrep_pair.msky130_fd_pr__nfet_01v8_lvt )
 set stacks = ( $stacks x2_pmos xdut.xch.xs2.xconv.xmo0.msky130_fd_pr__pfet_01v8_lvt x2_pmos xdut.xch.xs2.xconv.xmpc.msky130_fd_pr__pfet_01v8_lvt )
 set stacks = ( $stacks x2_nmos xdut.xch.xs2.xconv.xms0.msky130_fd_pr__nfet_01v8 )

@@ -193,7 +193,7 @@ C {lab_pin.sym} 6500 30 0 1 {name=l100 lab=pq}
 C {lab_pin.sym} 6460 0 0 0 {name=l101 lab=pq}
 C {lab_pin.sym} 6500 -30 0 1 {name=l102 lab=vdd}
 C {lab_pin.sym} 6500 0 0 1 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 200 0 0 {name=Mrcp0 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6480 200 0 0 {name=Mrcp0 L=1 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6500 230 0 1 {name=l104 lab=abp}
 C {lab_pin.sym} 6460 200 0 0 {name=l105 lab=abp}
 C {lab_pin.sym} 6500 170 0 1 {name=l106 lab=pq}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 6780 30 0 1 {name=l108 lab=pq}
 C {lab_pin.sym} 6740 0 0 0 {name=l109 lab=pq}
 C {lab_pin.sym} 6780 -30 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 6780 0 0 1 {name=l111 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 200 0 0 {name=Mrcp1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6760 200 0 0 {name=Mrcp1 L=1 W=80 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6780 230 0 1 {name=l112 lab=abp}
 C {lab_pin.sym} 6740 200 0 0 {name=l113 lab=abp}
 C {lab_pin.sym} 6780 170 0 1 {name=l114 lab=pq}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 7220 30 0 1 {name=l120 lab=abn}
 C {lab_pin.sym} 7180 0 0 0 {name=l121 lab=pb}
 C {lab_pin.sym} 7220 -30 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 7220 0 0 1 {name=l123 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 200 0 0 {name=Mrcn0 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 200 0 0 {name=Mrcn0 L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7220 170 0 1 {name=l124 lab=abn}
 C {lab_pin.sym} 7180 200 0 0 {name=l125 lab=abn}
 C {lab_pin.sym} 7220 230 0 1 {name=l126 lab=nq}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 7220 370 0 1 {name=l128 lab=nq}
 C {lab_pin.sym} 7180 400 0 0 {name=l129 lab=nq}
 C {lab_pin.sym} 7220 430 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 7220 400 0 1 {name=l131 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7480 200 0 0 {name=Mrcn1 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7480 200 0 0 {name=Mrcn1 L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7500 170 0 1 {name=l132 lab=abn}
 C {lab_pin.sym} 7460 200 0 0 {name=l133 lab=abn}
 C {lab_pin.sym} 7500 230 0 1 {name=l134 lab=nq}

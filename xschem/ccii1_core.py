@@ -19,10 +19,10 @@ MIRROR = dict(w=270, length=1, fingers=45)
 TAIL = dict(w=60, length=1, fingers=15)
 UNIT_BIAS = dict(w=32, length=2, fingers=2)
 SHIFT = dict(w=1, length=1, fingers=1)
-CONTROL_P = dict(w=40, length=0.5, fingers=4)
-CONTROL_N = dict(w=20, length=0.5, fingers=2)
+CONTROL_P = dict(w=80, length=1, fingers=8)
+CONTROL_N = dict(w=40, length=1, fingers=4)
 CONTROL_SINK = dict(w=40, length=1, fingers=4)
-CC_SIDE = 70
+CC_SIDE = 62
 RZ_LENGTH = 1.0
 RZ_MODEL = "res_high_po_2p85"
 
@@ -61,7 +61,9 @@ def conveyor(sheet):
     sheet.text(720, -240, "compensation")
     sheet.text(720, -210, "Cc makes gp the dominant pole. Rz, about 260 ohm,\n"
                           "puts a zero near the unity crossing. More Rz lifts\n"
-                          "the loop gain above the zero and the crossing with it.")
+                          "the loop gain above the zero and the crossing with it.\n"
+                          "7.7 pF since the class-AB x stage: its crossing fell\n"
+                          "to 25 to 37 MHz with 9.8 pF, which cost 3 dB of THD.")
     sheet.mim(800, 0, "Cc", CC_SIDE, CC_SIDE, "cz", "vdd")
     sheet.resistor(800, 160, "Rz", RZ_MODEL, RZ_LENGTH, "cz", "gp", "vss")
 
@@ -98,8 +100,9 @@ def control(sheet):
     sheet.text(x0, y0 - 120, "class-AB control")
     sheet.text(x0, y0 - 90, "Mcp and Mcn float between gp and gn and carry Ib, 10 uA from Mcs into gp\n"
                             "and out of gn through Mck. With abp and abn from replica stacks in bias,\n"
-                            "each unit idles at 5 uA and the off side keeps about half of that.\n"
-                            "Mcp sits in its own n-well on gp, so its Vsg carries no body effect.")
+                            "each unit idles at 5 uA, and at a 46 uA peak the off row keeps a third of that\n"
+                            "or more. Mcp sits in its own n-well on gp, so its Vsg carries no body effect.\n"
+                            "L = 1, because gp - gn grows with the supply and their replicas do not see it.")
     sheet.mos(x0 + 80, y0, "Mcp", PMOS, **CONTROL_P, drain="gn", gate="abp", source="gp", body="gp")
     sheet.mos(x0 + 360, y0, "Mcn", NMOS_LVT, **CONTROL_N, drain="gp", gate="abn", source="gn", body="vss")
     sheet.mos(x0 + 640, y0, "Mcs", PMOS, **UNIT_BIAS, drain="gp", gate="pb", source="vdd", body="vdd")

@@ -26,8 +26,8 @@ is still the class-A one.
 | PMOS cascode Mpc0..3, Mpz0..7, Mpd0..7 | pfet_01v8_lvt | 32 / 0.5, nf 2 | 5 uA idle | about 0.1 V of Vdsat, short for a high pole at p |
 | NMOS unit Ms0..3, Mn0..7 | nfet_01v8_lvt | 6 / 8, nf 1 | 5 uA idle | about 0.2 V of Vdsat, so the abn stack fits under 1.62 V; 48 um2 for matching |
 | NMOS cascode Mnc0..3, Mnz0..7, Mnd0..7 | nfet_01v8_lvt | 8 / 0.5 | 5 uA idle | lvt keeps nc 0.3 V under a 1.62 V supply |
-| Control PMOS Mcp | pfet_01v8_lvt, own n-well on gp | 40 / 0.5, nf 4 | 5 uA idle | W/L 80 near weak inversion, no body effect |
-| Control NMOS Mcn | nfet_01v8_lvt | 20 / 0.5, nf 2 | 5 uA idle | W/L 40 near weak inversion |
+| Control PMOS Mcp | pfet_01v8_lvt, own n-well on gp | 80 / 1, nf 8 | 5 uA idle | W/L 80 near weak inversion, no body effect |
+| Control NMOS Mcn | nfet_01v8_lvt | 40 / 1, nf 4 | 5 uA idle | W/L 40 near weak inversion |
 | Control source Mcs | pfet_01v8_lvt | 32 / 2, nf 2 | 10 uA | a pb copy, Ib into gp |
 | Control sink Mck | nfet_01v8_lvt | 40 / 1, nf 4 | 10 uA | an nl copy, Ib out of gn at about 0.05 V of Vdsat |
 | Pair M1, M2 | nfet_01v8_lvt | 120 / 0.5 | 150 uA a side | moderate inversion, gm about 2.6 mS |
@@ -35,12 +35,12 @@ is still the class-A one.
 | Level shift Mls | nfet_01v8_lvt | 1 / 1 | 10 uA from Mlp | sets vcg, so the pair keeps about 0.15 V |
 | Mirror M3, M4 | pfet_01v8_lvt | 270 / 1 | 150 uA | room for M4 above gp at ff, 85 C |
 | Tail Mt | nfet_01v8 | 60 / 1 | 300 uA at tt | 30 copies of the tail diode |
-| Cc, Rz | cap_mim_m3_1, res_high_po_2p85 | 70 x 70, L 1 | | 9.8 pF and about 260 ohm from gp to vdd |
+| Cc, Rz | cap_mim_m3_1, res_high_po_2p85 | 62 x 62, L 1 | | 7.7 pF and about 260 ohm from gp to vdd |
 
 The pair still drives gp alone. Mcs pushes Ib (10 uA) into gp, Mck takes it out of gn, and
-Mcp and Mcn share it between them, so the pair's own balance is untouched. With abp and
-abn from replica stacks in `bias` (see Bias), the loops vdd, unit, Mcp, abp and vss, NMOS
-unit, Mcn, abn hold the sum of the unit's and the control's gate voltages, which sets Iq.
+Mcp and Mcn share it between them, so the pair's own balance is untouched. The PMOS
+unit's Vsg plus Mcp's equals vdd - abp, and the NMOS unit's Vgs plus Mcn's equals abn.
+Both sums come from replica stacks in `bias` (see Bias), which sets Iq.
 When x must source, gp falls, Mcp turns off and Mcn takes all of Ib, so gn cannot fall
 further than the Vgs step of Mcn from Ib/2 to Ib. The NMOS row therefore keeps a floor
 current instead of cutting off, and the same holds the other way round. Mcp sits in its
@@ -67,13 +67,13 @@ so the pair keeps about 0.15 V across it as y swings by 0.15 V.
 
 | Peak test (classab_bias, 46 uA out of or into x, code 0) | ss_cold | tt | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| PMOS unit while x sinks 46 uA, times its Iq | 0.27 | 0.58 | 0.68 | 0.27 | 0.68 |
-| NMOS unit while x sources 46 uA, times its Iq | 0.85 | 0.75 | 0.70 | 0.86 | 0.70 |
+| PMOS unit while x sinks 46 uA, times its Iq | 0.35 | 0.57 | 0.70 | 0.48 | 0.63 |
+| NMOS unit while x sources 46 uA, times its Iq | 0.84 | 0.79 | 0.73 | 0.81 | 0.76 |
 
 The table gives the weaker row at 46 uA, at 1.62 V for ss_cold and ff_hot_high_rc and at
 the corner's supply otherwise (the bench sweeps 1.62, 1.8 and 1.98 V at each corner, and
-the lowest is 0.27 at ss, 1.62 V, -40 C). The PMOS side is the weaker one cold, because
-there the control sits at gp - gn = 0.22 V and Mcn carries 7.1 of the 10.6 uA.
+the lowest is 0.35 at ss, 1.62 V, -40 C). The PMOS side is the weaker one cold, because
+there the control sits at gp - gn = 0.22 V and Mcn carries 6.6 of the 10.6 uA.
 
 ### Class-AB against class-A
 
@@ -83,45 +83,53 @@ at out and the tone at 0.9 of the nominal corner.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| Iq at the corner's supply (uA) | 5.43 | 3.84 | 7.30 | 4.75 | 6.10 |
+| Iq at the corner's supply (uA) | 5.22 | 4.05 | 6.25 | 4.77 | 5.58 |
 | Gain steps (dB), before | 6.012 to 6.018 | 6.005 to 6.017 | 6.015 to 6.019 | 6.013 to 6.019 | 6.008 to 6.017 |
-| Gain steps (dB), after | 6.017 to 6.020 | 6.016 to 6.019 | 6.017 to 6.020 | 6.018 to 6.020 | 6.014 to 6.019 |
+| Gain steps (dB), after | 6.017 to 6.020 | 6.016 to 6.019 | 6.018 to 6.020 | 6.018 to 6.020 | 6.014 to 6.019 |
 | Narrow corner (kHz), before | 655.5 to 658.4 | 529.8 to 531.6 | 833.7 to 838.6 | 898.6 to 903.5 | 492.6 to 494.1 |
-| Narrow corner (kHz), after | 655.7 to 659.5 | 529.8 to 532.7 | 835.0 to 840.2 | 898.8 to 904.9 | 492.9 to 494.7 |
+| Narrow corner (kHz), after | 655.5 to 659.3 | 529.8 to 532.6 | 833.9 to 839.2 | 898.6 to 904.6 | 492.5 to 494.4 |
 | Wide corner (kHz), before | 2634 to 2642 | 2110 to 2116 | 3382 to 3392 | 3590 to 3604 | 1982 to 1987 |
-| Wide corner (kHz), after | 2642 to 2652 | 2115 to 2122 | 3399 to 3409 | 3599 to 3616 | 1989 to 1993 |
-| THD worst (dBc), before | -52.0 | -55.3 | -48.1 | -53.4 | -50.2 |
-| THD worst (dBc), after | -51.9 | -48.5 | -51.3 | -53.6 | -48.7 |
-| CCII1 phase margin worst (deg), before | 68.2 | 59.7 | 68.5 | 66.5 | 69.4 |
-| CCII1 phase margin worst (deg), after | 74.4 | 82.1 | 69.7 | 75.8 | 74.2 |
-| CCII1 crossing, narrow, code 0 (MHz), after | 30.6 | 31.6 | 30.7 | 37.2 | 27.5 |
+| Wide corner (kHz), after | 2639 to 2649 | 2113 to 2121 | 3391 to 3401 | 3596 to 3613 | 1986 to 1991 |
+| THD, narrow / wide (dBc), before | -58.6 / -52.0 | -58.7 / -55.3 | -50.8 / -48.1 | -58.5 / -53.4 | -52.9 / -50.2 |
+| THD, narrow / wide (dBc), after | -59.7 / -52.7 | -59.5 / -51.1 | -54.7 / -52.1 | -61.5 / -54.6 | -53.7 / -50.2 |
+| Phase margin, worst of both conveyors (deg), before | 65.0 | 59.7 | 67.8 | 65.7 | 64.9 |
+| Phase margin, worst of both conveyors (deg), after | 65.0 | 64.3 | 66.7 | 65.7 | 65.0 |
+| CCII1 phase margin, worst (deg), before | 68.2 | 59.7 | 68.5 | 66.5 | 69.4 |
+| CCII1 phase margin, worst (deg), after | 69.5 | 75.1 | 66.7 | 70.3 | 69.6 |
+| CCII1 crossing, narrow, code 0 (MHz), before | 52.1 | 81.6 | 40.0 | 70.0 | 43.5 |
+| CCII1 crossing, narrow, code 0 (MHz), after | 34.0 | 37.7 | 31.5 | 42.9 | 29.3 |
 | Full-scale THD code 0, narrow / wide (dBc), before | -45.0 / -36.5 | -45.1 / -29.0 | -35.3 / -31.3 | -43.1 / -34.5 | -26.3 / -27.0 |
-| Full-scale THD code 0, narrow / wide (dBc), after | -43.8 / -34.6 | -45.3 / -34.7 | -33.9 / -29.9 | -41.6 / -34.9 | -26.0 / -27.3 |
+| Full-scale THD code 0, narrow / wide (dBc), after | -43.9 / -34.7 | -47.1 / -35.8 | -34.0 / -30.2 | -41.7 / -34.8 | -25.9 / -26.9 |
 | Full-scale gain error code 0, narrow / wide (dB), before | 0.02 / 0.03 | 0.03 / 0.02 | 0.03 / 0.05 | 0.01 / 0.05 | 1.85 / 3.05 |
-| Full-scale gain error code 0, narrow / wide (dB), after | 0.00 / 0.05 | 0.00 / 0.01 | 0.02 / 0.07 | 0.02 / 0.06 | 0.86 / 1.40 |
+| Full-scale gain error code 0, narrow / wide (dB), after | 0.00 / 0.06 | 0.00 / 0.04 | 0.04 / 0.10 | 0.02 / 0.06 | 0.94 / 1.51 |
 | Full-scale THD code 3, narrow / wide (dBc), before | -44.1 / -35.6 | -46.9 / -39.0 | -34.2 / -30.0 | -41.8 / -33.6 | -41.7 / -36.2 |
-| Full-scale THD code 3, narrow / wide (dBc), after | -43.7 / -35.1 | -46.9 / -38.4 | -33.6 / -29.6 | -41.5 / -33.5 | -41.6 / -35.7 |
-| Full-scale gain error code 3, worst (dB), before | 0.02 | 0.03 | 0.06 | 0.04 | 0.08 |
-| Full-scale gain error code 3, worst (dB), after | 0.02 | 0.03 | 0.07 | 0.05 | 0.08 |
+| Full-scale THD code 3, narrow / wide (dBc), after | -43.8 / -35.1 | -46.9 / -38.5 | -33.6 / -29.5 | -41.5 / -33.4 | -41.5 / -35.7 |
+| Full-scale gain error code 3, narrow / wide (dB), before | 0.01 / 0.02 | 0.03 / 0.02 | 0.01 / 0.06 | 0.00 / 0.04 | 0.08 / 0.08 |
+| Full-scale gain error code 3, narrow / wide (dB), after | 0.01 / 0.02 | 0.03 / 0.01 | 0.01 / 0.07 | 0.01 / 0.05 | 0.07 / 0.08 |
 | Function gain error (dB), before | 0.21 | 0.18 | 0.34 | 0.46 | 0.08 |
-| Function gain error (dB), after | 0.20 | 0.17 | 0.31 | 0.46 | 0.06 |
-| Headroom, smallest (V), after | 0.079 | 0.074 | 0.074 | 0.067 | 0.087 |
+| Function gain error (dB), after | 0.21 | 0.17 | 0.33 | 0.46 | 0.07 |
+| Headroom, smallest (V), before | 0.078 | 0.073 | 0.076 | 0.066 | 0.085 |
+| Headroom, smallest (V), after | 0.079 | 0.074 | 0.074 | 0.067 | 0.085 |
 | Supply (mA), before | 0.836 | 0.747 | 0.937 | 0.869 | 0.813 |
-| Supply (mA), after | 0.823 | 0.712 | 0.949 | 0.847 | 0.808 |
+| Supply (mA), after | 0.821 | 0.715 | 0.935 | 0.847 | 0.802 |
 
-Input noise at tt (`noise`, 18 dB, narrow) is 47.4 uVrms at 27 C and 54.4 uVrms at 85 C,
+Input noise at tt (`noise`, 18 dB, narrow) is 47.1 uVrms at 27 C and 53.9 uVrms at 85 C,
 against 51.0 and 57.4 uV for the class-A core on the same schematic run. At 85 C the x1
-NMOS units give 21.0 uV (the sinks gave 21.6), the PMOS units and cascodes 19.8 (24.3), the
-gain array 20.5 (23.1) and the pair, mirror and control 16.9 (16.6). The gain step's
-sigma under 20 mismatch samples at tt is 0.041 dB (`ac --samples 20`), against 0.1 dB.
+NMOS units give 20.6 uV (the sinks gave 21.6), the PMOS units and cascodes 19.2 (24.3), the
+gain array 20.0 (23.1) and the pair, mirror and control 16.9 (16.6). The gain step's
+sigma under 20 mismatch samples at tt is 0.046 dB (`ac --samples 20`), against 0.045 dB
+for the class-A core and the 0.1 dB row.
+
+The follower now crosses at 29 to 43 MHz with Cc at 7.7 pF. With the class-A 9.8 pF it
+crossed at 25 to 37 MHz, which cost 3 dB of THD in the wide range (doc/failures.md).
 
 Class-AB did not bring the full-scale THD at code 0 and ff_hot_high_rc below -26 dBc.
 There the tone at 630 kHz sits 1.28 times above the corner (493 kHz), so the source needs
 1.9 Vpp and stage 1's b node, which x follows, swings from 0.38 to 1.61 V on a 1.62 V
 supply. No x stage with a unit and a cascode under vdd can follow that, and the pair's
 cascodes lose their room at the same crest. The class-AB stage did halve the gain error
-there (1.85 to 0.86 dB narrow, 3.05 to 1.40 dB wide), and out's shift off vocm fell from
-103 to 107 mV to 69 to 72 mV.
+there (1.85 to 0.92 dB narrow, 3.05 to 1.40 dB wide), and out's shift off vocm fell from
+103 to 107 mV to 72 to 75 mV.
 
 ## CCII2 and its z output
 
@@ -173,22 +181,23 @@ The `classab_bias` bench reads the control and both stacks at code 0, with y and
 
 | Corner | Supply | Iq, PMOS / NMOS unit (uA) | Mcp / Mcn (uA) | abp room (V) | abn room (V) |
 |---|---|---|---|---|---|
-| ss_cold | 1.62 | 3.84 / 3.80 | 3.4 / 7.1 | 0.230 | 0.168 |
-| ss_cold | 1.98 | 4.74 / 4.69 | 5.5 / 5.5 | 0.574 | 0.521 |
-| tt | 1.62 | 4.95 / 4.88 | 6.1 / 4.7 | 0.621 | 0.237 |
-| tt | 1.8 | 5.43 / 5.36 | 7.1 / 3.9 | 0.794 | 0.414 |
-| tt | 1.98 | 5.94 / 5.88 | 8.0 / 3.2 | 0.967 | 0.591 |
-| ff_hot | 1.62 | 6.12 / 6.00 | 8.3 / 2.8 | 0.971 | 0.301 |
-| ff_hot | 1.98 | 7.30 / 7.19 | 9.7 / 1.7 | 1.318 | 0.655 |
+| ss_cold | 1.62 | 4.05 / 4.01 | 4.0 / 6.6 | 0.184 | 0.193 |
+| ss_cold | 1.98 | 4.75 / 4.71 | 5.4 / 5.6 | 0.527 | 0.546 |
+| tt | 1.62 | 4.90 / 4.83 | 5.8 / 5.0 | 0.568 | 0.261 |
+| tt | 1.8 | 5.22 / 5.15 | 6.4 / 4.6 | 0.740 | 0.437 |
+| tt | 1.98 | 5.55 / 5.48 | 7.0 / 4.2 | 0.913 | 0.615 |
+| ff_hot | 1.62 | 5.61 / 5.47 | 7.1 / 4.0 | 0.913 | 0.323 |
+| ff_hot | 1.98 | 6.25 / 6.11 | 8.1 / 3.2 | 1.260 | 0.677 |
 
 The abp room is vdd - Vsg,unit - Vsg,control - Vdsat,sink of the stack that hangs from
 vdd, and the abn room its mirror image, vdd - abn - Vdsat of the push device. At ss,
-1.62 V, -40 C they are 0.23 and 0.17 V against 0.1 V. Iq stays between 3.8 and 7.3 uA
+1.62 V, -40 C they are 0.18 and 0.19 V against 0.1 V. Iq stays between 4.0 and 6.3 uA
 over the five corners and three supplies, inside 0.5 to 2 times its 5 uA design value.
-It rises about 10 % for each 0.18 V of supply, because gp follows vdd while gn does not,
-and the short control devices (L = 0.5) see gp - gn grow from 0.22 V to 0.9 V, while
-their replicas sit at their own Vgs. That also shifts Ib from Mcn to Mcp at ff. The
-replicas do not move with supply at all, so longer control devices would flatten this.
+It still rises 6 % (tt) to 9 % (ss_cold) for each 0.18 V of supply, because gp follows vdd while gn does
+not, so the control devices see gp - gn grow from 0.22 V to 0.95 V while their replicas
+sit at their own Vgs. The same effect moves part of Ib from Mcn to Mcp at ff. With
+L = 0.5 in the control the rise was 10 to 12 % a step and Iq spread from 3.8 to 7.3 uA, so the
+control and its copies are L = 1.
 
 ## Headroom
 

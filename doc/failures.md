@@ -235,14 +235,34 @@ sink to L = 1. New nfet_01v8_lvt sizes should keep out of 2 to 4 um of length.
 ## Full-scale THD at code 0 and ff_hot_high_rc stays at -26 dBc with class-AB
 
 The class-AB x stage was meant to bring the full-scale tone at code 0 from -26 to
--40 dBc at ff_hot_high_rc. It did not: -26.0 dBc narrow and -27.3 dBc wide on the
+-40 dBc at ff_hot_high_rc. It did not: -26.0 dBc narrow and -27.0 dBc wide on the
 schematic core, against -26.3 and -27.0 with the class-A one (`fullscale --at code=0`).
 A probe of the same run at 630 kHz shows why. The corner there is 493 kHz, so the tone is
 1.28 times above it, the source needs 1.9 Vpp for 600 mVpp at out, and stage 1's b node
 swings from 0.38 to 1.61 V on a 1.62 V supply (1.62 V crest in the wide range at
 2.52 MHz). x follows b, so the x stage's unit and cascode run out of Vds at the crest,
 and the pair's cascodes too. z1 then carries -18 dBc against -33 dBc at x. The x current
-is no longer the limit: the weaker row keeps 0.27 of Iq or more at 46 uA (classab_bias),
-and the gain error there fell from 1.85 to 0.86 dB (narrow) and 3.05 to 1.40 dB (wide).
+is no longer the limit: the weaker row keeps 0.35 of Iq or more at 46 uA (classab_bias),
+and the gain error there fell from 1.85 to 0.92 dB (narrow) and 3.05 to 1.40 dB (wide).
 Only less swing at b at this test point can close the row, which is a question for the
 test level or for stage 1's impedance and not for CCII1.
+
+## Class-AB idle current moving 10 to 12 % for each 0.18 V of supply
+
+The first control had Mcp and Mcn at L = 0.5 (40 / 0.5 and 20 / 0.5). In the core they
+sit between gp and gn, whose difference grows from 0.22 V at ss, 1.62 V to 0.9 V at ff,
+1.98 V, while their replicas in bias sit at their own Vgs. Drain-induced lowering of the
+threshold then lifted Iq from 3.8 to 7.3 uA over the corners and supplies (`classab_bias`),
+and at ff, 1.98 V Mcn carried only 1.7 of the 10 uA of Ib. At L = 1 (80 / 1 and 40 / 1,
+same W/L) Iq stays within 4.0 to 6.3 uA, the weaker row keeps 0.35 of Iq at 46 uA instead
+of 0.27, and the abp stack's room at ss, 1.62 V, -40 C falls from 0.23 to 0.18 V, still
+over the 0.1 V row.
+
+## CCII1's crossing halved by the class-AB x stage
+
+With the class-A Cc (9.8 pF) the class-AB core's follower crossed at 25 to 37 MHz against
+40 to 82 MHz before, and its phase margin rose to 72 to 82 deg. The lower crossing cost
+loop gain at the tone: THD in the wide range fell from -48.1 to -48.4 dBc at worst and
+from -55.3 to -49.3 dBc at ss_cold, and the wide range's ripple grew by 0.1 dB. A 6 pF Cc
+(55 x 55) gave back 3 dB of THD but took the margin to 60.4 deg at ff_hot on the
+schematic. Cc is now 7.7 pF (62 x 62), which keeps 66.7 deg or more at every corner.
