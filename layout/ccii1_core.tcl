@@ -6,10 +6,14 @@ set mirror_model pfet_01v8_lvt; set mirror_w 270; set mirror_l 1;  set mirror_nf
 set tail_model nfet_01v8;       set tail_w 60;    set tail_l 1;    set tail_nf 15
 set unit_model pfet_01v8_lvt;   set unit_w 40;    set unit_l 2;    set unit_nf 2
 set pcas_model pfet_01v8_lvt;   set pcas_w 32;    set pcas_l 0.5;  set pcas_nf 2
-set sink_model nfet_01v8;       set sink_w 6;     set sink_l 16;   set sink_nf 2
+set nunit_model nfet_01v8_lvt;  set nunit_w 8;    set nunit_l 1;   set nunit_nf 2
 set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1
 set shift_model nfet_01v8_lvt;  set shift_w 1;    set shift_l 1
 set shift_source_model pfet_01v8_lvt; set shift_source_w 32; set shift_source_l 2; set shift_source_nf 2
+set control_p_model pfet_01v8_lvt; set control_p_w 4;  set control_p_l 1; set control_p_nf 2
+set control_n_model nfet_01v8_lvt; set control_n_w 2;  set control_n_l 1; set control_n_nf 2
+set ib_source_model pfet_01v8_lvt; set ib_source_w 16; set ib_source_l 2; set ib_source_nf 2
+set ib_sink_model nfet_01v8;       set ib_sink_w 3;    set ib_sink_l 16; set ib_sink_nf 2
 set switch_w 0.42; set switch_l 0.15
 set cc_side 70
 set rz_model res_high_po_2p85; set rz_l 1.0
@@ -210,6 +214,21 @@ proc quad {nf l x} {
     list $total $pieces
 }
 
+# Columns of a device between two nets, even and odd, each taken to its track on one
+# side; a track that crosses the diffusion takes its columns by a via
+proc two_net_columns {d even odd side tracks} {
+    for {set j 0} {$j <= [dict get $d nf]} {incr j} {
+        set y [dict get $tracks [expr {$j % 2 ? $odd : $even}]]
+        if {abs($y - [dict get $d y]) < [dict get $d w] / 2 - 0.3} {
+            via1 [column $d $j] $y
+        } else {
+            column_to $d $j $side $y
+        }
+    }
+}
+
+proc width_of {nf l} { expr {$nf * ($l + 0.29) + 0.29} }
+
 proc halve {w nf} {
     if {$nf % 2 == 0} { return [list [expr {$w / $nf}] [expr {$nf / 2}]] }
     return [list [expr {$w / $nf / 2.0}] $nf]
@@ -229,36 +248,28 @@ lassign [halve $ncas_w $ncas_nf] ncas_half_f ncas_half_n
 set mirror_f [expr {double($mirror_w) / $mirror_nf}]
 set pair_f [expr {double($pair_w) / $pair_nf}]
 set tail_f [expr {double($tail_w) / $tail_nf}]
-set sink_f [expr {double($sink_w) / $sink_nf}]
-if {$unit_nf % 2 || $sink_nf % 2} {
-    error "the unit and the sink need even finger counts"
+set nunit_f [expr {double($nunit_w) / $nunit_nf}]
+if {$unit_nf % 2 || $nunit_nf % 2} {
+    error "the units need even finger counts"
 }
-
-# Sink fingers stand side by side, each turned on its own. Neighbours are spaced so
-# that their inner gate pads land on each other, 0.275 from both diffusions.
-set sink_pitch [expr {$sink_f + 0.55}]
-set sink_span [expr {$sink_nf * $sink_pitch - 0.55}]
-set sink_half_span [expr {$sink_nf / 2 * $sink_pitch - 0.55}]
 
 # Slot widths from the widest device in each column. The x device's cascodes stand
 # apart from their dummies by split_gap between columns.
 set pitch_u [expr {$unit_l + 0.29}]
+set pitch_nu [expr {$nunit_l + 0.29}]
 set pitch_c [expr {$pcas_l + 0.29}]
 set pitch_n [expr {$ncas_l + 0.29}]
 set split_gap 1.0
-set full_w [expr {max($unit_nf * $pitch_u, 2 * $pcas_nf * $pitch_c + $split_gap, 2 * $ncas_nf * $pitch_n + $split_gap) + 0.29}]
-set full_w [expr {max($full_w, $sink_span + 0.78) + 1.2}]
-set half_w [expr {max($unit_nf / 2 * $pitch_u, 2 * $pcas_half_n * $pitch_c, 2 * $ncas_half_n * $pitch_n) + 0.29}]
-set half_w [expr {max($half_w + $pitch_u, $sink_half_span + 0.78) + 1.2}]
+set full_w [expr {max($unit_nf * $pitch_u, $nunit_nf * $pitch_nu, 2 * $pcas_nf * $pitch_c + $split_gap, 2 * $ncas_nf * $pitch_n + $split_gap) + 1.49}]
+set half_w [expr {max($unit_nf * $pitch_u, $nunit_nf * $pitch_nu, 2 * $pcas_half_n * $pitch_c, 2 * $ncas_half_n * $pitch_n) + 1.49}]
 
-# Vertical plan, from the sinks up
+# Vertical plan, from the NMOS units up
 set track 0.5
-set y_sink_low 0.5
-set y_sink [expr {$y_sink_low + ($sink_l + 0.29) / 2}]
-set y_sink_high [expr {$y_sink + ($sink_l + 0.29) / 2}]
-set y_drain [expr {$y_sink_high + 0.1}]
-set y_ptap_low [expr {$y_sink_high + 0.7}]
-set y_nu1 [expr {$y_ptap_low + 0.7}]
+set y_gn_bar 0.5
+set y_nunit [expr {$y_gn_bar + 0.275 + $nunit_f / 2}]
+set y_ptap_low [expr {$y_nunit + $nunit_f / 2 + 0.8}]
+set y_nstrap [expr {$y_ptap_low + 0.8}]
+set y_nu1 [expr {$y_nstrap + $track}]
 set y_q [expr {$y_nu1 + $track}]
 set y_vdd_low [expr {$y_q + $track}]
 set y_xo_low [expr {$y_vdd_low + $track}]
@@ -317,6 +328,20 @@ lassign [select bbox] cap_x1 cap_y1 cap_x2 cap_y2
 load ccii1_core
 set cc_x [expr {-$cc_x1 * 0.005 + 0.5}]
 set cc_y [expr {($y_pc + $y_d2_bar) / 2}]
+
+# Class-AB control under Cc: Mcn and Mbn in a row above the ring, the gn and gp tracks,
+# then Mcp in an n-well of its own, tied to gp
+set control_n_f [expr {double($control_n_w) / $control_n_nf}]
+set control_p_f [expr {double($control_p_w) / $control_p_nf}]
+set ib_sink_f [expr {double($ib_sink_w) / $ib_sink_nf}]
+set ib_source_f [expr {double($ib_source_w) / $ib_source_nf}]
+set y_control_edge 0.9
+set y_control_vss [expr {$y_control_edge + max($control_n_f, $ib_sink_f) + 0.8}]
+set y_control_gn [expr {$y_control_vss + $track}]
+set y_control_gp [expr {$y_control_gn + $track}]
+set y_control_p [expr {$y_control_gp + 1.0 + $control_p_f / 2}]
+set y_control_top [expr {$y_control_p + $control_p_f / 2 + 0.32 + 0.115}]
+set cc_y [expr {max($cc_y, $y_control_top + 1.0 - $cc_y1 * 0.005)}]
 box values 0 0 0 0
 getcell $cc child 0 0 parent [grid $cc_x]um [grid $cc_y]um
 set cc_strip [expr {$cc_x + $cc_x2 * 0.005 - 0.24}]
@@ -333,7 +358,7 @@ set rz_high [expr {$rz_y + $rz_l / 2 + 1.0}]
 
 # Spines of metal 3 that tie the rows together
 set x_spine [expr {$cc_right + 2.5}]
-foreach net {gp d2 vdd vss z xo} {
+foreach net {gp gn d2 vdd vss z xo} {
     set spine($net) $x_spine
     set x_spine [expr {$x_spine + 1.0}]
 }
@@ -372,7 +397,8 @@ proc slot_nets {slot} {
 # other side free for the columns that run to the next row.
 set gp_left {}
 set gp_right {}
-set sink_pads {}
+set gn_left {}
+set gn_right {}
 set x_slots {}
 set half_slots {}
 foreach slot $slots xs $centres {
@@ -460,7 +486,7 @@ foreach slot $slots xs $centres {
         foreach role $roles j [lsearch -all $roles *] {
             set net [dict get $nets [dict get {SRC down OUT out DUMP ndump} $role]]
             if {$net eq [dict get $nets down]} {
-                column_to $cascode $j bottom $y_drain 0
+                column_to $cascode $j bottom $y_nstrap
                 lappend downs [column $cascode $j]
                 if {$kind eq "x"} { via1 [column $cascode $j] $y_q }
                 if {$half} { via1 [column $cascode $j] $y_nu1 }
@@ -471,25 +497,25 @@ foreach slot $slots xs $centres {
         gate_parts $cascode top $gates $parts band
     }
 
-    # NMOS sinks, turned so that their long gates run up the column. The drain bar
-    # runs 0.1 above the drain contacts, where it clears the ends of the shared pads.
-    set fingers [expr {$half ? $sink_nf / 2 : $sink_nf}]
-    set span [expr {$half ? $sink_half_span : $sink_span}]
-    set sink_left [grid [expr {$xs - $span / 2}]]
-    set sink_right [expr {$sink_left + $span}]
-    for {set k 0} {$k < $fingers} {incr k} {
-        set x [expr {$sink_left + $sink_f / 2 + $k * $sink_pitch}]
-        mos $sink_model $sink_f $sink_l 1 $x $y_sink 1 1 90
-        via1 $x $y_sink_low h h
-    }
-    if {[llength $downs]} {
-        hwire m1 $y_drain [expr {min([tcl::mathfunc::min {*}$downs] - 0.115, $sink_left)}] \
-            [expr {max([tcl::mathfunc::max {*}$downs] + 0.115, $sink_right)}] 0.115
+    # NMOS unit, the mirror image of the PMOS one
+    set nf [expr {$half ? $nunit_nf / 2 : $nunit_nf}]
+    set xn [expr {$half ? $xs + ($flip ? 1 : -1) * $pitch_nu * $nf / 2.0 : $xs}]
+    set unit [mos $nunit_model $nunit_f $nunit_l $nf $xn $y_nunit 0 1]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set role [expr {($flip ? $nf - $j : $j) % 2}]
+        if {$dummy || !$role} {
+            via1 [column $unit $j] $y_nunit
+        } else {
+            column_to $unit $j top $y_nstrap
+            lappend downs [column $unit $j]
+        }
     }
     if {$dummy} {
-        rect m1 [expr {$sink_left - 0.39}] [expr {$y_sink_low - 0.115}] [expr {$sink_right + 0.39}] [expr {$y_sink_high + 0.115}]
+        dummy_plate $unit bottom
     } else {
-        lappend sink_pads [list [expr {$sink_left - 0.275}] [expr {$sink_right + 0.275}]]
+        lappend gn_left [expr {[gate $unit 0] - [dict get $unit pad]}]
+        lappend gn_right [expr {[gate $unit [expr {$nf - 1}]] + [dict get $unit pad]}]
+        hwire m2 $y_nstrap [expr {[tcl::mathfunc::min {*}$downs] - 0.18}] [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
     }
     if {$kind eq "x"} { lappend x_slots $xs }
     if {$half} { lappend half_slots $xs }
@@ -500,7 +526,11 @@ hwire m1 $y_gp_bar [tcl::mathfunc::min {*}$gp_left] [tcl::mathfunc::max {*}$gp_r
 set x_gp_end [expr {[tcl::mathfunc::min {*}$gp_left] + 0.2}]
 via1 $x_gp_end $y_gp_bar h h
 hwire m2 $y_gp_bar $spine(gp) $x_gp_end
-foreach {net y} [list z $y_z_high xo $y_xo_high vss $y_vss_high z $y_z_low xo $y_xo_low vdd $y_vdd_low vss $y_sink_low] {
+hwire m1 $y_gn_bar [tcl::mathfunc::min {*}$gn_left] [tcl::mathfunc::max {*}$gn_right] 0.115
+set x_gn_end [expr {[tcl::mathfunc::min {*}$gn_left] + 0.2}]
+via1 $x_gn_end $y_gn_bar h h
+hwire m2 $y_gn_bar $spine(gn) $x_gn_end
+foreach {net y} [list z $y_z_high xo $y_xo_high vss $y_vss_high z $y_z_low xo $y_xo_low vdd $y_vdd_low vss $y_nunit] {
     hwire m2 $y $spine($net) $x_array_end
     via2 $spine($net) $y
 }
@@ -511,12 +541,7 @@ foreach y [list $y_pu1 $y_nu1] {
     hwire m2 $y [expr {[lindex $half_slots 0] - $half_w / 2}] [expr {[lindex $half_slots end] + $half_w / 2}]
 }
 via2 $spine(vdd) $y_unit
-
-# Sink gates joined pad to pad
-foreach this [lrange $sink_pads 0 end-1] next [lrange $sink_pads 1 end] {
-    rect m1 [expr {[lindex $this 1] - 0.1}] [expr {$y_sink - 0.5}] [expr {[lindex $next 0] + 0.1}] [expr {$y_sink + 0.5}]
-}
-label_on nb m1 [expr {([lindex $sink_pads 0 1] + [lindex $sink_pads 1 0]) / 2}] $y_sink
+via2 $spine(gn) $y_gn_bar
 
 # Gate switches of the cascodes, beside the slices
 set x_switch [expr {$x_array_end + 2.0}]
@@ -593,6 +618,8 @@ for {set j 0} {$j <= $shift_source_nf} {incr j} {
 hwire m2 $y_vcg_source [column $d 1] $x_vcg
 gate_bar $d bottom 0 [expr {$shift_source_nf - 1}]
 label_on pb m1 [gate $d 0] [pad_y $d bottom]
+set y_pb_bar [pad_y $d bottom]
+set x_pb_bar [gate $d [expr {$shift_source_nf - 1}]]
 
 # Mirror load, cross-coupled: M3 M4 M4 M3, every gate on d2. A piece with an even
 # count keeps its drains on the inner columns.
@@ -705,6 +732,57 @@ hwire m2 $y_vcg_bar $x_vcg_end $x_vcg
 vwire m3 $x_vcg $y_vcg_source $y_shift 0.2
 foreach y [list $y_vcg_source $y_vcg_bar $y_shift] { via2 $x_vcg $y }
 
+# Control devices, right-aligned to the spines, gn on the inner columns
+set x_control [expr {$spine(gp) - 2.0}]
+set tracks [dict create vss $y_control_vss gn $y_control_gn gp $y_control_gp]
+set y 0
+set right $x_control
+foreach {name model w f l nf drain gate source} [list \
+        Mcn $control_n_model $control_n_w $control_n_f $control_n_l $control_n_nf gp abn gn \
+        Mbn $ib_sink_model $ib_sink_w $ib_sink_f $ib_sink_l $ib_sink_nf gn nb vss] {
+    set x [expr {$right - [width_of $nf $l] / 2}]
+    set d [mos $model $f $l $nf $x [expr {$y_control_edge + $f / 2}] 0 1]
+    if {$drain eq "gn"} { two_net_columns $d $source $drain top $tracks } else { two_net_columns $d $drain $source top $tracks }
+    gate_bar $d bottom 0 [expr {$nf - 1}]
+    label_on $gate m1 [gate $d 0] [pad_y $d bottom]
+    set right [expr {$x - [width_of $nf $l] / 2 - 1.0}]
+}
+set x_control_ptap [expr {$right - 0.2}]
+tap_strip p $x_control_ptap $y_control_edge $x_control_ptap $y_control_vss
+tap_strip p [expr {$x_control + 0.5}] $y_control_edge [expr {$x_control + 0.5}] $y_control_vss
+via1 $x_control_ptap $y_control_vss h h
+via1 [expr {$x_control + 0.5}] $y_control_vss h h
+
+set width [width_of $control_p_nf $control_p_l]
+set d [mos $control_p_model $control_p_f $control_p_l $control_p_nf [expr {$x_control - $width / 2}] $y_control_p 1 0]
+two_net_columns $d gp gn bottom $tracks
+gate_bar $d top 0 [expr {$control_p_nf - 1}]
+label_on abp m1 [gate $d 0] [pad_y $d top]
+set x_control_ntap [expr {$x_control - $width - 0.8}]
+tap_strip n $x_control_ntap $y_control_gp $x_control_ntap [edge $d top]
+via1 $x_control_ntap $y_control_gp h h
+rect nwell [expr {$x_control_ntap - 0.6}] [expr {$y_control_gp - 0.7}] [expr {$x_control + 0.4}] [expr {$y_control_top + 0.1}]
+
+set x_control_left [expr {min($x_control_ptap, $x_control_ntap) - 0.3}]
+foreach net {vss gn gp} {
+    hwire m2 [dict get $tracks $net] $x_control_left $spine($net)
+    via2 $spine($net) [dict get $tracks $net]
+}
+
+# Mbp beside Mlp in the n-well, its gate on Mlp's and its drain on the gp bar
+set x_ib_source [expr {$x_vcg + 2.0 + [width_of $ib_source_nf $ib_source_l] / 2}]
+set d [mos $ib_source_model $ib_source_f $ib_source_l $ib_source_nf $x_ib_source $y_unit 0 1]
+two_net_columns $d vdd gp top [dict create vdd $y_unit gp $y_gp_bar]
+gate_bar $d bottom 0 [expr {$ib_source_nf - 1}]
+hwire m1 $y_pb_bar [gate $d 0] $x_pb_bar 0.115
+vwire m1 [gate $d 0] $y_pb_bar [pad_y $d bottom] 0.115
+set x_gp_right [expr {[tcl::mathfunc::max {*}$gp_right] - 0.2}]
+via1 $x_gp_right $y_gp_bar h h
+hwire m2 $y_gp_bar $x_gp_right [column $d [expr {$ib_source_nf - 1}]]
+set x_ib_tap [expr {[column $d $ib_source_nf] + 1.0}]
+tap_strip n $x_ib_tap [edge $d bottom] $x_ib_tap [edge $d top]
+via1 $x_ib_tap $y_unit
+
 # Compensation wiring: Rz from gp to cz, Cc from cz to vdd
 via1 $cap_middle $rz_high h h
 hwire m2 $rz_high $cap_middle $spine(gp)
@@ -717,12 +795,12 @@ hwire m4 $cc_y $cc_strip [expr {$spine(vdd) + 0.3}] 0.4
 via3 $spine(vdd) $cc_y
 
 # Spines
-foreach net {gp d2 vdd vss z xo} {
+foreach net {gp gn d2 vdd vss z xo} {
     set ys {}
-    foreach {n y} [list gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
+    foreach {n y} [list gn $y_gn_bar gn $y_control_gn gp $y_control_gp vss $y_control_vss gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
                     d2 $cascode_track(d2) d2 [expr {$y_mirror + $offset_m}] \
                     vdd $y_vdd_low vdd [expr {$y_mirror - $offset_m}] vdd $cc_y \
-                    vss $y_sink_low vss [expr {$y_tail - $offset_t}] vss $y_ptap_low vss $y_ptap_high \
+                    vss $y_nunit vss [expr {$y_tail - $offset_t}] vss $y_ptap_low vss $y_ptap_high \
                     z $y_z_low z $y_z_high xo $y_xo_low xo $y_xo_high] {
         if {$n eq $net} { lappend ys $y }
     }
@@ -767,7 +845,7 @@ tap_strip p $x1 $y1 $x2 $y1
 tap_strip p $x1 $y2 $x2 $y2
 tap_strip p $x1 $y1 $x1 $y2
 tap_strip p $x2 $y1 $x2 $y2
-vwire m3 $spine(vss) $y1 $y_sink_low 0.2
+vwire m3 $spine(vss) $y1 $y_nunit 0.2
 via1 $spine(vss) $y1 h h
 via2 $spine(vss) $y1
 
