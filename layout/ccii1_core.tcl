@@ -6,14 +6,14 @@ set mirror_model pfet_01v8_lvt; set mirror_w 270; set mirror_l 1;  set mirror_nf
 set tail_model nfet_01v8;       set tail_w 60;    set tail_l 1;    set tail_nf 15
 set unit_model pfet_01v8_lvt;   set unit_w 40;    set unit_l 2;    set unit_nf 2
 set pcas_model pfet_01v8_lvt;   set pcas_w 32;    set pcas_l 0.5;  set pcas_nf 2
-set nunit_model nfet_01v8_lvt;  set nunit_w 8;    set nunit_l 1;   set nunit_nf 2
+set nunit_model nfet_01v8_lvt;  set nunit_w 6;    set nunit_l 8;   set nunit_nf 2
 set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1
 set shift_model nfet_01v8_lvt;  set shift_w 1;    set shift_l 1
 set shift_source_model pfet_01v8_lvt; set shift_source_w 32; set shift_source_l 2; set shift_source_nf 2
-set control_p_model pfet_01v8_lvt; set control_p_w 4;  set control_p_l 1; set control_p_nf 2
-set control_n_model nfet_01v8_lvt; set control_n_w 2;  set control_n_l 1; set control_n_nf 2
-set ib_source_model pfet_01v8_lvt; set ib_source_w 16; set ib_source_l 2; set ib_source_nf 2
-set ib_sink_model nfet_01v8;       set ib_sink_w 3;    set ib_sink_l 16; set ib_sink_nf 2
+set control_p_model pfet_01v8_lvt; set control_p_w 40; set control_p_l 0.5; set control_p_nf 4
+set control_n_model nfet_01v8_lvt; set control_n_w 20; set control_n_l 0.5; set control_n_nf 2
+set ib_source_model pfet_01v8_lvt; set ib_source_w 32; set ib_source_l 2;   set ib_source_nf 2
+set ib_sink_model nfet_01v8_lvt;   set ib_sink_w 40;   set ib_sink_l 1;     set ib_sink_nf 4
 set switch_w 0.42; set switch_l 0.15
 set cc_side 70
 set rz_model res_high_po_2p85; set rz_l 1.0
@@ -253,23 +253,32 @@ if {$unit_nf % 2 || $nunit_nf % 2} {
     error "the units need even finger counts"
 }
 
+# NMOS unit fingers stand side by side, each turned on its own, so that the long gates
+# run up the column. Neighbours are spaced so that their inner gate pads land on each
+# other, 0.275 from both diffusions.
+set nunit_pitch [expr {$nunit_f + 0.55}]
+set nunit_span [expr {$nunit_nf * $nunit_pitch - 0.55}]
+set nunit_half_span [expr {$nunit_nf / 2 * $nunit_pitch - 0.55}]
+
 # Slot widths from the widest device in each column. The x device's cascodes stand
 # apart from their dummies by split_gap between columns.
 set pitch_u [expr {$unit_l + 0.29}]
-set pitch_nu [expr {$nunit_l + 0.29}]
 set pitch_c [expr {$pcas_l + 0.29}]
 set pitch_n [expr {$ncas_l + 0.29}]
 set split_gap 1.0
-set full_w [expr {max($unit_nf * $pitch_u, $nunit_nf * $pitch_nu, 2 * $pcas_nf * $pitch_c + $split_gap, 2 * $ncas_nf * $pitch_n + $split_gap) + 1.49}]
-set half_w [expr {max($unit_nf * $pitch_u, $nunit_nf * $pitch_nu, 2 * $pcas_half_n * $pitch_c, 2 * $ncas_half_n * $pitch_n) + 1.49}]
+set full_w [expr {max($unit_nf * $pitch_u, 2 * $pcas_nf * $pitch_c + $split_gap, 2 * $ncas_nf * $pitch_n + $split_gap) + 0.29}]
+set full_w [expr {max($full_w, $nunit_span + 0.78) + 1.2}]
+set half_w [expr {max($unit_nf / 2 * $pitch_u, 2 * $pcas_half_n * $pitch_c, 2 * $ncas_half_n * $pitch_n) + 0.29}]
+set half_w [expr {max($half_w + $pitch_u, $nunit_half_span + 0.78) + 1.2}]
 
 # Vertical plan, from the NMOS units up
 set track 0.5
-set y_gn_bar 0.5
-set y_nunit [expr {$y_gn_bar + 0.275 + $nunit_f / 2}]
-set y_ptap_low [expr {$y_nunit + $nunit_f / 2 + 0.8}]
-set y_nstrap [expr {$y_ptap_low + 0.8}]
-set y_nu1 [expr {$y_nstrap + $track}]
+set y_nunit_low 0.5
+set y_nunit [expr {$y_nunit_low + ($nunit_l + 0.29) / 2}]
+set y_nunit_high [expr {$y_nunit + ($nunit_l + 0.29) / 2}]
+set y_drain [expr {$y_nunit_high + 0.1}]
+set y_ptap_low [expr {$y_nunit_high + 0.7}]
+set y_nu1 [expr {$y_ptap_low + 0.7}]
 set y_q [expr {$y_nu1 + $track}]
 set y_vdd_low [expr {$y_q + $track}]
 set y_xo_low [expr {$y_vdd_low + $track}]
@@ -329,7 +338,7 @@ load ccii1_core
 set cc_x [expr {-$cc_x1 * 0.005 + 0.5}]
 set cc_y [expr {($y_pc + $y_d2_bar) / 2}]
 
-# Class-AB control under Cc: Mcn and Mbn in a row above the ring, the gn and gp tracks,
+# Class-AB control under Cc: Mcn and Mck in a row above the ring, the gn and gp tracks,
 # then Mcp in an n-well of its own, tied to gp
 set control_n_f [expr {double($control_n_w) / $control_n_nf}]
 set control_p_f [expr {double($control_p_w) / $control_p_nf}]
@@ -397,8 +406,7 @@ proc slot_nets {slot} {
 # other side free for the columns that run to the next row.
 set gp_left {}
 set gp_right {}
-set gn_left {}
-set gn_right {}
+set nunit_pads {}
 set x_slots {}
 set half_slots {}
 foreach slot $slots xs $centres {
@@ -486,7 +494,7 @@ foreach slot $slots xs $centres {
         foreach role $roles j [lsearch -all $roles *] {
             set net [dict get $nets [dict get {SRC down OUT out DUMP ndump} $role]]
             if {$net eq [dict get $nets down]} {
-                column_to $cascode $j bottom $y_nstrap
+                column_to $cascode $j bottom $y_drain 0
                 lappend downs [column $cascode $j]
                 if {$kind eq "x"} { via1 [column $cascode $j] $y_q }
                 if {$half} { via1 [column $cascode $j] $y_nu1 }
@@ -497,25 +505,25 @@ foreach slot $slots xs $centres {
         gate_parts $cascode top $gates $parts band
     }
 
-    # NMOS unit, the mirror image of the PMOS one
-    set nf [expr {$half ? $nunit_nf / 2 : $nunit_nf}]
-    set xn [expr {$half ? $xs + ($flip ? 1 : -1) * $pitch_nu * $nf / 2.0 : $xs}]
-    set unit [mos $nunit_model $nunit_f $nunit_l $nf $xn $y_nunit 0 1]
-    for {set j 0} {$j <= $nf} {incr j} {
-        set role [expr {($flip ? $nf - $j : $j) % 2}]
-        if {$dummy || !$role} {
-            via1 [column $unit $j] $y_nunit
-        } else {
-            column_to $unit $j top $y_nstrap
-            lappend downs [column $unit $j]
-        }
+    # NMOS units, turned. The drain bar runs 0.1 above the drain contacts, where it
+    # clears the ends of the shared pads.
+    set fingers [expr {$half ? $nunit_nf / 2 : $nunit_nf}]
+    set span [expr {$half ? $nunit_half_span : $nunit_span}]
+    set nunit_left [grid [expr {$xs - $span / 2}]]
+    set nunit_right [expr {$nunit_left + $span}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set x [expr {$nunit_left + $nunit_f / 2 + $k * $nunit_pitch}]
+        mos $nunit_model $nunit_f $nunit_l 1 $x $y_nunit 1 1 90
+        via1 $x $y_nunit_low h h
+    }
+    if {[llength $downs]} {
+        hwire m1 $y_drain [expr {min([tcl::mathfunc::min {*}$downs] - 0.115, $nunit_left)}] \
+            [expr {max([tcl::mathfunc::max {*}$downs] + 0.115, $nunit_right)}] 0.115
     }
     if {$dummy} {
-        dummy_plate $unit bottom
+        rect m1 [expr {$nunit_left - 0.39}] [expr {$y_nunit_low - 0.115}] [expr {$nunit_right + 0.39}] [expr {$y_nunit_high + 0.115}]
     } else {
-        lappend gn_left [expr {[gate $unit 0] - [dict get $unit pad]}]
-        lappend gn_right [expr {[gate $unit [expr {$nf - 1}]] + [dict get $unit pad]}]
-        hwire m2 $y_nstrap [expr {[tcl::mathfunc::min {*}$downs] - 0.18}] [expr {[tcl::mathfunc::max {*}$downs] + 0.18}]
+        lappend nunit_pads [list [expr {$nunit_left - 0.275}] [expr {$nunit_right + 0.275}]]
     }
     if {$kind eq "x"} { lappend x_slots $xs }
     if {$half} { lappend half_slots $xs }
@@ -526,11 +534,7 @@ hwire m1 $y_gp_bar [tcl::mathfunc::min {*}$gp_left] [tcl::mathfunc::max {*}$gp_r
 set x_gp_end [expr {[tcl::mathfunc::min {*}$gp_left] + 0.2}]
 via1 $x_gp_end $y_gp_bar h h
 hwire m2 $y_gp_bar $spine(gp) $x_gp_end
-hwire m1 $y_gn_bar [tcl::mathfunc::min {*}$gn_left] [tcl::mathfunc::max {*}$gn_right] 0.115
-set x_gn_end [expr {[tcl::mathfunc::min {*}$gn_left] + 0.2}]
-via1 $x_gn_end $y_gn_bar h h
-hwire m2 $y_gn_bar $spine(gn) $x_gn_end
-foreach {net y} [list z $y_z_high xo $y_xo_high vss $y_vss_high z $y_z_low xo $y_xo_low vdd $y_vdd_low vss $y_nunit] {
+foreach {net y} [list z $y_z_high xo $y_xo_high vss $y_vss_high z $y_z_low xo $y_xo_low vdd $y_vdd_low vss $y_nunit_low] {
     hwire m2 $y $spine($net) $x_array_end
     via2 $spine($net) $y
 }
@@ -541,7 +545,15 @@ foreach y [list $y_pu1 $y_nu1] {
     hwire m2 $y [expr {[lindex $half_slots 0] - $half_w / 2}] [expr {[lindex $half_slots end] + $half_w / 2}]
 }
 via2 $spine(vdd) $y_unit
-via2 $spine(gn) $y_gn_bar
+
+# NMOS unit gates joined pad to pad, and to the gn spine from the first pad
+foreach this [lrange $nunit_pads 0 end-1] next [lrange $nunit_pads 1 end] {
+    rect m1 [expr {[lindex $this 1] - 0.1}] [expr {$y_nunit - 0.5}] [expr {[lindex $next 0] + 0.1}] [expr {$y_nunit + 0.5}]
+}
+set x_gn_end [lindex $nunit_pads 0 0]
+via1 $x_gn_end $y_nunit h h
+hwire m2 $y_nunit $spine(gn) $x_gn_end
+via2 $spine(gn) $y_nunit
 
 # Gate switches of the cascodes, beside the slices
 set x_switch [expr {$x_array_end + 2.0}]
@@ -739,7 +751,7 @@ set y 0
 set right $x_control
 foreach {name model w f l nf drain gate source} [list \
         Mcn $control_n_model $control_n_w $control_n_f $control_n_l $control_n_nf gp abn gn \
-        Mbn $ib_sink_model $ib_sink_w $ib_sink_f $ib_sink_l $ib_sink_nf gn nb vss] {
+        Mck $ib_sink_model $ib_sink_w $ib_sink_f $ib_sink_l $ib_sink_nf gn nl vss] {
     set x [expr {$right - [width_of $nf $l] / 2}]
     set d [mos $model $f $l $nf $x [expr {$y_control_edge + $f / 2}] 0 1]
     if {$drain eq "gn"} { two_net_columns $d $source $drain top $tracks } else { two_net_columns $d $drain $source top $tracks }
@@ -764,12 +776,17 @@ via1 $x_control_ntap $y_control_gp h h
 rect nwell [expr {$x_control_ntap - 0.6}] [expr {$y_control_gp - 0.7}] [expr {$x_control + 0.4}] [expr {$y_control_top + 0.1}]
 
 set x_control_left [expr {min($x_control_ptap, $x_control_ntap) - 0.3}]
+
+# nb is still a port of the cell but nothing inside uses it, so its label has a pad of its own
+set x_nb [expr {$x_control_left - 1.5}]
+rect m1 [expr {$x_nb - 0.3}] [expr {$y_control_vss - 0.3}] [expr {$x_nb + 0.3}] [expr {$y_control_vss + 0.3}]
+label_on nb m1 $x_nb $y_control_vss
 foreach net {vss gn gp} {
     hwire m2 [dict get $tracks $net] $x_control_left $spine($net)
     via2 $spine($net) [dict get $tracks $net]
 }
 
-# Mbp beside Mlp in the n-well, its gate on Mlp's and its drain on the gp bar
+# Mcs beside Mlp in the n-well, its gate on Mlp's and its drain on the gp bar
 set x_ib_source [expr {$x_vcg + 2.0 + [width_of $ib_source_nf $ib_source_l] / 2}]
 set d [mos $ib_source_model $ib_source_f $ib_source_l $ib_source_nf $x_ib_source $y_unit 0 1]
 two_net_columns $d vdd gp top [dict create vdd $y_unit gp $y_gp_bar]
@@ -797,10 +814,10 @@ via3 $spine(vdd) $cc_y
 # Spines
 foreach net {gp gn d2 vdd vss z xo} {
     set ys {}
-    foreach {n y} [list gn $y_gn_bar gn $y_control_gn gp $y_control_gp vss $y_control_vss gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
+    foreach {n y} [list gn $y_nunit gn $y_control_gn gp $y_control_gp vss $y_control_vss gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
                     d2 $cascode_track(d2) d2 [expr {$y_mirror + $offset_m}] \
                     vdd $y_vdd_low vdd [expr {$y_mirror - $offset_m}] vdd $cc_y \
-                    vss $y_nunit vss [expr {$y_tail - $offset_t}] vss $y_ptap_low vss $y_ptap_high \
+                    vss $y_nunit_low vss [expr {$y_tail - $offset_t}] vss $y_ptap_low vss $y_ptap_high \
                     z $y_z_low z $y_z_high xo $y_xo_low xo $y_xo_high] {
         if {$n eq $net} { lappend ys $y }
     }
@@ -845,7 +862,7 @@ tap_strip p $x1 $y1 $x2 $y1
 tap_strip p $x1 $y2 $x2 $y2
 tap_strip p $x1 $y1 $x1 $y2
 tap_strip p $x2 $y1 $x2 $y2
-vwire m3 $spine(vss) $y1 $y_nunit 0.2
+vwire m3 $spine(vss) $y1 $y_nunit_low 0.2
 via1 $spine(vss) $y1 h h
 via2 $spine(vss) $y1
 
