@@ -148,3 +148,27 @@ highest supply, because at ss, -40 C with low RC it reads 3609 kHz at 1.62 V aga
 Input noise from 1 kHz to 700 kHz is 50.9 uVrms at 27 C and 57.3 uVrms at 85 C against
 60 uV. The shares at 85 C are the stage 1 resistors 30.8 uV, x1's output units 24.3, the
 gain array 23.1, x1's sinks 21.6, stage 2 20.8, the pair and mirror 16.6 and the bias 3.0.
+
+## Layout
+
+The drawn core is typed out by layout/ccii1_core.tcl, a Magic script that places the
+kit's device generators and joins them with straight tracks on metal 1 to 4. The units
+stand in fifteen slots along one array: a dummy at each end, the x device's four units,
+the eight slices, and slice 1 split into two halves around slice 0. The order puts the
+centroid of every group (x device, slice 0, en1, en2, en3) on the array centre. Each slot
+is a column that holds, from the top, the PMOS unit on gp, its z-side and dump cascodes,
+the band of cascode gate tracks, the NMOS cascodes and the NMOS unit on gn, so both
+polarities keep the same common-centroid pattern. The NMOS units (6 / 8) are long, so each
+is drawn as two 3 um fingers turned on their side, which also lets slice 1 split finger
+for finger. Their gate pads are joined into one chain that runs to the gn spine. The x
+device's cascodes stand alone with p and q on their inner columns and a dummy half on the
+rail beside them, because diffusion on p cost 10 deg of phase margin in the first
+extraction.
+
+The class-AB control sits under Cc, beside the gp and gn spines. Mcn and Mck form a row
+just inside the substrate ring, the gp and gn tracks run above them, and Mcp sits above
+the tracks in an n-well of its own, tapped to gp, because its body is tied to its source.
+Every control device has gn on its inner columns. Mcs, a copy of Mlp, stands next to Mlp
+in the main n-well, shares its pb gate bar and has its drain on the end of the gp bar. nb
+is still a port of the cell, but nothing inside uses it, so its label sits on a pad of
+its own.
