@@ -255,7 +255,9 @@ if {$unit_nf % 2 || $nunit_nf % 2} {
 
 # NMOS unit fingers stand side by side, each turned on its own, so that the long gates
 # run up the column. Neighbours are spaced so that their inner gate pads land on each
-# other, 0.275 from both diffusions.
+# other, 0.275 from both diffusions. Here nf counts drawn fingers: a unit that the
+# schematic gives as one finger is drawn as two of half its width, so slice 1 splits
+# finger for finger, and LVS merges them.
 set nunit_pitch [expr {$nunit_f + 0.55}]
 set nunit_span [expr {$nunit_nf * $nunit_pitch - 0.55}]
 set nunit_half_span [expr {$nunit_nf / 2 * $nunit_pitch - 0.55}]
@@ -747,14 +749,13 @@ foreach y [list $y_vcg_source $y_vcg_bar $y_shift] { via2 $x_vcg $y }
 # Control devices, right-aligned to the spines, gn on the inner columns
 set x_control [expr {$spine(gp) - 2.0}]
 set tracks [dict create vss $y_control_vss gn $y_control_gn gp $y_control_gp]
-set y 0
 set right $x_control
-foreach {name model w f l nf drain gate source} [list \
-        Mcn $control_n_model $control_n_w $control_n_f $control_n_l $control_n_nf gp abn gn \
-        Mck $ib_sink_model $ib_sink_w $ib_sink_f $ib_sink_l $ib_sink_nf gn nl vss] {
+foreach {name model f l nf outer inner gate} [list \
+        Mcn $control_n_model $control_n_f $control_n_l $control_n_nf gp gn abn \
+        Mck $ib_sink_model $ib_sink_f $ib_sink_l $ib_sink_nf vss gn nl] {
     set x [expr {$right - [width_of $nf $l] / 2}]
     set d [mos $model $f $l $nf $x [expr {$y_control_edge + $f / 2}] 0 1]
-    if {$drain eq "gn"} { two_net_columns $d $source $drain top $tracks } else { two_net_columns $d $drain $source top $tracks }
+    two_net_columns $d $outer $inner top $tracks
     gate_bar $d bottom 0 [expr {$nf - 1}]
     label_on $gate m1 [gate $d 0] [pad_y $d bottom]
     set right [expr {$x - [width_of $nf $l] / 2 - 1.0}]
@@ -776,15 +777,15 @@ via1 $x_control_ntap $y_control_gp h h
 rect nwell [expr {$x_control_ntap - 0.6}] [expr {$y_control_gp - 0.7}] [expr {$x_control + 0.4}] [expr {$y_control_top + 0.1}]
 
 set x_control_left [expr {min($x_control_ptap, $x_control_ntap) - 0.3}]
+foreach net {vss gn gp} {
+    hwire m2 [dict get $tracks $net] $x_control_left $spine($net)
+    via2 $spine($net) [dict get $tracks $net]
+}
 
 # nb is still a port of the cell but nothing inside uses it, so its label has a pad of its own
 set x_nb [expr {$x_control_left - 1.5}]
 rect m1 [expr {$x_nb - 0.3}] [expr {$y_control_vss - 0.3}] [expr {$x_nb + 0.3}] [expr {$y_control_vss + 0.3}]
 label_on nb m1 $x_nb $y_control_vss
-foreach net {vss gn gp} {
-    hwire m2 [dict get $tracks $net] $x_control_left $spine($net)
-    via2 $spine($net) [dict get $tracks $net]
-}
 
 # Mcs beside Mlp in the n-well, its gate on Mlp's and its drain on the gp bar
 set x_ib_source [expr {$x_vcg + 2.0 + [width_of $ib_source_nf $ib_source_l] / 2}]
@@ -814,7 +815,8 @@ via3 $spine(vdd) $cc_y
 # Spines
 foreach net {gp gn d2 vdd vss z xo} {
     set ys {}
-    foreach {n y} [list gn $y_nunit gn $y_control_gn gp $y_control_gp vss $y_control_vss gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
+    foreach {n y} [list gn $y_nunit gn $y_control_gn gp $y_control_gp vss $y_control_vss \
+                    gp $y_gp_bar gp $cascode_track(gp) gp $rz_high gp $y_mirror d2 $y_d2_bar \
                     d2 $cascode_track(d2) d2 [expr {$y_mirror + $offset_m}] \
                     vdd $y_vdd_low vdd [expr {$y_mirror - $offset_m}] vdd $cc_y \
                     vss $y_nunit_low vss [expr {$y_tail - $offset_t}] vss $y_ptap_low vss $y_ptap_high \
