@@ -10,8 +10,8 @@ set nunit_model nfet_01v8_lvt;  set nunit_w 6;    set nunit_l 8;   set nunit_nf 
 set ncas_model nfet_01v8_lvt;   set ncas_w 8;     set ncas_l 0.5;  set ncas_nf 1
 set shift_model nfet_01v8_lvt;  set shift_w 1;    set shift_l 1
 set shift_source_model pfet_01v8_lvt; set shift_source_w 32; set shift_source_l 2; set shift_source_nf 2
-set control_p_model pfet_01v8_lvt; set control_p_w 40; set control_p_l 0.5; set control_p_nf 4
-set control_n_model nfet_01v8_lvt; set control_n_w 20; set control_n_l 0.5; set control_n_nf 2
+set control_p_model pfet_01v8_lvt; set control_p_w 80; set control_p_l 1;   set control_p_nf 8
+set control_n_model nfet_01v8_lvt; set control_n_w 40; set control_n_l 1;   set control_n_nf 4
 set ib_source_model pfet_01v8_lvt; set ib_source_w 32; set ib_source_l 2;   set ib_source_nf 2
 set ib_sink_model nfet_01v8_lvt;   set ib_sink_w 40;   set ib_sink_l 1;     set ib_sink_nf 4
 set switch_w 0.42; set switch_l 0.15
