@@ -15,7 +15,7 @@ set control_n_model nfet_01v8_lvt; set control_n_w 40; set control_n_l 1;   set 
 set ib_source_model pfet_01v8_lvt; set ib_source_w 32; set ib_source_l 2;   set ib_source_nf 2
 set ib_sink_model nfet_01v8_lvt;   set ib_sink_w 40;   set ib_sink_l 1;     set ib_sink_nf 4
 set switch_w 0.42; set switch_l 0.15
-set cc_side 70
+set cc_side 62
 set rz_model res_high_po_2p85; set rz_l 1.0
 
 # Unit order along the rows, left to right. Every group (x device, slice 0, en1,
