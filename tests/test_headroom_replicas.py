@@ -20,7 +20,7 @@ def core_sizes():
     return {
         "xrep_unit": ("pfet_01v8_lvt", core.UNIT_P), "xrep_zunit": ("pfet_01v8_lvt", core.UNIT_P),
         "xrep_pcas": ("pfet_01v8_lvt", core.CASCODE_P), "xrep_zpcas": ("pfet_01v8_lvt", core.CASCODE_P),
-        "xrep_sink": ("nfet_01v8", core.UNIT_N), "xrep_zsink": ("nfet_01v8", core.UNIT_N),
+        "xrep_sink": ("nfet_01v8_lvt", core.UNIT_N), "xrep_zsink": ("nfet_01v8_lvt", core.UNIT_N),
         "xrep_ncas": ("nfet_01v8_lvt", core.CASCODE_N), "xrep_zncas": ("nfet_01v8_lvt", core.CASCODE_N),
         "xrep_mirror": ("pfet_01v8_lvt", core.MIRROR), "xrep_pair": ("nfet_01v8_lvt", core.PAIR),
     }
