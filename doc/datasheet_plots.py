@@ -304,12 +304,17 @@ def fullscale_section():
     for corner in CORNERS:
         fifth = fullscale_figures("fullscale_fifth", corner)
         near = fullscale_figures("fullscale", corner)
-        rows.append([corner] + [f"{values[f'thd_fs_{span}_dbc']:.1f}" for values in (fifth, near) for span in RANGES])
+        for code in (0, 3):
+            rows.append([corner, f"{code} ({6 * code} dB)"]
+                        + [f"{values[f'thd_fs_{span}_c{code}_dbc']:.1f}" for values in (fifth, near) for span in RANGES]
+                        + [f"{near[f'gain_error_{span}_c{code}_db']:.2f}" for span in RANGES])
     lines = ["## Full-scale distortion", "",
-             "A tone sized for 600 mVpp at out from the small-signal gain at its own frequency, 18 dB gain. "
-             "The tones are 140 kHz and 560 kHz (one fifth of the corner), then 630 kHz and 2.52 MHz (0.9 of it).", ""]
-    lines += table(["Corner", "THD at 140 kHz, narrow (dBc)", "THD at 560 kHz, wide (dBc)",
-                    "THD at 630 kHz, narrow (dBc)", "THD at 2.52 MHz, wide (dBc)"], rows)
+             "A tone sized for 600 mVpp at out from the small-signal gain at its own frequency, at codes 0 and 3. "
+             "The tones are 140 kHz and 560 kHz (one fifth of the corner), then 630 kHz and 2.52 MHz (0.9 of it). "
+             "The gain error is the full-scale tone's gain near the corner against the small-signal gain.", ""]
+    lines += table(["Corner", "Code", "THD at 140 kHz, narrow (dBc)", "THD at 560 kHz, wide (dBc)",
+                    "THD at 630 kHz, narrow (dBc)", "THD at 2.52 MHz, wide (dBc)",
+                    "Gain error at 630 kHz (dB)", "Gain error at 2.52 MHz (dB)"], rows)
     lines += ["", f"Runs: {run_name('fullscale_fifth', 'tt')} and {run_name('fullscale', 'tt')}, each at every corner.", ""]
     return lines
 
