@@ -33,11 +33,11 @@ xc_y c_y xdut.xch.xs1.b copy
 * core replicas, at the sizes of xschem/ccii1_core.py
 xrep_unit c_p c_gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2
 xrep_pcas c_x c_pc c_p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=2
-xrep_sink c_q c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=1
+xrep_sink c_q c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=2
 xrep_ncas c_x c_nc c_q 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1
 xrep_zunit c_pu c_gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=2
 xrep_zpcas c_z c_pc c_pu vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=2
-xrep_zsink c_nu c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=1
+xrep_zsink c_nu c_gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=6 L=8 nf=2
 xrep_zncas c_z c_nc c_nu 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1
 xrep_mirror c_gp c_d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=270 L=1 nf=45
 xrep_pair c_g1 c_y c_s 0 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=12

@@ -226,7 +226,7 @@ C {lab_pin.sym} 7220 170 0 1 {name=l124 lab=abn}
 C {lab_pin.sym} 7180 200 0 0 {name=l125 lab=abn}
 C {lab_pin.sym} 7220 230 0 1 {name=l126 lab=nq}
 C {lab_pin.sym} 7220 200 0 1 {name=l127 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 400 0 0 {name=Mrnu0 L=8 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7200 400 0 0 {name=Mrnu0 L=8 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7220 370 0 1 {name=l128 lab=nq}
 C {lab_pin.sym} 7180 400 0 0 {name=l129 lab=nq}
 C {lab_pin.sym} 7220 430 0 1 {name=l130 lab=vss}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 7500 170 0 1 {name=l132 lab=abn}
 C {lab_pin.sym} 7460 200 0 0 {name=l133 lab=abn}
 C {lab_pin.sym} 7500 230 0 1 {name=l134 lab=nq}
 C {lab_pin.sym} 7500 200 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 7480 400 0 0 {name=Mrnu1 L=8 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 7480 400 0 0 {name=Mrnu1 L=8 W=6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7500 370 0 1 {name=l136 lab=nq}
 C {lab_pin.sym} 7460 400 0 0 {name=l137 lab=nq}
 C {lab_pin.sym} 7500 430 0 1 {name=l138 lab=vss}

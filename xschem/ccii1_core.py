@@ -11,7 +11,7 @@ PMOS, PMOS_SWITCH, NMOS, NMOS_LVT = "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "
 
 UNIT_P = dict(w=40, length=2, fingers=2)
 CASCODE_P = dict(w=32, length=0.5, fingers=2)
-UNIT_N = dict(w=6, length=8, fingers=1)
+UNIT_N = dict(w=6, length=8, fingers=2)
 CASCODE_N = dict(w=8, length=0.5, fingers=1)
 SWITCH = dict(w=0.42, length=0.15, fingers=1)
 PAIR = dict(w=120, length=0.5, fingers=12)

@@ -1,14 +1,14 @@
 # Conveyors and bias
 
-Both conveyors are class-A CCIIs built the same way. An nfet_01v8_lvt pair with a PMOS
-mirror load drives gp, the common gate of a row of PMOS units. The x device is a few of
-those units, each under its own PMOS cascode, with NMOS sinks below it, and its drain xo
-joins the pair's sense input fb and the filter resistor at x. Every z copy is the same
-unit with the same cascode and sink, so DC cancels at z and signal is copied unit for
-unit. This note describes the revision that closed the channel at the five locked corners
-and on the drawn core. Figures are from `signoff run signoff/ikabb.toml` on 2026-12-24,
-with the extracted core in every bench and the other cells from their schematics, unless a
-line says otherwise.
+Both conveyors are class-AB CCIIs built the same way. An nfet_01v8_lvt pair with cascodes
+and a PMOS mirror load drives gp, the common gate of a row of PMOS units, and a floating
+control between gp and gn drives a row of NMOS units on gn. The x device is a few unit
+pairs, each unit under its own cascode, and its drain xo joins the pair's sense input fb
+and the filter resistor at x. Every z copy is the same push and pull pair with the same
+cascodes, so DC cancels at z and signal is copied unit for unit. Figures are from runs on
+2026-12-24 with the extracted core in every channel bench and the other cells from their
+schematics, unless a line says otherwise. The sections on each conveyor give the
+schematic runs made while it was designed.
 
 ## CCII1 and its gain array
 
@@ -17,8 +17,8 @@ xschem/ccii1_core.py, because its layout puts the x units and the slice units in
 common-centroid row. The x stage is class-AB: four PMOS units on gp and four NMOS units on
 gn, each under its cascode, and a floating control between gp and gn that sets the idle
 current of every unit (Iq, 5 uA at tt) and lets either row carry the peak. Figures in this
-section are from the schematic core (`signoff sim ... --schematic`), because the drawn core
-is still the class-A one.
+section are from the schematic core (`signoff sim ... --schematic`), run before the core
+was redrawn.
 
 | Device | Type | W / L (um) | Current | Why |
 |---|---|---|---|---|

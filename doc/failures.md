@@ -295,6 +295,11 @@ cascode more room at ff_hot_high_rc but takes it from the unit at ss_cold_low_rc
 left the unit 0.023 V), so the likely fix is a longer cascode with a larger area and a
 pc2 replica redrawn for the new unit and cascode, which the bias cell does not yet hold.
 
+With the class-AB CCII1 in the channel as well, the same `headroom` run under 20 samples
+on the extracted core reads 0.0577 V at worst at ff_hot_high_rc (z2's PMOS stack, sigma
+0.014 V on that stack), and the row is met there. out's offset in that run spans 2.2 to
+50.9 mV. We did not redraw the cascode, so the row's margin is 7.7 mV.
+
 ## nfet_01v8_lvt of 2 to 4 um length stops ngspice at ff, 85 C
 
 The first NMOS unit for the class-AB x stage was nfet_01v8_lvt W = 8, L = 4, nf = 2. At
@@ -318,6 +323,26 @@ is no longer the limit: the weaker row keeps 0.35 of Iq or more at 46 uA (classa
 and the gain error there fell from 1.85 to 0.92 dB (narrow) and 3.05 to 1.40 dB (wide).
 Only less swing at b at this test point can close the row, which is a question for the
 test level or for stage 1's impedance and not for CCII1.
+
+## Full-scale THD in the wide range held by neither conveyor's loop gain
+
+With both conveyors class-AB, `fullscale` on the extracted core reads -43.3 / -42.9 dBc at
+ff_hot in the narrow range (codes 0 / 3) but -38.1 / -38.5 dBc in the wide one, and
+-38.6 / -40.1 dBc wide at ss_cold_low_rc. As a third attempt Cc went from 7.7 to 6 pF
+(55 x 55), which raised CCII1's crossing at ff_hot to 33.8 MHz and took its phase margin to
+57.9 deg on the extracted core. The wide full-scale THD at ff_hot read -38.1 dBc again,
+so the distortion there does not come from CCII1's follower error, and Cc went back to
+7.7 pF. The attempts recorded for the full-scale rows are the class-AB x stage in CCII1,
+the class-AB CCII2 with its z output, and this one. Together with the swing of stage 1's
+b node at ff_hot_high_rc (above), they leave `full_scale_thd` and, at that corner,
+`full_scale_gain_code0` pending with their best figures.
+
+## One-point AC result indexed as a vector
+
+The datasheet's run of full-scale THD against frequency sizes each tone from a one-point
+AC run. It first read the gain as `v(out)[0]`, and ngspice stops there with "indexing a
+scalar", since a one-point result is a scalar, so the amplitude was never set. The bench
+takes `abs(v(out))` instead.
 
 ## Class-AB idle current moving 10 to 12 % for each 0.18 V of supply
 
