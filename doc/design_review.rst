@@ -1,16 +1,18 @@
 Design review
 =============
 
-The design was reviewed four times by reviewers who had no part in it. The plan was
+The design was reviewed seven times by reviewers who had no part in it. The plan was
 reviewed before any circuit work, with only the requirements and the plan to hand. The
 first cut was read as netlists and measured figures after it landed. The revised design
 (new bias, pair cascodes, steered slices, wide resistors) was given, with the
 specification, to one more reviewer who worked concrete cases by calculation and by
 simulation on a clone. The move from a 0.1 dB to a 0.01 dB Chebyshev response was given
-the same way to a fourth reviewer. Each row gives the failing case as it was shown, its severity, the
-fix, the bench or run that covers it, and where it stands. "Now" figures are from
-``signoff run signoff/ikabb.toml`` on 2026-12-24, with the extracted core in every bench
-and the other cells from their schematics.
+the same way to a fourth reviewer. The signed-off channel, the plan for class-AB
+conveyors and modes, and the class-AB channel itself were each given to one more. Each
+row gives the failing case as it was shown, its severity, the fix, the bench or run that
+covers it, and where it stands. "Now" figures name their runs. Unless a row says
+otherwise they come from the channel with the extracted core and the other cells from
+their schematics.
 
 Review of the plan
 ------------------
@@ -319,3 +321,170 @@ node swings at full scale near the corner (111 and 116 mV, lower than before), t
 near the corner at ss_cold (0.076 V against 0.073 V at the bench's own frequencies), the
 b node's Q error (3.0 % wide at 30 fF), and the phase margin at the crossings (57.0 deg at
 worst).
+
+Review after sign-off
+---------------------
+
+The signed-off channel was read from a clean clone as netlists and benches by a reviewer
+with no part in it, who also ran ``fullscale`` at code 0 and compared the ``ac`` response
+with the ideal 0.01 dB shape. Its findings carry the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 20
+     - ``headroom`` and ``fullscale`` put their full-scale tones at a fifth of the corner and at 18 dB only. Near the corner z1 swings about 121 mV against 43 mV, and full-scale THD at 0.9 of the corner is -44 / -36 dBc (narrow / wide) at tt and -34 / -30 dBc at ff_hot, while every row passed.
+     - hid full-scale failures
+     - Both benches run 600 mVpp at out at 0.9 of the corner at codes 0 and 3 in both ranges; new project rows ``full_scale_thd`` (-40 dBc), ``full_scale_gain_code0`` (1 dB) and ``headroom_near_corner`` (0.05 V), beside ``full_scale_gain`` at code 3.
+     - ``fullscale``, ``headroom`` at every corner
+     - Built. Full-scale THD is -49.5 / -44.4 dBc (narrow / wide) at tt at code 0 and -42.3 dBc at worst at code 3 (``make datasheet`` runs of ``fullscale``). ``full_scale_thd`` stays pending in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.6 to -38.6 dBc) and at code 0 at ff_hot_high_rc, and ``headroom_near_corner`` at ff_hot_high_rc; finding 32 questions the stimulus itself.
+   * - 21
+     - At 0 dB a full-scale output needs about 600 mVpp in, so x1 must source 46 uA peak from its 40 uA class-A bias. At ff_hot_high_rc the tone at 0.9 of the corner loses 1.8 to 2.8 dB, out moves 95 to 105 mV off vocm and THD is -26 / -28 dBc.
+     - the channel cannot carry full scale at 0 dB
+     - Class-AB x stages in both conveyors.
+     - ``fullscale`` at code 0, every corner; row ``full_scale_gain_code0``
+     - Built. At ff_hot_high_rc and code 0 the gain error fell from 1.85 / 3.05 to 0.84 / 0.91 dB, so ``full_scale_gain_code0`` is met at every corner. THD there stays at -26.2 / -27.5 dBc, because the source is driven to 2.06 Vpp and stage 1's b node swings from 0.38 to 1.61 V on 1.62 V (``make datasheet`` runs of ``fullscale``; three attempts in doc/failures.md).
+   * - 22
+     - Against the ideal 0.01 dB shape the wide range deviates by 0.5 to 1.5 dB in band and falls 6 to 18 dB short of it at 14 MHz, from CCII2's lag against poles four times higher.
+     - costs ripple and stopband
+     - CCII2's unity crossing doubled at every corner.
+     - ``loop`` (CCII2's crossing), ``ac`` ripple (stretch row)
+     - Built. CCII2 crosses at 75 to 99 MHz against 27 to 49 MHz, from ``loop`` at each corner with the schematic CCII2. The wide ripple at ff_hot fell from 1.51 to RIPPLE_FF dB, still over the 0.7 dB stretch.
+   * - 23
+     - Seven zout units where eight are meant cost 1.16 dB and were caught only by the 1 dB function row, with 0.37 dB to spare; no model row moved, because alpha2 sets no pole.
+     - fault caught thinly
+     - The model prints its passband gain at every code and range against 0 dB and 6.02 dB a step, with the project row ``model_gain`` (0.75 dB); the zout fault is listed against that row.
+     - ``model`` at every corner; the fault ``zout_seven_units``
+     - Fixed. 0.04 to 0.49 dB over the corners (the resistor ratio against the fixed 1 kohm source); the fault reads 1.37 dB at tt.
+   * - 24
+     - The datasheet's 300 mVpp input is the source voltage, and the pin sees about 260 mVpp at 140 kHz.
+     - misreported the input level
+     - The datasheet gives the source level and the pin level beside it.
+     - ``thd`` prints the level at the in pin in each range
+     - Fixed. 260.2 mVpp at 140 kHz and 260.4 mVpp at 560 kHz at tt.
+
+Review of the class-AB and modes plan
+-------------------------------------
+
+The plan's revision for class-AB conveyors and its modes (power-down and an AGC loop) was
+read by a reviewer with no part in it, working cases by hand. Findings 26 to 29 belong to
+the modes, which are not built yet, and stand as planned until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 25
+     - The control's replica PMOS stack hangs from vdd. At ss, 1.62 V, -40 C, with the control PMOS at 0.75 V source-bulk, it leaves the replica's sink 30 to 60 mV.
+     - class-AB cannot bias at the slow, cold, low-supply corner
+     - The row reads vdd - Vsg,unit - Vsg,control - Vdsat,sink, at least 0.1 V, with the control PMOS in its own well tied to its source or in weak inversion.
+     - bias-point run of the control and both replica stacks at ss, 1.62 V, -40 C; Iq at 1.62, 1.8 and 1.98 V
+     - Fixed. Mcp is 80 / 1 in its own n-well tied to gp. ``classab_bias`` on the schematic core reads an abp room of 0.184 V and an abn room of 0.181 V at ss, 1.62 V, -40 C, and Iq of IQ_TT uA at tt at 1.62, 1.8 and 1.98 V. Noise at 85 C is 54.1 uV at tt (``make datasheet`` run of ``noise_spectrum``).
+   * - 26
+     - AGC thresholds on one polarity against vocm: opposed comparator offsets and out's own offset shrink the window under one gain step, so the loop hunts.
+     - hunting, wrong code
+     - Both polarities of out - vocm, Vhigh 0.85 and Vlow 0.28 of full scale, offsets budgeted against the worst step.
+     - hunting sweep on the model, planned
+     - Planned, not built.
+   * - 27
+     - During power-down the comparators decide on their offsets and the AGC walks its code.
+     - wrong gain at wake-up
+     - pd stops the comparators' clock and freezes code and counters; the loop stays blind for 10 us after pd falls.
+     - logic bench with pd high and forced comparator outputs, planned
+     - Planned, not built.
+   * - 28
+     - A 2 us blanking time cannot hold in the narrow range, where stage 2 needs 1.8 to 3.1 us to settle within 0.5 dB.
+     - wrong code, AGC settling
+     - Blanking 3.5 us (narrow) and 1 us (wide); a settling row per range.
+     - gain-change settling bench, planned
+     - Planned, not built.
+   * - 29
+     - A transistor-level AGC loop at five corners would outrun CI's time.
+     - CI cannot run the modes
+     - The controller through d_cosim on Icarus, one settling run per corner in CI, hunting sweeps on the model.
+     - CI time, planned
+     - Planned, not built.
+
+Review of the class-AB channel
+------------------------------
+
+The class-AB channel was given with the specification to one reviewer with no part in
+it, who ran the channel's benches and copies of them on a clone, with the extracted core
+and seed 1. Its findings follow. It did not run DRC, a whole ``signoff run``, ``thd``,
+``function``, ``core_step``, the model, the logic or the flow, and it found the noise,
+the supply current, the phase margin at rest, start-up from nine initial states, Iq over
+supply, the off side at the peaks, the control's replicas, the off slices and the layout's
+centroids sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 30
+     - ``tests/faults/swapped_en2.patch`` and ``tests/faults/zout_seven_units.patch`` no longer apply: the first expects the 18-pin core instance, the second removes class-A devices that zout no longer holds. Both faults then fail to build and count as not caught.
+     - the planted circuit faults are untested
+     - Both patches rebased on the class-AB netlists. The zout fault removes a whole push-pull unit (Mp7, Mpz7, Mnz7, Mn7).
+     - ``faults`` in ``signoff run signoff/ikabb.toml``
+     - FAULTS_NOW
+   * - 31
+     - With a DC current forced through x before the loop is broken, the follower's phase margin at ss_cold falls from 72.0 deg at rest to 42.6 deg with 23 uA sunk (the THD row's crest) and 28.7 deg with 46 uA sunk; CCII2 reads 50.8 deg with 12 uA sunk. ``loop`` reads the idle bias only.
+     - margin at the signal's peaks
+     - Not fixed yet. A capacitor from gp to gn in CCII1, as CCII2's Cg, is the first candidate, with loop cases at +/-23 and +/-46 uA at x1 and +/-12 uA at x2.
+     - the reviewer's runs of a copy of ``loop``
+     - Open, in signoff/pending as ``loop_at_peaks``. THD at ss_cold meets its row, and no ringing has been looked for in a transient.
+   * - 32
+     - ``fullscale`` and the near-corner ``headroom`` runs put the tone at 0.9 of the nominal corner and size the source with no limit. At ff_hot_high_rc the tone is 1.28 times that corner's own corner and the source reaches 2.06 Vpp at code 0, 6.9 times the specified input; at ss_cold_low_rc the tone is at 0.70 of the corner.
+     - the rows do not measure what they claim
+     - Not changed, so that no row is eased. A row at 0.9 of each corner's own corner with the source held to the input range would be a new row beside these.
+     - ``fullscale``, ``headroom``
+     - Open, in the reasons of ``full_scale_thd`` and ``headroom_near_corner`` in signoff/pending.
+   * - 33
+     - ``classab_bias`` reads the core's devices by name, so it runs only on the schematic core, and no row reads Iq over supply, the weaker row at 46 uA or the abp and abn room.
+     - the class-AB budgets are not gated
+     - Not fixed yet: read the core through replicas by net, as ``headroom`` does, and hold the three budgets as rows.
+     - ``classab_bias --schematic``
+     - Open, in signoff/pending as ``classab_bias_rows``. The reviewer's own read of the extracted core gives Iq of 3.68 to 6.14 uA, the weaker row at 0.37 of Iq and 0.184 V of abp room.
+   * - 34
+     - The layout draws each NMOS unit as two 3 / 8 fingers, while the schematic, the abn replica in bias and the headroom replicas used one 6 / 8 device, which the kit bins apart. Extracted Iq was 3.68 uA against 4.05 uA on the schematic at ss, 1.62 V.
+     - bias replica does not copy the drawn unit
+     - The schematic unit, its replicas in bias and the headroom replicas are 6 / 8 with two fingers.
+     - LVS of ``signoff/ccii1_core.toml``; ``classab_bias``
+     - Fixed. LVS matches, and ``classab_bias --schematic`` reads Iq of 4.03 uA at ss, 1.62 V, -40 C with 0.184 and 0.181 V of abp and abn room.
+   * - 35
+     - pc and nc run their replicas at 10 uA, twice the class-AB units' idle density, nc's triode device is nfet_01v8 under lvt units, and pc2 still copies the class-A CCII2 unit and cascode. x1's NMOS margin spreads from 0.084 V at ff_hot_high_rc to 0.313 V at ss_cold.
+     - uneven margins
+     - Not fixed yet: rebuild pc, nc and pc2 from copies of the class-AB unit and cascode at the unit's density.
+     - ``headroom`` and ``headroom_mismatch``
+     - Open, in signoff/pending as ``cascode_replicas``. Every headroom row at the signal's own test points is met.
+   * - 36
+     - At ss, 1.62 V, -40 C with low RC, a crossing of the specified ranges, the wide corner reads 3634.7 to 3639.5 kHz against 3640 kHz, and 2 of 10 mismatch samples pass the limit. doc/crossings.md still gives the figures from before CCII2 was made faster.
+     - corner window at a crossing
+     - Not fixed yet: re-centre the wide banks between this crossing and ff_hot_high_rc (1983.7 kHz).
+     - ``make crossings``
+     - Open, in signoff/pending as ``wide_corner_crossing``.
+   * - 37
+     - README and doc/conveyors.md still described class-A conveyors, signoff/pending listed the class-AB conveyors as not built and kept ``full_scale_gain_code0``, which is now met (0.91 dB at ff_hot_high_rc), and the failure notes gave ``headroom_mismatch`` as open at 0.045 V where it reads 0.0577 V.
+     - stale documents
+     - README, doc/conveyors.md, doc/failures.md and signoff/pending brought to the class-AB channel.
+     - reading
+     - Fixed.
+

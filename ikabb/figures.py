@@ -160,10 +160,12 @@ def headroom(folder):
         stacks.setdefault(stack, []).append(device.lower())
     devices = [device for listed in stacks.values() for device in listed]
     margins = {place: {} for place in HEADROOM_PLACES}
+    places = set()
     offset = None
     for run, frequency, place in read_words(folder / "headroom_runs.txt", "run frequency place"):
         if place not in HEADROOM_PLACES:
             raise measure.MeasureError(f"headroom_runs.txt: {place} is not a place of the tone")
+        places.add(place)
         frequency = float(frequency)
         table = read_table(folder / f"headroom_{run}.dat")
         if "time" not in table:
@@ -185,7 +187,12 @@ def headroom(folder):
                 raise measure.MeasureError(f"headroom_{run}.dat lacks out or vocm")
             offset = measure.mean(table["time"], table["out"] - table["vocm"], frequency)
     lines = []
+    if "fifth" not in places:
+        raise measure.MeasureError("no run at a fifth of the corner")
+    # the mismatch row leaves out the runs near the corner, and prints no figure for them
     for place, suffix in HEADROOM_PLACES.items():
+        if place not in places:
+            continue
         missing = [device for device in devices if device not in margins[place]]
         if missing:
             raise measure.MeasureError(f"no {place} run holds {', '.join(missing)}")

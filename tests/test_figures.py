@@ -200,6 +200,15 @@ def test_headroom_takes_the_worst_stack_and_run_in_either_order(tmp_path):
     assert values["offset_mv"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_headroom_without_the_corner_runs_prints_no_corner_figure(tmp_path):
+    headroom_folder(tmp_path)
+    runs = (tmp_path / "headroom_runs.txt").read_text().splitlines()
+    (tmp_path / "headroom_runs.txt").write_text("\n".join(line for line in runs if not line.endswith("corner")) + "\n")
+    values = dict(figures.headroom(tmp_path))
+    assert values["headroom_v"] == pytest.approx(0.05, abs=2e-4)
+    assert not [name for name in values if "_corner" in name]
+
+
 def test_headroom_fails_on_a_device_that_no_run_holds(tmp_path):
     headroom_folder(tmp_path)
     with (tmp_path / "headroom_stacks.txt").open("a") as stacks:
@@ -220,8 +229,8 @@ def test_headroom_fails_on_missing_or_garbled_input(tmp_path):
     with pytest.raises(measure.MeasureError):
         figures.headroom(tmp_path)
     headroom_folder(tmp_path)
-    (tmp_path / "headroom_runs.txt").write_text("run frequency place\nc3_narrow 140e3 fifth\n")
-    with pytest.raises(measure.MeasureError):
+    (tmp_path / "headroom_runs.txt").write_text("run frequency place\nc0_narrow_corner 630e3 corner\n")
+    with pytest.raises(measure.MeasureError, match="fifth"):
         figures.headroom(tmp_path)
     headroom_folder(tmp_path)
     (tmp_path / "headroom_runs.txt").write_text("run frequency\nc3_narrow 140e3\n")

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 * bias from the reference current, as in the channel
 iiref vdd iref 10u
 ciref iref 0 1p
-xbias vdd 0 iref nc pc tb nb2 pc2 pb bias
+xbias vdd 0 iref nc pc tb nb2 pc2 pb abp abn nl bias
 
 * y at the 1.0 V common mode, x loaded by stage 2's R1 to it, z held at vocm.
 * vx carries the current from R1 into x, and gp keeps stage 2's wire load.

@@ -197,19 +197,37 @@ were rescaled to centre both ranges again (narrow 492.9 to 905.0 kHz, wide 1975.
 3613.4 kHz between ff_hot_high_rc and ss_cold_low_rc). The ripple at ff_hot, the stretch
 row's worst before, fell from 1.51 to 0.79 dB.
 
-With 600 mVpp at out and the tone at 0.9 of the corner (`fullscale`, schematic CCII2), the
-gain stays within 0.05 dB of the small-signal gain at code 3 at every corner. Full-scale
-THD at tt is -49.5 / -42.0 dBc (narrow / wide) at code 3, against -44.1 / -35.6 before, and
--48.5 / -43.2 dBc at ff_hot_high_rc, against -41.7 / -36.1. At code 0 and ff_hot_high_rc
-the tone still loses 1.9 to 2.6 dB with THD near -25 dBc, because CCII1's class-A x stage
-cannot source the 46 uA that 600 mVpp in needs. THD at the row's 300 mVpp is -50.5 dBc at tt
-and -46.7 dBc at ff_hot in the wide range, against -52.0 and -48.2 before: the class-AB
-rows' halves leave more second harmonic in out than the class-A copy did, and ff_hot keeps
-0.7 dB of room under the -46 dBc row.
+With 600 mVpp at out and the tone at 0.9 of the corner (`fullscale`, schematic CCII2 with
+the class-A CCII1 core), the gain stayed within 0.05 dB of the small-signal gain at code 3 at
+every corner, and full-scale THD at code 3 at tt went from -44.1 / -35.6 dBc (narrow / wide)
+to -49.5 / -42.0 dBc. THD at the row's 300 mVpp was -50.5 dBc at tt and -46.7 dBc at ff_hot
+in the wide range, against -52.0 and -48.2 before, because the class-AB rows' halves leave
+more second harmonic in out than the class-A copy did.
 
-Under 20 mismatch samples (`headroom`) the smallest margin is 0.071 V at ss_cold but
-0.045 V at ff_hot_high_rc, on z2's PMOS stack, under the 0.05 V row. out's offset reaches
-44 and 36 mV there. That row is open, as the failure notes record.
+### Both conveyors class-AB
+
+With both conveyors class-AB and the extracted core, full scale at 0.9 of the nominal
+corner reads as below (`make datasheet` runs of `fullscale`, 2026-12-24, commit e3b25cf,
+before the abn replica in bias took the drawn unit's two fingers). The gain error is the
+full-scale tone's gain against the small-signal gain.
+
+| Corner | THD code 0, narrow / wide (dBc) | THD code 3, narrow / wide (dBc) | Gain error code 0, narrow / wide (dB) |
+|---|---|---|---|
+| tt | -49.5 / -44.4 | -49.5 / -42.3 | 0.00 / 0.00 |
+| ss_cold | -43.7 / -36.6 | -51.8 / -44.1 | 0.02 / 0.09 |
+| ff_hot | -43.3 / -38.1 | -42.9 / -38.5 | 0.01 / 0.00 |
+| ss_cold_low_rc | -47.2 / -38.6 | -46.6 / -40.1 | 0.01 / 0.04 |
+| ff_hot_high_rc | -26.2 / -27.5 | -47.7 / -42.8 | 0.84 / 0.91 |
+
+The narrow range holds -40 dBc everywhere but at code 0 at ff_hot_high_rc, where the
+tone lies above that corner's own corner and the source is driven to 2.06 Vpp. The wide
+range misses it by up to 3.4 dB at ss_cold, ff_hot and ss_cold_low_rc. A smaller Cc in
+CCII1 did not move the wide figure at ff_hot (doc/failures.md), so the distortion there
+does not come from CCII1's follower error.
+
+Under 20 mismatch samples (`headroom` at ff_hot_high_rc, extracted core) the smallest
+margin is 0.0577 V, on z2's PMOS stack, over the 0.05 V row, and out's offset spans 2.2 to
+50.9 mV. With the class-A CCII1 core the same run had read 0.045 V.
 
 ## Bias
 
