@@ -356,7 +356,7 @@ with the ideal 0.01 dB shape. Its findings carry the numbers of that review.
      - costs ripple and stopband
      - CCII2's unity crossing doubled at every corner.
      - ``loop`` (CCII2's crossing), ``ac`` ripple (stretch row)
-     - Built. CCII2 crosses at 75 to 99 MHz against 27 to 49 MHz, from ``loop`` at each corner with the schematic CCII2. The wide ripple at ff_hot fell from 1.51 to RIPPLE_FF dB, still over the 0.7 dB stretch.
+     - Built. CCII2 crosses at 75 to 99 MHz against 27 to 49 MHz, from ``loop`` at each corner with the schematic CCII2. The wide ripple at ff_hot fell from 1.51 to 0.85 dB (``signoff run signoff/ikabb.toml``), still over the 0.7 dB stretch.
    * - 23
      - Seven zout units where eight are meant cost 1.16 dB and were caught only by the 1 dB function row, with 0.37 dB to spare; no model row moved, because alpha2 sets no pole.
      - fault caught thinly
@@ -392,7 +392,7 @@ the modes, which are not built yet, and stand as planned until then.
      - class-AB cannot bias at the slow, cold, low-supply corner
      - The row reads vdd - Vsg,unit - Vsg,control - Vdsat,sink, at least 0.1 V, with the control PMOS in its own well tied to its source or in weak inversion.
      - bias-point run of the control and both replica stacks at ss, 1.62 V, -40 C; Iq at 1.62, 1.8 and 1.98 V
-     - Fixed. Mcp is 80 / 1 in its own n-well tied to gp. ``classab_bias`` on the schematic core reads an abp room of 0.184 V and an abn room of 0.181 V at ss, 1.62 V, -40 C, and Iq of IQ_TT uA at tt at 1.62, 1.8 and 1.98 V. Noise at 85 C is 54.1 uV at tt (``make datasheet`` run of ``noise_spectrum``).
+     - Fixed. Mcp is 80 / 1 in its own n-well tied to gp. ``classab_bias`` on the schematic core reads an abp room of 0.184 V and an abn room of 0.181 V at ss, 1.62 V, -40 C, and Iq of 4.89, 5.21 and 5.53 uA at tt at 1.62, 1.8 and 1.98 V. Noise at 85 C is 54.1 uV at tt (``make datasheet`` run of ``noise_spectrum``).
    * - 26
      - AGC thresholds on one polarity against vocm: opposed comparator offsets and out's own offset shrink the window under one gain step, so the loop hunts.
      - hunting, wrong code

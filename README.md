@@ -4,7 +4,7 @@ ikabb is a current-mode receiver baseband channel for a DECT-class cordless tran
 on SKY130. It sits between the down-conversion mixer and the ADC, and gives fourth-order
 0.01 dB Chebyshev channel selection with a 700 kHz corner (or 2.8 MHz in its wide range)
 and 0 to 18 dB of gain in 6 dB steps, from a 1.8 V supply. The first stage is a
-Sallen-Key transadmittance biquad built on a class-A second-generation current conveyor
+Sallen-Key transadmittance biquad built on a class-AB second-generation current conveyor
 (CCII1), whose gain is set by switching equal unit mirrors on its z output, outside the
 filter loop. A single-CCII current-mode biquad follows, and its z current drives a
 res_high_po load that forms the ADC input.
@@ -33,32 +33,46 @@ that no row holds, and plots. The short version, from `signoff run signoff/ikabb
 
 | Figure | Specification | Worst over the five corners |
 |---|---|---|
-| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.005 to 6.019, and 5.852 to 6.190 |
-| -3 dB corner, narrow and wide (kHz) | 490 to 910, 1960 to 3640 | 493.4 to 903.7, 1981 to 3606 |
-| Range ratio | 3.8 to 4.2 | 3.977 to 4.061 |
-| Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.0, 45.8 |
-| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -48.2 |
-| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) | 60 or less | 50.9, 57.3 |
-| Supply current at 18 dB, wide, tt (mA) | 2.2 or less | 0.84 |
-| Follower phase margin (deg) | 55 or more | 58.2 |
-| Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.46 |
-| Model against transistors, -3 dB corner (%) | 5 or less | 0.77 |
+| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.014 to 6.020, and 5.887 to 6.149 |
+| -3 dB corner, narrow and wide (kHz) | 490 to 910, 1960 to 3640 | 492.9 to 906.3, 1983 to 3623 |
+| Range ratio | 3.8 to 4.2 | 3.994 to 4.053 |
+| Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.0, 46.5 |
+| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -49.5 |
+| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) | 60 or less | 47.2, 54.3 |
+| Supply current at 18 dB, wide, tt (mA) | 2.2 or less | 0.85 |
+| Follower phase margin (deg) | 55 or more | 58.6 |
+| Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.40 |
+| Model against transistors, -3 dB corner (%) | 5 or less | 0.59 |
 | Logic testbench failures, unknown outputs after power-up | 0 | 0, 0 |
 | Routed logic: worst slack (ns), routing violations | 0 or more, 0 | 0.216, 0 |
 
-That configuration ends `SIGNOFF PASS`, and so do `signoff/ccii1_core.toml` (the drawn core:
-zero DRC errors, an LVS match, and the core's current step of 5.93 to 6.11 dB under 20
-mismatch samples at every corner) and `signoff/hot_low_supply.toml` (the crossings at
-1.62 V and 85 C that broke the first cut). Four planted faults, each a patch applied to a
-copy, are caught: the core instance's en2 pins swapped (by the gain step row), zout with
-seven units where eight are meant (by the typical function row, and the model reads it as
-alpha2 = 3.5), en3 decoded from either gain bit (by the logic testbench) and one slice's
-cascode gates drawn on the wrong enable tracks (by the core's LVS).
+The channel's own rows hold more: every signal stack keeps 0.05 V above Vdsat at the
+signal's peaks (0.063 V at worst, and 0.057 V under 20 mismatch samples at ss_cold and
+ff_hot_high_rc), the first gain step's sigma under mismatch stays under 0.1 dB (0.075 dB),
+the model's passband gain stays within 0.75 dB of 0 dB and 6.02 dB a step (0.41 dB at worst),
+and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB of the
+small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc).
 
-The two stretch rows are missed, and `signoff/pending`, which CI prints whole, lists them
-with their reasons: passband ripple reaches 1.51 dB at ff_hot (0.7 dB stretch) and THD
--48.2 dBc (-55 dBc stretch). It also lists finds in the shared documents that the project
-cannot edit.
+That configuration ends `SIGNOFF OPEN`, because two project rows are missed and stand in
+`signoff/pending`: full-scale THD at 0.9 of the nominal corner is -42.2 dBc at worst at tt
+but misses -40 dBc in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.5 dBc at
+worst) and at code 0 at ff_hot_high_rc (-25.9 dBc), and x1's stacks leave saturation in
+the same near-corner runs at four corners. At ff_hot_high_rc that tone lies above the
+corner and its source is 2.06 Vpp, well past the specified input. Three attempts are
+recorded in doc/failures.md. `signoff/ccii1_core.toml` (the drawn core: zero DRC errors, an
+LVS match, and the core's current step under 20 mismatch samples at every corner) and
+`signoff/hot_low_supply.toml` (the crossings at 1.62 V and 85 C that broke the first cut)
+end `SIGNOFF PASS`. Four planted faults, each a patch applied to a copy, are caught: the
+core instance's en2 pins swapped (by the gain step row), zout with seven push-pull units
+where eight are meant (by the model's passband gain row), en3 decoded from either gain bit
+(by the logic testbench) and one slice's cascode gates drawn on the wrong enable tracks
+(by the core's LVS).
+
+`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.85 dB
+against 0.7 dB at ff_hot, THD -49.5 dBc against -55 dBc at ss_cold), the power-down and
+AGC modes, which are not built yet, and the open finds of the class-AB channel's review:
+the phase margin with the signal's peak current in x, the class-AB bias rows, the wide
+corner at one crossing of the specified ranges, and the cascode bias replicas.
 
 ## Using it
 
@@ -83,7 +97,8 @@ make datasheet  # the datasheet's runs and plots, into doc/, outside CI
 ```
 
 `.ci/run` installs what the project uses and runs `make test`, which runs the channel's
-configuration last, so its last line is `SIGNOFF PASS ikabb`. The configurations are
+configuration last, so its last line is the channel's verdict, `SIGNOFF OPEN ikabb` while
+rows stand in `signoff/pending`. The configurations are
 `signoff/ikabb.toml` (the channel, on the locked limits), `signoff/ccii1_core.toml` (the
 drawn core alone) and `signoff/hot_low_supply.toml` (the mended crossings). While
 designing, one bench runs at one corner with `signoff sim signoff/ikabb.toml BENCH

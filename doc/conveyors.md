@@ -24,7 +24,7 @@ was redrawn.
 |---|---|---|---|---|
 | PMOS unit Mo0..3, Mp0..7 | pfet_01v8_lvt | 40 / 2, nf 2 | 5 uA idle | W/L 20 fits the unit and cascode between 1.62 V and x; 80 um2 for matching |
 | PMOS cascode Mpc0..3, Mpz0..7, Mpd0..7 | pfet_01v8_lvt | 32 / 0.5, nf 2 | 5 uA idle | about 0.1 V of Vdsat, short for a high pole at p |
-| NMOS unit Ms0..3, Mn0..7 | nfet_01v8_lvt | 6 / 8, nf 1 | 5 uA idle | about 0.2 V of Vdsat, so the abn stack fits under 1.62 V; 48 um2 for matching |
+| NMOS unit Ms0..3, Mn0..7 | nfet_01v8_lvt | 6 / 8, nf 2 | 5 uA idle | about 0.2 V of Vdsat, so the abn stack fits under 1.62 V; 48 um2 for matching |
 | NMOS cascode Mnc0..3, Mnz0..7, Mnd0..7 | nfet_01v8_lvt | 8 / 0.5 | 5 uA idle | lvt keeps nc 0.3 V under a 1.62 V supply |
 | Control PMOS Mcp | pfet_01v8_lvt, own n-well on gp | 80 / 1, nf 8 | 5 uA idle | W/L 80 near weak inversion, no body effect |
 | Control NMOS Mcn | nfet_01v8_lvt | 40 / 1, nf 4 | 5 uA idle | W/L 40 near weak inversion |
@@ -290,46 +290,53 @@ control and its copies are L = 1.
 ## Headroom
 
 The `headroom` bench reads Vds minus Vdsat of every signal device at the largest swings
-(300 mVpp in at code 0, and 600 mVpp at out at code 3 in both ranges). The core's devices
-are read through replicas whose terminals copy the core's nets, since extraction
-renumbers them. The project row holds the smallest at 0.05 V.
+(300 mVpp in at code 0, and 600 mVpp at out at code 3 in both ranges), then again with
+600 mVpp at out at 0.9 of the nominal corner at codes 0 and 3. The core's devices are read
+through replicas whose terminals copy the core's nets, since extraction renumbers them.
+Project rows hold the smallest at 0.05 V at both places. Figures are from `signoff run
+signoff/ikabb.toml` on 2026-12-24, in volts.
 
 | Stack | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| x1 PMOS (unit and cascode) | 0.109 | 0.092 | 0.118 | 0.095 | 0.107 |
-| x1 NMOS | 0.204 | 0.219 | 0.100 | 0.231 | 0.098 |
-| z1 PMOS | 0.108 | 0.092 | 0.117 | 0.095 | 0.114 |
-| z1 NMOS | 0.207 | 0.219 | 0.098 | 0.230 | 0.108 |
-| x1 pair | 0.115 | 0.111 | 0.109 | 0.108 | 0.116 |
-| z2 PMOS | 0.078 | 0.073 | 0.075 | 0.066 | 0.085 |
-| z2 NMOS | 0.351 | 0.319 | 0.394 | 0.502 | 0.212 |
-| x2 mirror | 0.329 | 0.594 | 0.077 | 0.564 | 0.119 |
+| x1 PMOS (unit and cascode) | 0.165 | 0.147 | 0.173 | 0.142 | 0.092 |
+| x1 NMOS | 0.190 | 0.315 | 0.089 | 0.329 | 0.085 |
+| z1 PMOS | 0.164 | 0.146 | 0.173 | 0.141 | 0.102 |
+| z1 NMOS | 0.197 | 0.326 | 0.092 | 0.329 | 0.099 |
+| x1 pair | 0.116 | 0.113 | 0.110 | 0.108 | 0.117 |
+| x2 PMOS | 0.096 | 0.094 | 0.089 | 0.082 | 0.103 |
+| z2 PMOS | 0.090 | 0.091 | 0.081 | 0.075 | 0.080 |
+| z2 NMOS | 0.175 | 0.166 | 0.175 | 0.163 | 0.114 |
+| x2 mirror | 0.295 | 0.539 | 0.063 | 0.533 | 0.081 |
+| Smallest near the corner | -0.008 (x1 NMOS) | -0.134 (x1 PMOS) | -0.063 (x1 NMOS) | 0.070 (z2 PMOS) | -0.400 (x1 PMOS) |
 
-All figures are in volts. Under 20 mismatch samples the smallest margin is 0.065 V at
-ff_hot_high_rc and 0.065 V at ss_cold, both on z2's PMOS stack, which a project row
-holds at 0.05 V too.
+Under 20 mismatch samples the smallest margin is 0.057 V at ff_hot_high_rc and 0.082 V
+at ss_cold, both on z2's PMOS stack. The mismatch row leaves out the runs near the
+corner, which it does not read, so that CI stays within its time.
+
+Near the corner x1's stacks leave saturation at four corners, and the row stands in
+signoff/pending. At ss_cold and ff_hot_high_rc the tone at 630 kHz or 2.52 MHz lies 1.19
+and 1.28 times above the corner, so the source needs far more than the specified input
+and stage 1's b node, which x follows, swings nearly from rail to rail.
 
 ## Offset and full scale
 
-out's DC offset against vocm is 0.6 to 5.0 mV at code 3 without mismatch. Under 20
-mismatch samples it reaches 41 mV at ff_hot_high_rc and 51 mV at ss_cold, mostly from the
-DC match of the eight gain slices' PMOS units and NMOS sinks, which stage 2 passes and z2
-multiplies by four. A 600 mVpp tone near 0.9 of the corner at 18 dB keeps its gain within
-0.14 dB of the small-signal gain in every sample. Its THD, which no row holds, is -39 to
--44 dBc near the narrow corner and -34 to -39 dBc near the wide one at ff_hot_high_rc, and
--43 to -49 and -36 to -40 dBc at ss_cold. Stage 2 then runs at 59 % modulation, as stage 1
-does at the THD row's 300 mVpp, with less loop gain near its own corner.
+out's DC offset against vocm is 0.5 to 10.8 mV without mismatch. Under 20 mismatch
+samples it reaches 51 mV, mostly from the DC match of the eight gain slices' units, which
+stage 2 passes and z2 multiplies by four. The full-scale figures near the corner are
+given above, under "Both conveyors class-AB".
 
 ## Stability and linearity
 
-Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. The worst
-phase margin is 58.2 deg, in CCII1 at ss_cold, where the crossing is 71 MHz. At ff_hot it
-is 38 MHz. CCII1's loop gain at 140 kHz is 42 to 53 dB over the corners and codes. Extraction first cost 10 deg, mostly from diffusion on the x device's drain
-node p, which the layout now keeps on inner columns.
+Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. From `loop`
+in the sign-off run, CCII1 crosses at 27 to 40 MHz with 63.9 deg or more, and CCII2 at 75
+to 100 MHz with 58.6 deg or more, its worst at ss_cold. CCII1's loop gain at 140 kHz is 41
+to 48 dB over the corners and codes. Extraction first cost 10 deg, mostly from diffusion
+on the x device's drain node p, which the layout keeps on inner columns. `loop` reads the
+idle bias only. With the peak current of the signal forced through x, the margin falls
+well below 55 deg (signoff/pending, `loop_at_peaks`).
 
-THD at 300 mVpp in is -48.2 dBc at worst (ff_hot, wide range) and -52.0 dBc at tt. Split
-by node, the second harmonic at ff_hot sits in x1's current, which is the follower error
-at a 59 % modulated class-A output. The stretch target of -55 dBc is met at ss_cold only.
+THD at the row's 300 mVpp source is -49.5 dBc at worst (ss_cold) and -52.7 dBc at tt,
+against the -55 dBc stretch target.
 
 ## Corner centring
 
@@ -344,21 +351,24 @@ response, because the 0.1 dB one put too much of the noise at the top of the ban
 
 | Range | Lowest (ff_hot_high_rc) | Highest (ss_cold_low_rc) | Limits | Sigma under mismatch |
 |---|---|---|---|---|
-| Narrow | 493.4 kHz | 903.7 kHz | 490 to 910 kHz | 0.06 % |
-| Wide | 1981 kHz | 3606 kHz | 1960 to 3640 kHz | 0.09 % |
+| Narrow | 492.9 kHz | 906.3 kHz | 490 to 910 kHz | 0.08 to 0.11 % |
+| Wide | 1983 kHz | 3623 kHz | 1960 to 3640 kHz | 0.11 to 0.12 % |
 
-The room left is 0.7 % at both ends of the narrow range and 0.9 to 1.1 % in the wide
-range, 11 to 12 sigma of the corner's mismatch (20 samples at ss_cold_low_rc and
-ff_hot_high_rc from the datasheet's runs, doc/datasheet_figures.md). The wide resistors
-cut that sigma from about 0.7 %. In the wide range the highest corner no longer needs the
-highest supply, because at ss, -40 C with low RC it reads 3609 kHz at 1.62 V against
-3606 kHz at 1.98 V (doc/crossings.md).
+The room left is 0.6 and 0.4 % at the two ends of the narrow range, and 1.2 and 0.5 % in
+the wide range. Against the corner's mismatch (20 samples at ss_cold_low_rc and
+ff_hot_high_rc from the datasheet's runs, doc/datasheet_figures.md) that is 5 sigma at
+either end of the narrow range, and 10 and 4 sigma in the wide one. CCII2's faster
+crossing raised the highest wide corner, and at ss, -40 C with low RC it now needs the
+lowest supply: at 1.62 V it reads 3634.7 to 3639.5 kHz against 3640 kHz, a crossing of the
+specified ranges outside CI, where 2 of 10 mismatch samples pass the limit. The wide banks
+are not re-centred yet, and signoff/pending lists it.
 
 ## Noise
 
-Input noise from 1 kHz to 700 kHz is 50.9 uVrms at 27 C and 57.3 uVrms at 85 C against
-60 uV. The shares at 85 C are the stage 1 resistors 30.8 uV, x1's output units 24.3, the
-gain array 23.1, x1's sinks 21.6, stage 2 20.8, the pair and mirror 16.6 and the bias 3.0.
+Input noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 47.2 uVrms at 27 C and
+54.3 uVrms at 85 C against 60 uV (`signoff run`, tt). The shares at 85 C are the stage 1
+resistors 30.8 uV, stage 2 21.5, x1's NMOS units 21.0, the gain array 20.2, x1's PMOS units
+and cascodes 19.1, the pair, mirror and control 16.9 and the bias 3.8.
 
 ## Layout
 

@@ -6,7 +6,10 @@ the shortest benches of every block (ac for the filter and the gain array, loop 
 conveyors, switch_ron for the range switches) run once at seven crossings with
 `make crossings`, which uses `signoff/crossings/crossings.toml`. The figures are from the
 run of 2026-12-24, with the extracted core and the other cells from their schematics, and
-no mismatch.
+no mismatch. They predate the class-AB conveyors and were not run again. A run of `ac`
+on the class-AB channel at ss, 1.62 V, -40 C with low RC, from the review of the class-AB
+channel (doc/design_review.rst), reads the wide corner at 3634.7 to 3639.5 kHz against
+3640 kHz, and signoff/pending lists it.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|

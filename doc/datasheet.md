@@ -4,14 +4,16 @@ ikabb is a receiver baseband channel for a DECT-class cordless transceiver on SK
 takes the down-conversion mixer's single-ended output at a 1.0 V common mode, selects the
 channel with a fourth-order 0.01 dB Chebyshev lowpass, scales it by 0, 6, 12 or 18 dB and
 drives an ADC input with up to 600 mVpp. The corner is 700 kHz in the narrow range and
-2.8 MHz in the wide range. It runs from one supply of 1.62 to 1.98 V and takes 0.84 mA.
+2.8 MHz in the wide range. It runs from one supply of 1.62 to 1.98 V and takes 0.85 mA.
 
 The whole path between the input pin and the ADC load works in current mode. The first
-stage is a Sallen-Key transadmittance biquad on a class-A second-generation current
+stage is a Sallen-Key transadmittance biquad on a class-AB second-generation current
 conveyor (CCII1). Its gain is set outside the filter loop by switching equal unit mirrors
 on the conveyor's z output, so the steps are decibel-linear and the poles do not move
-with the gain. A current-mode biquad on a second conveyor (CCII2) follows, and its z
-current develops the output across an on-chip res_high_po load.
+with the gain. A current-mode biquad on a second class-AB conveyor (CCII2) follows, and
+its z current develops the output across an on-chip res_high_po load. Both conveyors idle
+at about 5 uA a unit and let either the PMOS or the NMOS row carry the peak, so a
+600 mVpp output is carried at 0 dB as well as at 18 dB.
 
 ## Using the channel
 
@@ -24,7 +26,7 @@ samples. The channel has no power-down, trim or calibration. Every figure here i
 The gain from `in` to `out` is alpha times a resistor ratio, where alpha is the number
 of z1 unit mirrors switched on over the four units of CCII1's x device. Apart from the
 1 kohm source, both sides of the resistor ratio are res_high_po, so the gain error stays
-within -0.47 to +0.02 dB over the five corners (see below).
+within -0.41 to +0.09 dB over the five corners (see below).
 
 | Gain code (gain1 gain0) | Units on z1 | Nominal gain |
 |---|---|---|
@@ -38,7 +40,7 @@ within -0.47 to +0.02 dB over the five corners (see below).
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the decode |
-| in | analog input | 1.0 V, 300 mVpp at most at 0 dB | mixer output, from a source of about 1 kohm |
+| in | analog input | 1.0 V, 300 mVpp at the source at 0 dB (250 to 269 mVpp at the pin) | mixer output, from a source of about 1 kohm |
 | vcm | analog input | 1.0 V | the mixer's common mode, the filter's signal ground |
 | vocm | analog input | vdd / 2 | the ADC's common mode, which returns the load |
 | out | analog output | vocm, 600 mVpp full scale | ADC input |
@@ -81,30 +83,32 @@ samples with the fixed seed.
 
 | Figure | Specification | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|---|
-| Gain step (dB) | 6.0 +/- 0.3 | 6.012 to 6.018 | 6.005 to 6.017 | 6.015 to 6.019 | 6.013 to 6.019 | 6.008 to 6.017 |
-| Gain step under mismatch (dB) | 6.0 +/- 0.3 | 5.887 to 6.153 | 5.853 to 6.186 | 5.907 to 6.134 | 5.852 to 6.190 | 5.907 to 6.131 |
-| -3 dB corner, narrow (kHz) | 490 to 910 | 656.5 to 658.7 | 530.7 to 531.9 | 835.2 to 838.8 | 900.1 to 903.7 | 493.4 to 494.3 |
-| -3 dB corner, wide (kHz) | 1960 to 3640 | 2637 to 2645 | 2111 to 2120 | 3382 to 3392 | 3598 to 3606 | 1981 to 1990 |
-| Range ratio | 3.8 to 4.2 | 4.006 to 4.028 | 3.977 to 3.995 | 4.032 to 4.061 | 3.982 to 4.004 | 4.014 to 4.034 |
-| Attenuation at 3.5 MHz, narrow (dB) | 40 or more | 59.4 | 65.4 | 52.3 | 50.0 | 65.8 |
-| Attenuation at 14 MHz, wide (dB) | 40 or more | 51.1 | 54.6 | 46.5 | 45.8 | 54.1 |
-| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -52.0 | -55.1 | -48.2 | -53.3 | -50.2 |
-| Follower phase margin (deg) | 55 or more | 64.8 | 58.2 | 65.6 | 63.4 | 65.0 |
-| Start-up, then a full-scale tone beside a blocker, 18 dB (dB of gain error) | 1 or less | 0.21 | 0.18 | 0.33 | 0.46 | 0.07 |
-| Model against transistors, -3 dB corner (%) | 5 or less | 0.60 | 0.42 | 0.77 | 0.62 | 0.44 |
-| Passband ripple, stretch (dB) | 0.7 or less | 0.90 | 0.48 | 1.51 | 1.04 | 0.73 |
-| THD, stretch (dBc) | -55 or less | -52.0 | -55.1 | -48.2 | -53.3 | -50.2 |
+| Gain step (dB) | 6.0 +/- 0.3 | 6.017 to 6.019 | 6.015 to 6.019 | 6.018 to 6.020 | 6.018 to 6.020 | 6.014 to 6.019 |
+| Gain step under mismatch (dB) | 6.0 +/- 0.3 | 5.932 to 6.098 | 5.887 to 6.149 | 5.956 to 6.070 | 5.900 to 6.132 | 5.949 to 6.078 |
+| -3 dB corner, narrow (kHz) | 490 to 910 | 657.0 to 660.2 | 532.0 to 533.9 | 833.7 to 838.5 | 901.1 to 906.3 | 492.9 to 494.4 |
+| -3 dB corner, wide (kHz) | 1960 to 3640 | 2645 to 2649 | 2135 to 2138 | 3374 to 3380 | 3619 to 3623 | 1983 to 1989 |
+| Range ratio | 3.8 to 4.2 | 4.007 to 4.030 | 3.999 to 4.016 | 4.024 to 4.053 | 3.994 to 4.016 | 4.013 to 4.035 |
+| Attenuation at 3.5 MHz, narrow (dB) | 40 or more | 59.6 | 65.9 | 52.2 | 50.0 | 66.3 |
+| Attenuation at 14 MHz, wide (dB) | 40 or more | 52.2 | 56.2 | 46.5 | 46.6 | 54.7 |
+| THD, 300 mVpp source at a fifth of the corner, 0 dB (dBc) | -46 or less | -52.7 | -49.5 | -53.8 | -54.0 | -51.2 |
+| Follower phase margin (deg) | 55 or more | 60.9 | 58.6 | 63.9 | 61.9 | 61.3 |
+| Start-up, then a full-scale tone beside a blocker, 18 dB (dB of gain error) | 1 or less | 0.15 | 0.08 | 0.29 | 0.40 | 0.01 |
+| Model against transistors, -3 dB corner (%) | 5 or less | 0.20 | 0.08 | 0.59 | 0.25 | 0.17 |
+| Passband ripple, stretch (dB) | 0.7 or less | 0.49 | 0.30 | 0.85 | 0.70 | 0.35 |
+| THD, stretch (dBc) | -55 or less | -52.7 | -49.5 | -53.8 | -54.0 | -51.2 |
 
-Attenuation and THD give the worse of the four codes or of the two ranges. The channel's
-own rows hold more than the specification: the floating range switch stays under 300 ohm
-(186 ohm at worst), every signal device keeps at least 0.05 V of Vds above Vdsat at the
-largest swings (0.066 V at worst, 0.065 V under 20 mismatch samples), a full-scale tone near
-0.9 of the corner keeps its gain within 1 dB of the small-signal gain (0.085 dB at worst),
-and the sigma of the first gain step under mismatch stays under 0.1 dB (0.090 dB at worst).
+Attenuation and THD give the worse of the four codes or of the two ranges. The THD row's
+300 mVpp is the source voltage behind 1 kohm, which leaves 260 mVpp at the in pin at tt (250 to 269 mVpp over the corners). The
+channel's own rows hold more than the specification: the floating range switch stays
+under 300 ohm (186 ohm at worst), every signal device keeps at least 0.05 V of Vds above
+Vdsat at the signal's peaks (0.063 V at worst, 0.057 V under 20 mismatch samples), the
+sigma of the first gain step under mismatch stays under 0.1 dB (0.075 dB at worst), and a
+600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB of the
+small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc).
 
-Input-referred noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 50.9 uVrms at
-27 C and 57.3 uVrms at 85 C (tt, specification 60 uVrms or less). Supply current at 18 dB
-in the wide range is 0.84 mA at tt (specification 2.2 mA or less).
+Input-referred noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 47.2 uVrms at
+27 C and 54.3 uVrms at 85 C (tt, specification 60 uVrms or less). Supply current at 18 dB
+in the wide range is 0.85 mA at tt (specification 2.2 mA or less).
 
 The gain and range decode is a static block of sky130_fd_sc_hd cells. Its RTL passes a
 self-checking testbench over every code with no failure and leaves no unknown output after
@@ -114,37 +118,40 @@ slow and fast corners with a 5 % derate. doc/logic.md gives the details.
 
 The sign-off run also plants four faults that a designer could make, each as a patch on a
 copy of the project, and each is caught: the core's en2 pins swapped (by the gain step
-row), zout drawn with seven units (by the typical function row, and the model reads the
-slip as alpha2 = 3.5), en3 decoded from either gain bit (by the logic testbench), and one
-slice's cascode gates drawn on the wrong enable tracks (by the core's LVS).
+row), zout drawn with seven push-pull units (by the model's passband gain row), en3
+decoded from either gain bit (by the logic testbench), and one slice's cascode gates drawn
+on the wrong enable tracks (by the core's LVS).
 
 ## Figures that no row holds
 
 The figures below come from doc/datasheet_figures.md, which doc/datasheet_plots.py
 generates from its own runs of the channel with the extracted core (`make datasheet`,
-2026-12-24, on the design described here). That file names each run. The two rejection figures are read
-from the `ac` runs of the sign-off run above.
+2026-12-24, at commit 0f6cf5d, the design described here). That file names each run. The
+two rejection figures are read from the same `ac` runs.
 
 | Figure | Narrow | Wide | Note |
 |---|---|---|---|
-| Full-scale THD (600 mVpp at out, 18 dB) at a fifth of the corner, tt | -54.5 dBc | -52.1 dBc | -46.8 and -45.4 dBc at ff_hot_high_rc |
-| Full-scale THD near 0.9 of the corner, tt | -44.1 dBc | -35.6 dBc | -34.2 and -30.1 dBc at ff_hot |
-| Rejection at 1.728 MHz (DECT's adjacent channel), every code | 37.0 dB at tt | | 26.0 dB at worst, ss_cold_low_rc |
-| Rejection at 1.152 MHz (the adjacent channel's near edge), every code | 22.6 dB at tt | | 10.9 dB at worst, ss_cold_low_rc |
+| Full-scale THD (600 mVpp at out) at a fifth of the corner, tt, codes 0 and 3 | -60.1 and -59.8 dBc | -48.3 and -59.3 dBc | -55.2 dBc narrow and -46.0 dBc wide at worst, at ff_hot_high_rc and ss_cold |
+| Full-scale THD at 0.9 of the nominal corner, tt, codes 0 and 3 | -49.4 and -49.5 dBc | -44.1 and -42.2 dBc | -25.9 and -27.3 dBc at code 0 at ff_hot_high_rc, where the tone lies above the corner |
+| Rejection at 1.728 MHz (DECT's adjacent channel), every code | 36.9 dB at tt | | 25.9 dB at worst, ss_cold_low_rc |
+| Rejection at 1.152 MHz (the adjacent channel's near edge), every code | 22.5 dB at tt | | 10.8 dB at worst, ss_cold_low_rc |
 | Group delay at 10 kHz, tt | 0.69 us | 0.18 us | |
-| Group delay variation up to the corner, tt | 0.48 us | 0.15 us | |
-| Gain error against 0, 6, 12 and 18 dB, every code | -0.47 to +0.02 dB | -0.47 to +0.02 dB | worst at ss_cold_low_rc, code 0 |
-| Corner's sigma under 20 mismatch samples | 0.3 to 0.5 kHz | 1.8 to 3.1 kHz | |
-| Room to the corner window, in sigmas | 12 | 11 to 12 | at ss_cold_low_rc and ff_hot_high_rc |
-| Source swing at 0 dB for THD of -46 dBc, tt | 506 mVpp | 403 mVpp | the gain moves less than 1 dB up to 600 mVpp |
-| Swing at out at 18 dB for THD of -46 dBc, tt | 832 mVpp | 755 mVpp | |
-| Start-up, supply ramp start to out within 1 % | 10.7 us at tt | | 13.7 us at ss_cold, with a 10 us ramp |
-| Input noise over the range's band, 18 dB, tt | 51.0 and 57.3 uV | 99.6 and 112.5 uV | 27 and 85 C, 1 kHz to 700 kHz and to 2.8 MHz |
+| Group delay variation up to the corner, tt | 0.46 us | 0.13 us | |
+| Gain error against 0, 6, 12 and 18 dB, every code | -0.41 to +0.09 dB | -0.41 to +0.09 dB | lowest at ss_cold_low_rc, code 0 |
+| Corner's sigma under 20 mismatch samples | 0.56 to 0.73 kHz | 2.3 to 4.0 kHz | |
+| Room to the corner window, in sigmas | 5 | 4 and 10 | at ss_cold_low_rc and ff_hot_high_rc |
+| Source swing at 0 dB for THD of -46 dBc, tt | above 600 mVpp | above 600 mVpp | the sweep ends at 600 mVpp, and the gain moves less than 1 dB up to there |
+| Swing at out at 18 dB for THD of -46 dBc, tt | above 1002 mVpp | above 1008 mVpp | the sweep's end |
+| Start-up, supply ramp start to out within 1 % | 11.3 us at tt | | 13.7 us at ss_cold, with a 10 us ramp |
+| Input noise over the range's band, 18 dB, tt | 47.2 and 54.4 uV | 93.5 and 107.5 uV | 27 and 85 C, 1 kHz to 700 kHz and to 2.8 MHz |
 
-The input accepts the specified 300 mVpp with room, and the usable swing at out at 18 dB
-is about 750 mVpp at a fifth of the corner. Near the corner the class-A conveyors run
-close to full modulation at full scale, so THD there is much worse than in the passband,
-and an AGC should keep the ADC below full scale for blockers near the band edge.
+The input accepts the specified 300 mVpp with room, and at a fifth of the corner THD
+stays under -46 dBc up to the end of each level sweep. Near the corner the full-scale THD
+is -42 to -50 dBc at tt but falls to -36.5 dBc in the wide range at ss_cold, and at code 0
+at ff_hot_high_rc a 600 mVpp output at 630 kHz needs a source of 2.06 Vpp, far past the
+specified input. An AGC should keep the ADC below full scale for blockers near the band
+edge. The room to the corner window is small at ss_cold_low_rc and ff_hot_high_rc: the
+two corners span the window within 0.4 to 0.6 % in the narrow range.
 
 ## Plots
 
@@ -164,6 +171,13 @@ Code 0 at the five locked corners against the specification's corner windows.
 
 THD at a fifth of each range's corner against the tone's level, at 0 and 18 dB, tt.
 
+![Full-scale THD against frequency](datasheet_fullscale_thd.png)
+
+THD of a 600 mVpp tone at out from 0.2 to 0.9 of each range's nominal corner, at 0 and
+18 dB, tt. The -46 dBc line is the THD row's limit, which applies at 300 mVpp at the
+source and a fifth of the corner. In the wide range at code 0 THD reaches -39.8 dBc at
+1.68 MHz.
+
 ![Input noise density](datasheet_noise.png)
 
 Input-referred noise density at 18 dB, tt, 27 and 85 C.
@@ -176,17 +190,21 @@ Magic script's GDS).
 ## What is not met
 
 Both stretch targets of the specification are missed and listed in signoff/pending. The
-passband ripple is 0.48 dB at ss_cold and 0.73 to 1.51 dB at the other four corners
-against 0.7 dB, mostly in the wide range, where CCII2's lag raises stage 2's Q against
-poles four times higher (at ff_hot the narrow range peaks by 0.32 dB and the wide range by
-1.51 dB). THD reaches -48.2 dBc at ff_hot against the stretch -55 dBc, from the follower
-error of the class-A x stage at 59 % modulation. Three attempts at the ripple are recorded
-in doc/failures.md.
+passband ripple is 0.30 to 0.49 dB at ss_cold, tt and ff_hot_high_rc, 0.70 dB at
+ss_cold_low_rc and 0.85 dB at ff_hot against 0.7 dB, in the wide range, where stage 2's Q
+still rises with CCII2's lag. THD at the row's 300 mVpp reaches -49.5 dBc at ss_cold
+against the stretch -55 dBc. Three attempts at the ripple are recorded in doc/failures.md.
 
-No row holds the full-scale THD near the corner, which is -30 to -47 dBc over the corners,
-nor out's DC offset under mismatch, which reaches about 50 mV (doc/conveyors.md). The
-control logic's timing is taken with the flow's own extraction at nominal RC, not at
-minimum and maximum RC.
+Two project rows on full scale near the corner are missed and pending: THD of -40 dBc
+(-36.5 dBc at worst in the wide range, -25.9 dBc at code 0 at ff_hot_high_rc) and the
+0.05 V of headroom in the same runs (x1's stacks leave saturation at four corners). Three
+attempts are recorded in doc/failures.md. The review of the class-AB channel also left
+four finds open: the phase margin with the signal's peak current in x (28.7 deg at
+ss_cold with 46 uA sunk), no row on the class-AB bias figures, the wide corner at one
+crossing of the specified ranges (3639.5 kHz against 3640 kHz at ss, 1.62 V, -40 C, low
+RC), and the cascode bias replicas. out's DC offset under mismatch, which reaches about
+51 mV (doc/conveyors.md), is held by no row. The control logic's timing is taken with the
+flow's own extraction at nominal RC, not at minimum and maximum RC.
 
 ## Design notes
 

@@ -297,8 +297,9 @@ pc2 replica redrawn for the new unit and cascode, which the bias cell does not y
 
 With the class-AB CCII1 in the channel as well, the same `headroom` run under 20 samples
 on the extracted core reads 0.0577 V at worst at ff_hot_high_rc (z2's PMOS stack, sigma
-0.014 V on that stack), and the row is met there. out's offset in that run spans 2.2 to
-50.9 mV. We did not redraw the cascode, so the row's margin is 7.7 mV.
+0.014 V on that stack), and 0.057 V in the sign-off run, so the row is met there. out's
+offset in that run spans 2.2 to 50.9 mV. We did not redraw the cascode, so the row's
+margin is about 7 mV.
 
 ## nfet_01v8_lvt of 2 to 4 um length stops ngspice at ff, 85 C
 
@@ -363,3 +364,12 @@ loop gain at the tone: THD in the wide range fell from -48.1 to -48.4 dBc at wor
 from -55.3 to -49.3 dBc at ss_cold, and the wide range's ripple grew by 0.1 dB. A 6 pF Cc
 (55 x 55) gave back 3 dB of THD but took the margin to 60.4 deg at ff_hot on the
 schematic. Cc is now 7.7 pF (62 x 62), which keeps 66.7 deg or more at every corner.
+
+## Planted faults and a model block left on the class-A netlists
+
+The en2 fault patched the core instance's old 18-pin line, and the zout fault removed
+class-A devices that the class-AB zout no longer holds, so neither patch applied and
+both faults counted as not caught. The model's CCII2 block also still instanced bias
+with its class-A ports, so every model run stopped in ngspice ("Too few parameters for
+subcircuit type bias"). Both patches were made again on the class-AB netlists (the zout
+fault now removes a whole push-pull unit), and the block takes bias's abp, abn and nl.
