@@ -362,7 +362,7 @@ with the ideal 0.01 dB shape. Its findings carry the numbers of that review.
      - fault caught thinly
      - The model prints its passband gain at every code and range against 0 dB and 6.02 dB a step, with the project row ``model_gain`` (0.75 dB); the zout fault is listed against that row.
      - ``model`` at every corner; the fault ``zout_seven_units``
-     - Fixed. 0.04 to 0.49 dB over the corners (the resistor ratio against the fixed 1 kohm source); the fault reads 1.37 dB at tt.
+     - Fixed. 0.05 to 0.41 dB over the corners (the resistor ratio against the fixed 1 kohm source), and the fault reads 1.12 to 1.57 dB (``signoff run signoff/ikabb.toml``, class-AB channel).
    * - 24
      - The datasheet's 300 mVpp input is the source voltage, and the pin sees about 260 mVpp at 140 kHz.
      - misreported the input level
@@ -444,7 +444,7 @@ centroids sound.
      - the planted circuit faults are untested
      - Both patches rebased on the class-AB netlists. The zout fault removes a whole push-pull unit (Mp7, Mpz7, Mnz7, Mn7).
      - ``faults`` in ``signoff run signoff/ikabb.toml``
-     - FAULTS_NOW
+     - Fixed. In ``signoff run signoff/ikabb.toml`` the swapped en2 pins are caught by the gain step row (-6.02 dB at ss_cold_low_rc) and the zout fault by ``model_gain`` (1.12 to 1.57 dB against 0.75 dB).
    * - 31
      - With a DC current forced through x before the loop is broken, the follower's phase margin at ss_cold falls from 72.0 deg at rest to 42.6 deg with 23 uA sunk (the THD row's crest) and 28.7 deg with 46 uA sunk; CCII2 reads 50.8 deg with 12 uA sunk. ``loop`` reads the idle bias only.
      - margin at the signal's peaks
