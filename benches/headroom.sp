@@ -2,10 +2,10 @@ ikabb headroom: Vds less Vdsat of every signal device over the largest swings, a
 .include board.inc
 .include pins.inc
 .param ftone=140k amplitude=150m near_corner=1
+.csparam near_corner={near_corner}
 vdd vdd 0 {vdd}
 vsource source 0 dc 1.0 ac 1 sin(1.0 {amplitude} {ftone})
 xdut vdd 0 in vcm vocm out iref gain1 gain0 range ikabb
-vnear near 0 dc {near_corner}
 
 * The drawn core's devices are renumbered when it is extracted, so each core device is
 * read through a replica of its size whose terminals copy the core's own nets. The
@@ -110,12 +110,7 @@ echo c3_wide 560e3 fifth >> headroom_runs.txt
 * is sized from the small-signal gain at its frequency, as in the fullscale bench. The
 * mismatch row sets near_corner to 0 and leaves these runs out, since it reads the
 * fifth-of-corner figure only.
-reset
-save near
-op
-let near_flag = v(near)
-set near_corner = $&near_flag
-if $near_corner > 0.5
+if $&near_corner > 0.5
   foreach gaincode 0 3
     alterparam code = $gaincode
 

@@ -259,8 +259,7 @@ def core_role(nets, model):
         return "x1_compensation"
     drain, gate, source = nets[:3]
     ends = {drain, source}
-    # NMOS units on gn, or the class-A sinks on nb that the drawn core still holds
-    if gate in ("gn", "nb") and "q" in ends:
+    if gate == "gn" and "q" in ends:
         return "x1_sink"
     if "p" in ends or (gate == "nc" and "q" in ends):
         return "x1_output"

@@ -373,8 +373,8 @@ def test_loop_fails_on_a_missing_record(tmp_path):
 
 EXTRACTED_NOISE_TEXT = """inoise_total = 1.0e-04
 inoise_total.m.xdut.xch.xs1.xcore.x0.msky130_fd_pr__pfet_01v8_lvt = 1.0e-05
-inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8 = 2.0e-05
-inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8.id = 1.9e-05
+inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8_lvt = 2.0e-05
+inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8_lvt.id = 1.9e-05
 inoise_total.m.xdut.xch.xs1.xcore.x2.msky130_fd_pr__pfet_01v8_lvt = 3.0e-05
 inoise_total.m.xdut.xch.xs1.xcore.x3.msky130_fd_pr__nfet_01v8_lvt = 4.0e-05
 inoise_total.m.xdut.xch.xs1.xcore.x4.msky130_fd_pr__pfet_01v8_lvt = 6.0e-05

@@ -234,9 +234,26 @@ def test_garbled_or_missing_records_raise(name):
         model_bench.read_record(CASES / name, ["v(out)"])
 
 
-def test_truncated_noise_run_raises():
+# an ngspice ascii noise file that promises three points and stops after two
+TRUNCATED_NOISE = (
+    'Title: noise\n'
+    'No. Variables: 2\n'
+    'No. Points: 3\n'
+    'Variables:\n'
+    '\t0\tfrequency\tfrequency\n'
+    '\t1\tonoise.m.xbias.xmref.msky130_fd_pr__nfet_01v8\tvoltage-density\n'
+    'Values:\n'
+    '0\t1e3\n'
+    '\t1e-12\n'
+    '1\t1e4\n'
+    '\t1e-12\n'
+)
+
+
+def test_truncated_noise_run_raises(tmp_path):
+    (tmp_path / "truncated_noise.raw").write_text(TRUNCATED_NOISE)
     with pytest.raises(ModelError):
-        model_bench.read_raw(CASES / "truncated_noise.raw")
+        model_bench.read_raw(tmp_path / "truncated_noise.raw")
 
 
 def test_noise_of_an_unknown_device_raises():
