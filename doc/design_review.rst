@@ -344,13 +344,13 @@ with the ideal 0.01 dB shape. Its findings carry the numbers of that review.
      - hid full-scale failures
      - Both benches run 600 mVpp at out at 0.9 of the corner at codes 0 and 3 in both ranges; new project rows ``full_scale_thd`` (-40 dBc), ``full_scale_gain_code0`` (1 dB) and ``headroom_near_corner`` (0.05 V), beside ``full_scale_gain`` at code 3.
      - ``fullscale``, ``headroom`` at every corner
-     - Built. Full-scale THD is -49.5 / -44.4 dBc (narrow / wide) at tt at code 0 and -42.3 dBc at worst at code 3 (``make datasheet`` runs of ``fullscale``). ``full_scale_thd`` stays pending in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.6 to -38.6 dBc) and at code 0 at ff_hot_high_rc, and ``headroom_near_corner`` at ff_hot_high_rc; finding 32 questions the stimulus itself.
+     - Built. Full-scale THD is -49.4 / -44.1 dBc (narrow / wide) at tt at code 0 and -42.2 dBc at worst at code 3 (``signoff run signoff/ikabb.toml``). ``full_scale_thd`` stays pending in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.6 to -38.6 dBc) and at code 0 at ff_hot_high_rc, and ``headroom_near_corner`` at ff_hot_high_rc; finding 32 questions the stimulus itself.
    * - 21
      - At 0 dB a full-scale output needs about 600 mVpp in, so x1 must source 46 uA peak from its 40 uA class-A bias. At ff_hot_high_rc the tone at 0.9 of the corner loses 1.8 to 2.8 dB, out moves 95 to 105 mV off vocm and THD is -26 / -28 dBc.
      - the channel cannot carry full scale at 0 dB
      - Class-AB x stages in both conveyors.
      - ``fullscale`` at code 0, every corner; row ``full_scale_gain_code0``
-     - Built. At ff_hot_high_rc and code 0 the gain error fell from 1.85 / 3.05 to 0.84 / 0.91 dB, so ``full_scale_gain_code0`` is met at every corner. THD there stays at -26.2 / -27.5 dBc, because the source is driven to 2.06 Vpp and stage 1's b node swings from 0.38 to 1.61 V on 1.62 V (``make datasheet`` runs of ``fullscale``; three attempts in doc/failures.md).
+     - Built. At ff_hot_high_rc and code 0 the gain error fell from 1.85 / 3.05 to 0.87 / 0.95 dB, so ``full_scale_gain_code0`` is met at every corner. THD there stays at -25.9 / -27.3 dBc, because the source is driven to 2.06 Vpp and stage 1's b node swings from 0.38 to 1.61 V on 1.62 V (``signoff run signoff/ikabb.toml``; three attempts in doc/failures.md).
    * - 22
      - Against the ideal 0.01 dB shape the wide range deviates by 0.5 to 1.5 dB in band and falls 6 to 18 dB short of it at 14 MHz, from CCII2's lag against poles four times higher.
      - costs ripple and stopband
@@ -392,7 +392,7 @@ the modes, which are not built yet, and stand as planned until then.
      - class-AB cannot bias at the slow, cold, low-supply corner
      - The row reads vdd - Vsg,unit - Vsg,control - Vdsat,sink, at least 0.1 V, with the control PMOS in its own well tied to its source or in weak inversion.
      - bias-point run of the control and both replica stacks at ss, 1.62 V, -40 C; Iq at 1.62, 1.8 and 1.98 V
-     - Fixed. Mcp is 80 / 1 in its own n-well tied to gp. ``classab_bias`` on the schematic core reads an abp room of 0.184 V and an abn room of 0.181 V at ss, 1.62 V, -40 C, and Iq of 4.89, 5.21 and 5.53 uA at tt at 1.62, 1.8 and 1.98 V. Noise at 85 C is 54.1 uV at tt (``make datasheet`` run of ``noise_spectrum``).
+     - Fixed. Mcp is 80 / 1 in its own n-well tied to gp. ``classab_bias`` on the schematic core reads an abp room of 0.184 V and an abn room of 0.181 V at ss, 1.62 V, -40 C, and Iq of 4.89, 5.21 and 5.53 uA at tt at 1.62, 1.8 and 1.98 V. Noise at 85 C is 54.3 uV at tt (``signoff run signoff/ikabb.toml``, extracted core).
    * - 26
      - AGC thresholds on one polarity against vocm: opposed comparator offsets and out's own offset shrink the window under one gain step, so the loop hunts.
      - hunting, wrong code

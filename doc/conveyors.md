@@ -207,17 +207,16 @@ more second harmonic in out than the class-A copy did.
 ### Both conveyors class-AB
 
 With both conveyors class-AB and the extracted core, full scale at 0.9 of the nominal
-corner reads as below (`make datasheet` runs of `fullscale`, 2026-12-24, commit e3b25cf,
-before the abn replica in bias took the drawn unit's two fingers). The gain error is the
+corner reads as below (`signoff run signoff/ikabb.toml`, 2026-12-24). The gain error is the
 full-scale tone's gain against the small-signal gain.
 
 | Corner | THD code 0, narrow / wide (dBc) | THD code 3, narrow / wide (dBc) | Gain error code 0, narrow / wide (dB) |
 |---|---|---|---|
-| tt | -49.5 / -44.4 | -49.5 / -42.3 | 0.00 / 0.00 |
-| ss_cold | -43.7 / -36.6 | -51.8 / -44.1 | 0.02 / 0.09 |
-| ff_hot | -43.3 / -38.1 | -42.9 / -38.5 | 0.01 / 0.00 |
-| ss_cold_low_rc | -47.2 / -38.6 | -46.6 / -40.1 | 0.01 / 0.04 |
-| ff_hot_high_rc | -26.2 / -27.5 | -47.7 / -42.8 | 0.84 / 0.91 |
+| tt | -49.4 / -44.1 | -49.5 / -42.2 | 0.00 / 0.01 |
+| ss_cold | -43.8 / -36.5 | -51.8 / -44.0 | 0.02 / 0.09 |
+| ff_hot | -43.3 / -38.0 | -42.9 / -38.4 | 0.01 / 0.00 |
+| ss_cold_low_rc | -47.0 / -38.5 | -46.5 / -40.1 | 0.01 / 0.03 |
+| ff_hot_high_rc | -25.9 / -27.3 | -47.8 / -42.8 | 0.87 / 0.95 |
 
 The narrow range holds -40 dBc everywhere but at code 0 at ff_hot_high_rc, where the
 tone lies above that corner's own corner and the source is driven to 2.06 Vpp. The wide

@@ -373,3 +373,19 @@ both faults counted as not caught. The model's CCII2 block also still instanced 
 with its class-A ports, so every model run stopped in ngspice ("Too few parameters for
 subcircuit type bias"). Both patches were made again on the class-AB netlists (the zout
 fault now removes a whole push-pull unit), and the block takes bias's abp, abn and nl.
+
+## NMOS unit simulated as one finger and drawn as two
+
+The layout draws each NMOS unit as two 3 / 8 fingers, while the schematic unit, its two
+copies in the abn replica stack and the headroom replicas were one 6 / 8 device. LVS merges
+the fingers and passed, but the kit bins the two widths apart, so the drawn unit carried
+0.89 (ss, -40 C) to 0.95 (ff, 85 C) of the replica's current and extracted Iq read 3.68 uA
+against 4.05 uA on the schematic at ss, 1.62 V. The schematic unit and every copy of it are
+now 6 / 8 with two fingers, and `classab_bias` reads 4.03 uA there.
+
+## Datasheet run at a fifth of the corner on the old record names
+
+The figures code reads full-scale records by code (`fullscale_c0_r0.txt` and so on) since
+the full-scale rows cover codes 0 and 3, but the datasheet's run at a fifth of the corner
+still wrote the 18 dB records alone under the old names, and `make datasheet` stopped at its
+first corner. That bench now runs codes 0 and 3 under the same names.
