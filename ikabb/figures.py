@@ -236,6 +236,78 @@ def fullscale(folder):
     return lines
 
 
+
+# The largest specified signal: codes 1 and 3, both ranges, each at 0.9 of its own corner.
+# A case drives the smaller of 600 mVpp at out and 300 mVpp at the source.
+OWN_CODES = (1, 3)
+OWN_TONE = 0.9
+OWN_OUT_PEAK_V = 0.3
+OWN_SOURCE_PEAK_V = 0.15
+# the deck reads the corner on its own grid, so its tone and level agree with ours to this
+OWN_AGREEMENT = 3e-3
+
+
+def stack_map(folder):
+    stacks = {}
+    for stack, device in read_words(folder / "headroom_stacks.txt", "stack device"):
+        stacks.setdefault(stack, []).append(device.lower())
+    return stacks
+
+
+def stack_margins(table, stacks, frequency, name):
+    """Smallest Vds less Vdsat of each stack over one record, as the headroom bench reads it."""
+    margins = {}
+    for stack, devices in stacks.items():
+        for device in devices:
+            vds, vdsat = (table.get(f"@m.{device}[{kind}]") for kind in ("vds", "vdsat"))
+            if vds is None or vdsat is None:
+                raise measure.MeasureError(f"{name} lacks vds or vdsat of {device}")
+            margin = measure.headroom(table["time"], vds, vdsat, frequency)
+            margins[stack] = min(margin, margins.get(stack, np.inf))
+    return margins
+
+
+def fullscale_own(folder):
+    lines = []
+    stacks = stack_map(folder)
+    for index, span in enumerate(RANGES):
+        for code in OWN_CODES:
+            case, tag = f"c{code}_r{index}", f"{span}_c{code}"
+            rows = read_words(folder / f"fullscale_own_{case}.txt", "frequency amplitude")
+            if len(rows) != 1:
+                raise measure.MeasureError(f"fullscale_own_{case}.txt must give one tone")
+            frequency, amplitude = (float(word) for word in rows[0])
+
+            # the corner of this run, and the tone and level that follow from it
+            freq, gain = response(folder, f"fullscale_own_ac_{case}.dat")
+            corner = measure.corner(freq, gain, gain[0])
+            if abs(frequency / (OWN_TONE * corner) - 1) > OWN_AGREEMENT:
+                raise measure.MeasureError(f"{case}: the tone at {frequency:g} Hz is not {OWN_TONE} of the {corner:g} Hz corner")
+            freq, gain = response(folder, f"fullscale_own_tone_{case}.dat")
+            small_signal = measure.gain_at(freq, gain, frequency)
+            level = min(OWN_SOURCE_PEAK_V, OWN_OUT_PEAK_V / 10 ** (small_signal / 20))
+            if abs(amplitude / level - 1) > OWN_AGREEMENT:
+                raise measure.MeasureError(f"{case}: the source amplitude {amplitude:g} V is not the smaller of the two levels, {level:g} V")
+
+            name = f"fullscale_own_{case}.dat"
+            table = read_table(folder / name)
+            if not {"time", "out", "vocm", "source"} <= table.keys():
+                raise measure.MeasureError(f"{name} lacks time, out, vocm or source")
+            time = table["time"]
+            swing = measure.tone(time, table["out"], frequency, FULLSCALE_PERIODS)
+            source = measure.tone(time, table["source"], frequency, FULLSCALE_PERIODS)
+            error = abs(20 * np.log10(swing / source) - small_signal)
+            distortion = measure.thd(time, table["out"], frequency, FULLSCALE_PERIODS)
+            margins = stack_margins(table, stacks, frequency, name)
+            least = min(margins, key=margins.get)
+            lines += [("thd_dbc", distortion), (f"thd_{tag}_dbc", distortion),
+                      ("gain_error_db", error), (f"gain_error_{tag}_db", error),
+                      ("headroom_v", margins[least]), (f"headroom_{tag}_v", margins[least]),
+                      (f"tone_{tag}_khz", frequency / 1e3), (f"corner_{tag}_khz", corner / 1e3),
+                      (f"source_pp_{tag}_mv", 2e3 * source), (f"out_pp_{tag}_mv", 2e3 * swing)]
+            lines += [(f"margin_{stack}_{tag}_v", value) for stack, value in margins.items()]
+    return lines
+
 # noise sources grouped by block; the first pattern that matches takes a device
 NOISE_GROUPS = [
     ("source", r"^rsource$"),
@@ -355,7 +427,7 @@ def noise(folder):
 
 
 BENCHES = {"ac": ac, "loop": loop, "thd": thd, "function": function, "noise": noise,
-           "headroom": headroom, "fullscale": fullscale}
+           "headroom": headroom, "fullscale": fullscale, "fullscale_own": fullscale_own}
 
 
 def main(argv, benches=BENCHES, module="ikabb.figures"):

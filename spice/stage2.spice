@@ -10,13 +10,14 @@ XR2 b vcm vss sky130_fd_pr__res_high_po_1p41 L=151.49
 XC1 a narrow vss cbank_s2c1
 XC2 a b narrow vss cbank_s2c2
 
-* conveyor and its z output, four copies of the x device
+* conveyor and its z output, four copies of the x device (four units a row, sixteen in zout)
 Xconv vdd vss b x xo gp gn nc2 nb2 pc2 tb ccii2
 Xz vdd vss gp gn pc2 nc2 z2 zout
 
-* estimated wire loads, with b kept short because it may carry 30 fF at most besides C2
+* estimated wire loads, with b kept short because it may carry 30 fF at most besides C2.
+* gp and gn each run along twenty unit gates.
 Cwx x vss 30f
 Cwb b vss 10f
-Cwgp gp vss 20f
-Cwgn gn vss 20f
+Cwgp gp vss 40f
+Cwgn gn vss 40f
 .ends

@@ -403,3 +403,119 @@ def test_noise_fails_on_extracted_core_without_its_netlist(tmp_path):
     (tmp_path / "noise_all.txt").write_text(EXTRACTED_NOISE_TEXT.replace("xcore.x4.", "xcore.x9."))
     with pytest.raises(measure.MeasureError):
         figures.noise(tmp_path)
+
+
+def own_case(folder, code, index, corner, small_signal_db, loss_db=0.0, second=0.01, margins=(0.2, 0.2, 0.2, 0.2)):
+    """One case of the full-scale bench at the largest specified signal, with a response of known corner."""
+    case = f"c{code}_r{index}"
+    gain = 10 ** (small_signal_db / 20)
+    # a Butterworth pair whose 3.000 dB point lies exactly on the corner
+    f0 = corner / (10 ** 0.3 - 1) ** 0.25
+    freq = np.logspace(4, np.log10(20e6), 661)
+    write_response(folder / f"fullscale_own_ac_{case}.dat", freq, biquad(freq, f0, 2 ** -0.5, gain))
+    frequency = 0.9 * corner
+    near = frequency * np.linspace(0.98, 1.02, 5)
+    write_response(folder / f"fullscale_own_tone_{case}.dat", near, biquad(near, f0, 2 ** -0.5, gain))
+    amplitude = min(0.15, 0.3 / abs(biquad(frequency, f0, 2 ** -0.5, gain)))
+    (folder / f"fullscale_own_{case}.txt").write_text(f"frequency amplitude\n{frequency:.9g} {amplitude:.9g}\n")
+    time = np.linspace(0, 24 / frequency, 24 * 400 + 1)
+    phase = 2 * np.pi * frequency * time
+    tone = amplitude * abs(biquad(frequency, f0, 2 ** -0.5, gain)) * 10 ** (-loss_db / 20)
+    columns = {"time": time, "out": 0.9 + tone * np.sin(phase) + second * tone * np.sin(2 * phase),
+               "vocm": 0.9 + 0 * time, "source": 1.0 + amplitude * np.sin(phase)}
+    for (device, sign), margin in zip([(XMO0, -1), (XMPC0, -1), (XMN0, 1), (XMPZ7, -1)], margins):
+        vdsat = 0.15 + 0.01 * np.sin(phase)
+        vds = vdsat + margin + 0.1 * (1 + np.sin(phase))
+        vds[time < 2 / frequency] -= 0.5
+        columns[f"{device}[vds]"] = sign * vds
+        columns[f"{device}[vdsat]"] = sign * vdsat
+    write_table(folder / f"fullscale_own_{case}.dat", columns)
+    return 2e3 * tone, 2e3 * amplitude
+
+
+def own_folder(folder, seconds=(0.01, 0.01, 0.01, 0.01), losses=(0.0, 0.0, 0.0, 0.0), margins=None):
+    """Codes 1 and 3 in both ranges; code 1 narrow is held by the source, the rest by out."""
+    shutil.copy(CASES / "headroom" / "headroom_stacks.txt", folder / "headroom_stacks.txt")
+    margins = margins or [(0.2, 0.2, 0.2, 0.2)] * 4
+    levels = {}
+    cases = [(1, 0, 660e3, 0.0), (3, 0, 660e3, 17.6), (1, 1, 2.65e6, 6.0), (3, 1, 2.65e6, 17.6)]
+    for (code, index, corner, gain), second, loss, margin in zip(cases, seconds, losses, margins):
+        levels[code, index] = own_case(folder, code, index, corner, gain, loss, second, margin)
+    return levels
+
+
+def test_fullscale_own_tone_level_thd_gain_and_headroom(tmp_path):
+    levels = own_folder(tmp_path, seconds=(0.01, 0.1, 0.0316, 0.01), losses=(0.5, 0.0, 0.2, 0.0),
+                        margins=[(0.2, 0.2, 0.2, 0.2), (0.2, 0.03, 0.2, 0.2), (0.2, 0.2, 0.2, 0.2), (0.2, 0.2, 0.08, 0.2)])
+    values = dict(figures.fullscale_own(tmp_path))
+    assert values["tone_narrow_c1_khz"] == pytest.approx(594.0, rel=2e-4)
+    assert values["corner_wide_c3_khz"] == pytest.approx(2650.0, rel=2e-4)
+    # code 1 in the narrow range at 0 dB: 300 mVpp at the source, not 600 mVpp at out
+    assert values["source_pp_narrow_c1_mv"] == pytest.approx(300.0, rel=1e-3)
+    assert values["out_pp_narrow_c1_mv"] == pytest.approx(levels[1, 0][0], rel=1e-3)
+    assert values["out_pp_narrow_c3_mv"] == pytest.approx(600.0, rel=1e-3)
+    assert values["source_pp_narrow_c3_mv"] == pytest.approx(levels[3, 0][1], rel=1e-3) and levels[3, 0][1] < 300
+    assert values["thd_narrow_c1_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["thd_narrow_c3_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert values["thd_wide_c1_dbc"] == pytest.approx(-30.0, abs=0.05)
+    assert values["gain_error_narrow_c1_db"] == pytest.approx(0.5, abs=0.01)
+    assert values["gain_error_wide_c1_db"] == pytest.approx(0.2, abs=0.01)
+    assert values["gain_error_wide_c3_db"] == pytest.approx(0.0, abs=0.01)
+    assert values["headroom_narrow_c3_v"] == pytest.approx(0.03, abs=2e-3)
+    assert values["margin_x1_pmos_narrow_c3_v"] == pytest.approx(0.03, abs=2e-3)
+    assert values["headroom_wide_c3_v"] == pytest.approx(0.08, abs=2e-3)
+    assert values["margin_z2_nmos_wide_c3_v"] == pytest.approx(0.08, abs=2e-3)
+
+
+def test_fullscale_own_lists_every_case_in_either_order(tmp_path):
+    own_folder(tmp_path, seconds=(0.1, 0.01, 0.01, 0.0316), losses=(0.0, 0.9, 0.1, 0.0),
+               margins=[(0.05,) * 4, (0.2,) * 4, (0.2,) * 4, (0.2,) * 4])
+    first = figures.fullscale_own(tmp_path)
+    own_folder(tmp_path, seconds=(0.0316, 0.01, 0.01, 0.1), losses=(0.0, 0.1, 0.9, 0.0),
+               margins=[(0.2,) * 4, (0.2,) * 4, (0.2,) * 4, (0.05,) * 4])
+    second = figures.fullscale_own(tmp_path)
+    for lines in (first, second):
+        assert max(value for name, value in lines if name == "thd_dbc") == pytest.approx(-20.0, abs=0.05)
+        assert max(value for name, value in lines if name == "gain_error_db") == pytest.approx(0.9, abs=0.01)
+        assert min(value for name, value in lines if name == "headroom_v") == pytest.approx(0.05, abs=2e-3)
+    assert [value for name, value in first if name == "thd_dbc"] == pytest.approx([-20.0, -40.0, -40.0, -30.0], abs=0.05)
+
+
+def test_fullscale_own_fails_on_a_wrong_tone_or_level(tmp_path):
+    own_folder(tmp_path)
+    (tmp_path / "fullscale_own_c3_r1.txt").write_text(f"frequency amplitude\n{0.8 * 2.65e6:g} 0.0395\n")
+    with pytest.raises(measure.MeasureError, match="not 0.9 of"):
+        figures.fullscale_own(tmp_path)
+    own_folder(tmp_path)
+    # the narrow code 1 case driven at 600 mVpp at out, twice the specified input
+    text = (tmp_path / "fullscale_own_c1_r0.txt").read_text().replace(" 0.15\n", " 0.3\n")
+    (tmp_path / "fullscale_own_c1_r0.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match="not the smaller"):
+        figures.fullscale_own(tmp_path)
+
+
+def test_fullscale_own_fails_on_missing_or_garbled_input(tmp_path):
+    own_folder(tmp_path)
+    (tmp_path / "fullscale_own_c1_r1.txt").write_text("frequency amplitude\n2.4e6\n")
+    with pytest.raises(measure.MeasureError):
+        figures.fullscale_own(tmp_path)
+    own_folder(tmp_path)
+    (tmp_path / "fullscale_own_ac_c3_r0.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        figures.fullscale_own(tmp_path)
+    own_folder(tmp_path)
+    table = figures.read_table(tmp_path / "fullscale_own_c3_r1.dat")
+    del table["source"]
+    write_table(tmp_path / "fullscale_own_c3_r1.dat", table)
+    with pytest.raises(measure.MeasureError, match="source"):
+        figures.fullscale_own(tmp_path)
+    own_folder(tmp_path)
+    table = figures.read_table(tmp_path / "fullscale_own_c1_r0.dat")
+    del table[f"{XMN0}[vdsat]".lower()]
+    write_table(tmp_path / "fullscale_own_c1_r0.dat", table)
+    with pytest.raises(measure.MeasureError, match="vdsat"):
+        figures.fullscale_own(tmp_path)
+    own_folder(tmp_path)
+    (tmp_path / "headroom_stacks.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        figures.fullscale_own(tmp_path)

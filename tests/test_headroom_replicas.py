@@ -1,11 +1,11 @@
-"""The headroom bench reads the drawn core through replicas, which must keep the core's sizes."""
+"""The headroom and full-scale benches read the drawn core through replicas, which must keep the core's sizes."""
 
 import importlib.util
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).parent.parent
-DECK = ROOT / "benches" / "headroom.sp"
+DECK = ROOT / "benches" / "replicas.inc"
 
 
 def core_sizes():

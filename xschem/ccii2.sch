@@ -83,25 +83,23 @@ C {lab_pin.sym} 660 510 0 1 {name=l35 lab=s}
 C {lab_pin.sym} 660 480 0 1 {name=l36 lab=vss}
 T {compensation} 960 -240 0 0 0.2 0.2 {}
 T {Cc, about 0.8 pF, sets gp as the dominant pole.
-Rz, about 1.6 kohm, puts its zero near the
-crossing, 75 to 100 MHz over the corners. Cg, about 1.8 pF, carries gp's
-swing to gn above the control's own pole, so the
-NMOS row stays in the loop at the crossing.} 960 -210 0 0 0.2 0.2 {}
+Rz, about 1.1 kohm, puts its zero near the
+crossing, 75 to 110 MHz over the corners. There
+is no gp-gn capacitor: with four units a row, gn
+carries twenty unit gates, and a Cg only loaded gp
+and cost phase margin.} 960 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=Cc model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l37 lab=cz}
 C {lab_pin.sym} 1040 30 0 1 {name=l38 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1040 160 0 0 {name=Rz L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1040 160 0 0 {name=Rz L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 130 0 1 {name=l39 lab=cz}
 C {lab_pin.sym} 1040 190 0 1 {name=l40 lab=gp}
 C {lab_pin.sym} 1020 160 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=Cg model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 290 0 1 {name=l42 lab=gp}
-C {lab_pin.sym} 1040 350 0 1 {name=l43 lab=gn}
 T {x push units} 1520 -240 0 0 0.2 0.2 {}
-T {Two PMOS units, W=12 L=1 at Iq, the unit of every
-z2 copy. The density of the old 48 / 2 at 10 uA at
-half the current, so pc2 still fits, with a quarter
-of the gate on gp.} 1520 -210 0 0 0.2 0.2 {}
+T {Four PMOS units, W=12 L=1 at Iq, the unit of every
+z2 copy. Four units a row keep each unit's swing at
+full scale near half of Iq, where both rows conduct
+and the curve that gp must carry stays small.} 1520 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=Mo0 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l45 lab=gp}
@@ -112,22 +110,32 @@ C {lab_pin.sym} 1900 -30 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 1860 0 0 0 {name=l49 lab=gp}
 C {lab_pin.sym} 1900 30 0 1 {name=l50 lab=p}
 C {lab_pin.sym} 1900 0 0 1 {name=l51 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 0 0 0 {name=Mo12 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2060 -30 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 2020 0 0 0 {name=l145 lab=gp}
+C {lab_pin.sym} 2060 30 0 1 {name=l146 lab=p}
+C {lab_pin.sym} 2060 0 0 1 {name=l147 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=Mo13 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l149 lab=gp}
+C {lab_pin.sym} 2220 30 0 1 {name=l150 lab=p}
+C {lab_pin.sym} 2220 0 0 1 {name=l151 lab=vdd}
 T {x cascodes} 1520 110 0 0 0.2 0.2 {}
 T {PMOS W=16 L=0.6 and NMOS W=8 L=0.5 a unit, as in zout,
 so both copies see the same delay on each row. Short for
 a pole well above the crossing.} 1520 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=Mpc L=0.6 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 240 0 0 {name=Mpc L=0.6 W=64 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 210 0 1 {name=l52 lab=p}
 C {lab_pin.sym} 1580 240 0 0 {name=l53 lab=pc2}
 C {lab_pin.sym} 1620 270 0 1 {name=l54 lab=xo}
 C {lab_pin.sym} 1620 240 0 1 {name=l55 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 440 0 0 {name=Ms2 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 440 0 0 {name=Ms2 L=0.5 W=32 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 410 0 1 {name=l56 lab=xo}
 C {lab_pin.sym} 1580 440 0 0 {name=l57 lab=nc2}
 C {lab_pin.sym} 1620 470 0 1 {name=l58 lab=q}
 C {lab_pin.sym} 1620 440 0 1 {name=l59 lab=vss}
 T {x pull units} 1520 560 0 0 0.2 0.2 {}
-T {Two NMOS units, W=12 L=1.5 at Iq, lvt so that the
+T {Four NMOS units, W=12 L=1.5 at Iq, lvt so that the
 control's NMOS stack fits under a 1.62 V supply.} 1520 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 760 0 0 {name=Ms0 L=1.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 730 0 1 {name=l60 lab=q}
@@ -139,6 +147,16 @@ C {lab_pin.sym} 1900 730 0 1 {name=l64 lab=q}
 C {lab_pin.sym} 1860 760 0 0 {name=l65 lab=gn}
 C {lab_pin.sym} 1900 790 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1900 760 0 1 {name=l67 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 760 0 0 {name=Ms16 L=1.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2060 730 0 1 {name=l152 lab=q}
+C {lab_pin.sym} 2020 760 0 0 {name=l153 lab=gn}
+C {lab_pin.sym} 2060 790 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 2060 760 0 1 {name=l155 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 760 0 0 {name=Ms17 L=1.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 730 0 1 {name=l156 lab=q}
+C {lab_pin.sym} 2180 760 0 0 {name=l157 lab=gn}
+C {lab_pin.sym} 2220 790 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 2220 760 0 1 {name=l159 lab=vss}
 T {class-AB control} 2400 -240 0 0 0.2 0.2 {}
 T {Mo2 and Ms3 carry Ib = 20 uA between gp and gn, 10 uA each at Iq.
 Mo2 is W=200 L=1 in weak inversion in its own n-well, body on gp,
