@@ -13,7 +13,7 @@ res_high_po load that forms the ADC input.
            vcm                                   vcm                         vocm
             |                                     |                            |
 in --1k-- [ stage1: R1 R2 R3, C1 C2 banks ]  z1  [ stage2: R1 R2, C1 = C2 ]  z2  RL 6.4k
-(mixer)   [ ccii1_core: CCII1 + 8 slices  ]----->[ ccii2 + zout (8 units) ]---+--- out --> ADC
+(mixer)   [ ccii1_core: CCII1 + 8 slices  ]----->[ ccii2 + zout (16 units)]---+--- out --> ADC
                  ^ en1..en3                              ^
 gain[1:0], range-+---- ctrl (sky130_fd_sc_hd) -----------+---- narrow -> four capacitor banks
 iref (10 uA) --------- bias -------------------------> both conveyors and the unit arrays
@@ -63,8 +63,8 @@ recorded in doc/failures.md. `signoff/ccii1_core.toml` (the drawn core: zero DRC
 LVS match, and the core's current step under 20 mismatch samples at every corner) and
 `signoff/hot_low_supply.toml` (the crossings at 1.62 V and 85 C that broke the first cut)
 end `SIGNOFF PASS`. Four planted faults, each a patch applied to a copy, are caught: the
-core instance's en2 pins swapped (by the gain step row), zout with seven push-pull units
-where eight are meant (by the model's passband gain row), en3 decoded from either gain bit
+core instance's en2 pins swapped (by the gain step row), zout with fifteen push-pull slices
+where sixteen are meant (by the model's passband gain row), en3 decoded from either gain bit
 (by the logic testbench) and one slice's cascode gates drawn on the wrong enable tracks
 (by the core's LVS).
 

@@ -134,26 +134,26 @@ there (1.85 to 0.92 dB narrow, 3.05 to 1.40 dB wide), and out's shift off vocm f
 ## CCII2 and its z output
 
 CCII2 is class-AB. Its nfet_01v8_lvt pair (40 / 0.5 at 100 uA a side) now has cascodes of
-its own size, as CCII1 has, and a 45 / 1 mirror drives gp. The x device is two push units
-on gp and two pull units on gn, each under a cascode, and zout holds eight copies of both
-rows, so stage 2 multiplies by four and DC cancels at z2. A floating control between gp
-and gn sets the quiescent unit current Iq, and Cg ties gn to gp above the control's own
-pole, so both rows stay in the follower loop at its crossing. Every bias is made inside
-CCII2 from the nb2 and pc2 it receives.
+its own size, as CCII1 has, and a 45 / 1 mirror drives gp. The x device is four push units
+on gp and four pull units on gn, each under a cascode, and zout holds sixteen copies of one
+unit of each row, so stage 2 multiplies by four and DC cancels at z2. A floating control
+between gp and gn sets the quiescent unit current Iq. Every bias is made inside CCII2 from
+the nb2 and pc2 it receives. Until 2026-12-25 the x device had two units a row, zout eight
+slices, and a 1.8 pF Cg from gp to gn; "Four units a row" below gives the reason for the
+change and its figures.
 
 | Device | Type | W / L (um) | Current | Why |
 |---|---|---|---|---|
-| Push unit (x: Mo0, Mo1, zout: 8) | pfet_01v8_lvt | 12 / 1 | Iq | the old 48 / 2 unit's density at half the current, so pc2 still fits, with a quarter of the gate on gp |
-| PMOS cascode (x: Mpc, zout: 8) | pfet_01v8_lvt | 16 / 0.6 a unit | Iq | L between the unit's room (longer is worse at ss_cold) and the cascode's (shorter is worse at ff_hot) |
-| Pull unit (x: Ms0, Ms1, zout: 8) | nfet_01v8_lvt | 12 / 1.5 | Iq | lvt so that the control's NMOS stack fits at 1.62 V |
-| NMOS cascode (x: Ms2, zout: 8) | nfet_01v8_lvt | 8 / 0.5 a unit | Iq | gate on nc2; without it z2's output conductance cost 0.44 dB of gain |
+| Push unit (x: Mo0, Mo1, Mo12, Mo13, zout: 16) | pfet_01v8_lvt | 12 / 1 | Iq | the old 48 / 2 unit's density at half the current, so pc2 still fits; four a row halve each unit's swing |
+| PMOS cascode (x: Mpc, zout: 16) | pfet_01v8_lvt | 16 / 0.6 a unit | Iq | L between the unit's room (longer is worse at ss_cold) and the cascode's (shorter is worse at ff_hot) |
+| Pull unit (x: Ms0, Ms1, Ms16, Ms17, zout: 16) | nfet_01v8_lvt | 12 / 1.5 | Iq | lvt so that the control's NMOS stack fits at 1.62 V |
+| NMOS cascode (x: Ms2, zout: 16) | nfet_01v8_lvt | 8 / 0.5 a unit | Iq | gate on nc2; without it z2's output conductance cost 0.44 dB of gain |
 | Control PMOS Mo2 | pfet_01v8_lvt, own n-well, body on gp | 200 / 1 | 10 uA at Iq | weak inversion, for the replica stack's room |
 | Control NMOS Ms3 | nfet_01v8_lvt | 10 / 1 | 10 uA at Iq | |
 | Ib source Mo3, sink Ms4 | pfet_01v8_lvt, nfet_01v8 | 64 / 2, 32 / 2 | 20 uA | feed the control, so the pair's balance is untouched |
 | Pair cascodes Ms13, Ms14 | nfet_01v8_lvt | 40 / 0.5 | 100 uA | gate on vcg, one Vgs of Ms15 (1 / 1.5 at 10 uA) above the tail node |
 | Mirror M3, M4 | pfet_01v8_lvt | 45 / 1 | 100 uA | half the old gate area, for the mirror pole |
-| Cc, Rz | cap_mim_m3_1, res_high_po_1p41 | 20 x 20, L 6 | | 0.81 pF and about 1.6 kohm from gp to vdd |
-| Cg | cap_mim_m3_1 | 30 x 30 | | 1.8 pF from gp to gn |
+| Cc, Rz | cap_mim_m3_1, res_high_po_1p41 | 20 x 20, L 4 | | 0.81 pF and about 1.1 kohm from gp to vdd |
 
 Every device of the x stage, the control and the local references is named Mo (PMOS) or Ms
 (NMOS) and a number, because the model bench groups a CCII2 device by those names.
@@ -170,9 +170,11 @@ with its gate on nc2, which holds the pull units' drains near 0.3 V.
 From a bias-point run at tt, Iq is 4.89, 5.30 and 5.71 uA at 1.62, 1.8 and 1.98 V, and
 3.72 uA at ss_cold (1.62 V, -40 C). There the PMOS replica stack reads vdd less 0.758 V
 (unit), 0.640 V (control) and 0.080 V (sink Vdsat), which leaves 0.142 V, and the NMOS
-stack leaves 0.25 V. With 600 mVpp at out (`fullscale` deck at tt, code 0), each z2 unit
-swings from 3.9 to 8.9 uA (push) and from 3.1 to 9.8 uA (pull), so the off side keeps 0.59
-Iq and the eight units deliver about 47 uA peak.
+stack leaves 0.25 V. Both are unchanged by the four-unit x device, since the units keep
+their density and Iq (0.142 V and 3.72 uA at ss_cold in a bias-point run of stage 2 before
+and after). With 600 mVpp at out at 2.52 MHz (stage 2 alone at ff_hot, wide range), each x
+unit swings from 5.6 to 8.2 uA (push) and from 4.8 to 9.0 uA (pull), against 5.1 to 10.4 and
+3.8 to 11.8 uA with two units a row, and the sixteen zout units deliver about 47 uA peak.
 
 The x device and zout use cascodes of the same size a unit, so that each row reaches z2
 with the x device's delay. The two rows each carry a strongly distorted half (HD2 near
@@ -180,17 +182,19 @@ with the x device's delay. The two rows each carry a strongly distorted half (HD
 z2 cascodes left a part of those halves in out, as the failure notes record under
 "Class-AB CCII2 distorting through its follower error".
 
-The follower crosses at 2.0 (ss_cold) to 2.8 (ff_hot_high_rc) times its old frequency,
-from `loop` at each corner (schematic CCII2, extracted CCII1 core). Crossings span codes 0
-and 3 in both ranges, and each margin is the lowest of the four.
+The class-AB follower crossed at 2.0 (ss_cold) to 2.8 (ff_hot_high_rc) times the class-A
+one, from `loop` at each corner (schematic CCII2, extracted CCII1 core). Crossings span
+codes 0 and 3 in both ranges, and each margin is the lowest of the four. The class-A and
+two-unit columns are from runs on 2026-12-24, the four-unit ones from `signoff sim
+signoff/ikabb.toml loop --corner CORNER` on 2026-12-25.
 
-| Corner | Crossing before (MHz) | Crossing now (MHz) | Margin before (deg) | Margin now (deg) |
+| Corner | Crossing, class-A (MHz) | Crossing, two units (MHz) | Crossing, four units (MHz) | Margin, class-A / two / four units (deg) |
 |---|---|---|---|---|
-| tt | 34.8 to 35.7 | 87.7 to 89.5 | 65.0 | 60.9 |
-| ss_cold | 47.8 to 48.8 | 94.0 to 95.7 | 64.2 | 58.5 |
-| ff_hot | 27.4 to 28.4 | 75.3 to 77.0 | 67.8 | 67.7 |
-| ss_cold_low_rc | 46.6 to 47.9 | 97.3 to 99.5 | 65.7 | 61.9 |
-| ff_hot_high_rc | 29.1 to 29.7 | 81.3 to 82.7 | 65.0 | 61.4 |
+| tt | 34.8 to 35.7 | 87.7 to 89.5 | 87.9 to 90.0 | 65.0 / 60.9 / 60.0 |
+| ss_cold | 47.8 to 48.8 | 94.0 to 95.7 | 99.2 to 101.5 | 64.2 / 58.5 / 61.4 |
+| ff_hot | 27.4 to 28.4 | 75.3 to 77.0 | 74.0 to 76.2 | 67.8 / 67.7 / 64.3 |
+| ss_cold_low_rc | 46.6 to 47.9 | 97.3 to 99.5 | 108.1 to 110.9 | 65.7 / 61.9 / 61.0 |
+| ff_hot_high_rc | 29.1 to 29.7 | 81.3 to 82.7 | 75.2 to 77.0 | 65.0 / 61.4 / 61.4 |
 
 Stage 2's Q no longer rises with CCII2's lag, so its corners moved, and the stage 2 banks
 were rescaled to centre both ranges again (narrow 492.9 to 905.0 kHz, wide 1975.6 to
@@ -222,11 +226,106 @@ The narrow range holds -40 dBc everywhere but at code 0 at ff_hot_high_rc, where
 tone lies above that corner's own corner and the source is driven to 2.06 Vpp. The wide
 range misses it by up to 3.4 dB at ss_cold, ff_hot and ss_cold_low_rc. A smaller Cc in
 CCII1 did not move the wide figure at ff_hot (doc/failures.md), so the distortion there
-does not come from CCII1's follower error.
+does not come from CCII1's follower error. It came from CCII2, and "Four units a row"
+below gives the same figures after the change.
 
 Under 20 mismatch samples (`headroom` at ff_hot_high_rc, extracted core) the smallest
 margin is 0.0577 V, on z2's PMOS stack, over the 0.05 V row, and out's offset spans 2.2 to
 50.9 mV. With the class-A CCII1 core the same run had read 0.045 V.
+
+### Four units a row
+
+After both conveyors went class-AB the wide range still missed -40 dBc at full scale, and
+the second harmonic came from CCII2. Stage 2 alone, with node a driven by an ideal sine
+current for 300 mV of peak at out at 2.52 MHz (the setup is in the failure notes), showed
+where. Each half of the x stage carries an H2 of -13 to -16 dBc of its own, and only the
+difference of the two rows is linear. gp must carry the curve that makes the difference
+follow the filter's current, and what the pair cannot supply shows as follower error at
+x2, whose H2 across R1 gives the x current, and so z2, its H2. The z copy adds 1 to 2 dB
+from out's swing on its units.
+
+We spread each row over four units at the same density and Iq, and zout over sixteen
+slices, so the ratio stays four. Each unit swings about half as far, and the curve at gp
+falls by about four. The doubled gate load on gp and gn took CCII2's margin down to 40.6
+deg at ss_cold, which a larger Cc would have bought back only with loop gain at the tone.
+Removing Cg and shortening Rz from L = 6 to L = 4 restored it, because gn now carries
+twenty unit gates and Cg only added their load to gp. The wire loads on gp and gn went
+from 20 to 40 fF. The push unit and its cascode keep their sizes, so the pc2 replica in
+bias needs no change.
+
+Harmonics of stage 2 alone, schematic CCII2, wide range, 2.52 MHz, 300 mV of peak at out
+(scratch copies, 2026-12-25):
+
+| Corner | out H2 before (dBc) | out H2 after (dBc) | Follower error H2 after (uV) |
+|---|---|---|---|
+| tt | -42.2 | -49.1 | 59 |
+| ss_cold | -43.7 | -49.3 | 52 |
+| ff_hot | -39.1 | -46.4 | 77 (218 before) |
+| ss_cold_low_rc | -41.5 | -48.3 | 52 |
+| ff_hot_high_rc | -41.8 | -46.0 | 57 |
+
+In the channel at ff_hot, code 3, with 600 mVpp at out at 0.9 of the wide corner measured in
+the same run (3.05 MHz, `fullscale_own`), out carries H2 -45.8 dBc against -39.0 dBc before
+(scratch copies of the bench's deck, 2026-12-25), 0.2 dB short of the -46 dBc target.
+
+The cost, from `signoff sim signoff/ikabb.toml BENCH --corner CORNER` on 2026-12-25 with
+the extracted CCII1 core and the other cells from their schematics:
+
+| Figure | Before | After |
+|---|---|---|
+| CCII2 margin at rest, worst corner (deg) | 58.5 (ss_cold) | 60.0 (tt) |
+| CCII2 margin with 0.3 V / (4 RL) forced through x2, sinking and sourcing, worst corner (deg) | 52.0 and 52.5 (ss_cold) | 62.0 (tt) and 51.6 (ss_cold) |
+| CCII2 loop gain at 2.52 MHz, wide, code 0 (dB) | 23.5 (ss_cold) | 26.6 (ss_cold), 25.1 to 32.0 over the corners |
+| Input noise at 18 dB, narrow, tt, 27 and 85 C (uV) | 47.2, 54.3 | 48.1, 55.3 (stage 2's share at 85 C 21.5 to 24.0) |
+| Supply current at 18 dB, wide, tt (mA) | 0.85 | 0.90 |
+| CCII2 abp room at ss_cold (V) | 0.142 | 0.142 |
+| z2 PMOS stack at out's crest, ss_cold_low_rc, 600 mVpp near the corner (V) | 0.071 | 0.108 |
+| Narrow and wide corners, ff_hot_high_rc to ss_cold_low_rc (kHz) | 492.9 to 906.3, 1983 to 3623 | 495.7 to 907.6, 1990.7 to 3616.8 |
+| Ripple, worst (dB, stretch row) | 0.85 (ff_hot) | 0.75 (ff_hot) |
+
+The crest cases are scratch copies of `loop` at code 0 in both ranges, with the DC current
+that moves out by 300 mV found in the same run (9.9 uA at ff_hot_high_rc to 14.1 uA at
+ss_cold_low_rc); the before figures are from the same copies at ss_cold only. CCII2's own
+stacks keep 0.064 V or more in every full-scale run below.
+
+Full scale at 0.9 of the nominal corner (`fullscale`, 600 mVpp at out, codes 0 and 3). The
+before figures are from the sign-off run of 2026-12-24, the after figures from
+`signoff sim signoff/ikabb.toml fullscale --corner CORNER` on 2026-12-25. THD in dBc,
+narrow / wide.
+
+| Corner | Code 0 before | Code 0 after | Code 3 before | Code 3 after |
+|---|---|---|---|---|
+| tt | -49.4 / -44.1 | -56.2 / -52.5 | -49.5 / -42.2 | -56.4 / -49.7 |
+| ss_cold | -43.8 / -36.5 | -45.6 / -38.2 | -51.8 / -44.0 | -57.7 / -51.6 |
+| ff_hot | -43.3 / -38.0 | -52.1 / -42.4 | -42.9 / -38.4 | -51.7 / -45.1 |
+| ss_cold_low_rc | -47.0 / -38.5 | -54.1 / -42.9 | -46.5 / -40.1 | -52.9 / -46.3 |
+| ff_hot_high_rc | -25.9 / -27.3 | -27.9 / -28.9 | -47.8 / -42.8 | -51.1 / -47.8 |
+
+The two cases still under -40 dBc are at code 0 with the tone above that corner's own
+corner, where the source is driven to 1.5 and 2 Vpp and stage 1's b node runs out of
+supply. The gain error stays at 0.10 dB or less except at code 0 at ff_hot_high_rc (0.66 /
+0.80 dB).
+
+Full scale at the largest specified signal (`fullscale_own`): the smaller of 600 mVpp at out
+and 300 mVpp at the source, at 0.9 of the corner measured in the same run, codes 1 and 3.
+The source reaches 300 mVpp at code 1 (out 500 to 536 mVpp) and 84 to 89 mVpp at code 3. The
+before figures are from scratch copies of the bench's deck with the two-unit CCII2, the
+after figures from `signoff sim signoff/ikabb.toml fullscale_own --corner CORNER`, both on
+2026-12-25. THD in dBc, narrow / wide; the smallest stack margin over the four cases in V.
+
+| Corner | Tones, narrow / wide (kHz) | Code 1 before | Code 1 after | Code 3 before | Code 3 after | Stacks before | Stacks after |
+|---|---|---|---|---|---|---|---|
+| tt | 595 / 2385 | -50.5 / -43.3 | -57.7 / -50.8 | -49.3 / -42.2 | -56.3 / -49.5 | 0.089 | 0.112 |
+| ss_cold | 481 / 1924 | -51.5 / -44.2 | -56.7 / -50.3 | -51.0 / -44.0 | -56.6 / -50.5 | 0.091 | 0.106 |
+| ff_hot | 759 / 3056 | -45.4 / -40.7 | -55.3 / -48.2 | -43.9 / -38.8 | -52.9 / -45.8 | 0.017 | 0.017 |
+| ss_cold_low_rc | 816 / 3258 | -48.6 / -41.2 | -55.3 / -48.2 | -47.5 / -40.5 | -54.1 / -47.6 | 0.071 | 0.103 |
+| ff_hot_high_rc | 448 / 1797 | -48.2 / -44.7 | -53.7 / -51.2 | -47.2 / -43.5 | -52.3 / -49.4 | 0.034 | 0.034 |
+
+The -40 dBc row now holds at every corner with 5.8 dB to spare, and the -46 dBc stretch
+row misses only at ff_hot in the wide range at code 3 (-45.8 dBc). The gain error is
+0.03 dB or less everywhere. The stack margin misses 0.05 V at ff_hot and ff_hot_high_rc on
+CCII1's z1 and x1 stacks, which the change in stage 2 does not move (see the failure notes).
+The bench takes 158 s at tt on one thread.
 
 ## Bias
 
@@ -328,7 +427,8 @@ given above, under "Both conveyors class-AB".
 
 Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. From `loop`
 in the sign-off run, CCII1 crosses at 27 to 40 MHz with 63.9 deg or more, and CCII2 at 75
-to 100 MHz with 58.6 deg or more, its worst at ss_cold. CCII1's loop gain at 140 kHz is 41
+to 100 MHz with 58.6 deg or more, its worst at ss_cold. With four units a row CCII2
+crosses at 74 to 111 MHz with 60.0 deg or more, its worst at tt (2026-12-25). CCII1's loop gain at 140 kHz is 41
 to 48 dB over the corners and codes. Extraction first cost 10 deg, mostly from diffusion
 on the x device's drain node p, which the layout keeps on inner columns. `loop` reads the
 idle bias only. With the peak current of the signal forced through x, the margin falls

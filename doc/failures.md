@@ -389,3 +389,90 @@ The figures code reads full-scale records by code (`fullscale_c0_r0.txt` and so 
 the full-scale rows cover codes 0 and 3, but the datasheet's run at a fifth of the corner
 still wrote the 18 dB records alone under the old names, and `make datasheet` stopped at its
 first corner. That bench now runs codes 0 and 3 under the same names.
+
+## Wide-range second harmonic made in CCII2's follower error
+
+The wide range missed the full-scale row at 0.9 of the nominal corner by up to 2 dB at
+ff_hot (-38.0 / -38.4 dBc at codes 0 / 3), almost all of it second harmonic. To find
+where it is made, stage 2 was run alone on scratch copies: stage 2 with bias, vcm and
+vocm through 100 ohm, RL with the ADC model at out, the wide range, and node a (z1, with
+its 50 fF) driven by an ideal sine current at 2.52 MHz sized from an AC run for 300 mV of
+peak at out. The harmonics were read over the last 8 of 24 periods at each node and in
+one x unit and one z unit of each row (`@m...[id]`). At ff_hot on the schematic CCII2:
+
+| Node or current | Before (2 + 8 units) | Four units a row, sixteen in zout |
+|---|---|---|
+| out, H2 | -39.1 dBc | -46.5 dBc |
+| node a, H2 | -42.9 dBc | -51.3 dBc |
+| x2 - b (follower error), fundamental and H2 | 1.82 mV, -18.5 dBc | 1.22 mV, -24.1 dBc |
+| gp, fundamental and H2 | 39.0 mV, -14.9 dBc | 19.6 mV, -19.3 dBc |
+| one x unit, push less pull, H2 | -40.5 dBc | -49.8 dBc |
+| one z unit, push less pull, H2 | -39.4 dBc | -47.5 dBc |
+| x push unit current over a period | 5.06 to 10.38 uA | 5.62 to 8.15 uA |
+| x pull unit current over a period | 3.82 to 11.78 uA | 4.82 to 8.98 uA |
+| z2 PMOS unit room at out's crest | 0.076 V | 0.113 V |
+
+Before the change, out's H2 in this probe was -42.2, -43.7, -39.1, -41.5 and -41.8 dBc at
+tt, ss_cold, ff_hot, ss_cold_low_rc and ff_hot_high_rc. Each half of the x stage carries
+an H2 of -13 to -16 dBc of its own, and only the difference is linear. gp must carry the
+curve that makes the difference follow the filter's current, and what the pair cannot
+supply shows as follower error, whose 0.22 mV of H2 across R1 gives the x current its
+H2. The z copy then adds 1 to 2 dB: with RL cut to a tenth the z unit's H2 equals the x
+unit's, so that part comes from out's swing on the z units.
+
+The fix spreads the current over more units at the same density and Iq: four push and
+four pull units in x2 and sixteen slices in zout, so the ratio stays four. Each unit then
+swings half as far, the curve at gp falls by about four and the H2 of the follower error
+by about 10 dB. The gate load on gp and gn doubled and took CCII2's margin at ss_cold from
+58.6 to 40.6 deg (crossing 94 to 117 MHz). Compensation tried on scratch copies, ss_cold,
+code 0, narrow range, with four units a row:
+
+| Change | Margin (deg) | Crossing (MHz) | Loop gain at 2.52 MHz, wide (dB) |
+|---|---|---|---|
+| none (Cc 20 x 20, Rz L = 6, Cg 30 x 30) | 40.6 | 117.3 | 26.7 |
+| Cc 25 x 25 / 30 x 30 | 43.7 / 44.7 | 118.3 / 120.3 | 25.6 / 24.5 |
+| Cg 42 x 42 / 52 x 52 | 38.0 / 36.8 | 116.8 / 116.5 | 26.7 |
+| Rz L = 4 / 3 | 43.0 / 43.6 | 111.1 / 107.9 | 26.7 |
+| Cc 25 x 25 with Rz L = 2 / 4 | 52.9 / 49.4 | 96.9 / 108.9 | 25.7 / 25.6 |
+| Cc 30 x 30 with Rz L = 2 / 1 | 61.5 / 61.9 | 91.1 / 82.7 | 24.5 |
+| Cg 24, 18, 12 um square | 43.0, 46.5, 51.4 | 117.6, 117.5, 116.7 | 26.7 |
+| Cg 5 x 5 with Rz L = 4 | 59.5 | 104.1 | 26.7 |
+| no Cg, Rz L = 4 (kept) | 61.2 | 102.8 | 26.7 |
+| mirror 30 / 1 | 41.2 | 118.5 | 26.7 |
+
+A larger Cc buys margin with loop gain at the tone (Cc 30 x 30 with Rz L = 2 gave -44.8 dBc
+in the probe against -46.5), while Cg only loaded gp: gn now carries twenty unit gates, and
+Cg in series with them added to gp's load without keeping gn in step. Without Cg, the
+crest cases that force 0.3 V / (4 RL) through x2 (10.6 uA at ss_cold) keep 51.3 deg
+sourcing and 64.9 deg sinking, against 52.5 and 52.0 deg before.
+
+Six units a row with 24 slices (Cg 5 x 5, Rz L = 4) gave -50.0 dBc in the probe, but 46.2 deg
+at rest and 40.0 deg at the sourcing crest at ss_cold, and the z copy then added 4.6 dB
+over the x unit's H2, so more units buy less from here. It was not taken.
+
+In the channel (`signoff sim signoff/ikabb.toml fullscale --corner ff_hot`, 2026-12-25,
+extracted CCII1 core) the wide range at 0.9 of the nominal corner went from -38.0 / -38.4
+to -42.4 / -45.1 dBc at codes 0 / 3, and the new full-scale bench at 0.9 of ff_hot's own
+wide corner (3.05 MHz, code 3, 600 mVpp at out) reads -45.8 dBc, against -38.8 dBc before.
+That misses the -46 dBc stretch row by 0.2 dB.
+
+## Full-scale rows at 0.9 of the nominal corner still missed at code 0
+
+With four units a row in CCII2, `fullscale` (2026-12-25) misses -40 dBc in two places,
+both at code 0 with the tone above the corner's own corner: -38.2 dBc in the wide range at
+ss_cold (2.52 MHz is 1.19 times that corner, and the source is about 1.5 Vpp) and -27.9 /
+-28.9 dBc at ff_hot_high_rc (1.28 times, about 2 Vpp). The wide range at code 3 reads
+-45.1 dBc or better at every corner. Stage 1 is what fails there, since its b node must
+swing past its rails, and no change in stage 2 moves it. The rows at the largest specified
+signal (`fullscale_own`) are met at every corner.
+
+## Stacks near the corner at ff_hot with the largest specified signal
+
+The new `headroom_own` row reads 0.017 V at ff_hot and 0.034 V at ff_hot_high_rc against
+0.05 V, on CCII1's z1 stacks at code 3 (stage 2's node a swings most near the corner):
+the NMOS stack at both corners, and the PMOS stack too at ff_hot_high_rc (0.038 V). x1's
+NMOS stack reads 0.030 V at ff_hot at code 1, where x follows b at 300 mVpp from the source.
+The same cases read 0.017 V at ff_hot with the old CCII2, so it is not a stage 2 change.
+nc comes from a replica at twice the units' idle density (`cascode_replicas` in the pending
+list), which leaves these stacks least room hot. CCII2's own stacks keep 0.064 V or more
+in the same runs (x2's PMOS stack at ff_hot_high_rc). The row stands pending until nc is rebuilt.

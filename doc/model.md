@@ -153,10 +153,13 @@ furthest below the source and R1 + R2. One unit too few in zout or in the array 
 1.16 dB on top of these, so the limit of 0.75 dB sits between the two. The error grows by about 0.015 dB
 from code 0 to code 3, where alpha falls slightly short of 2.
 
-The planted slip in zout (seven units where eight are meant,
-tests/faults/zout_seven_units.patch, run on a copy) moves alpha2 to 3.50 and gain_error_db
-at tt to 1.367 dB, so model_gain catches it. The code 0 gain falls from -0.20 to -1.35 dB in
-the model and in the channel alike.
+Since zout has sixteen slices, the planted slip (fifteen slices where sixteen are meant,
+tests/faults/zout_seven_units.patch, run on a copy) costs 0.56 dB and moves alpha2 to 3.75.
+The model row catches it where the resistor ratio already pulls the gain down most: at
+ss_cold_low_rc gain_error_db reads 0.996 dB against 0.439 dB without the slip (`signoff sim
+signoff/ikabb.toml model --corner ss_cold_low_rc` on a patched copy, 2026-12-25). At tt it
+would read about 0.74 dB, just inside the row. With eight slices the same slip cost 1.16 dB
+and gave 1.367 dB at tt.
 
 ## Sweeps and noise
 
