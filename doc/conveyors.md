@@ -282,11 +282,16 @@ the extracted CCII1 core and the other cells from their schematics:
 | z2 PMOS stack at out's crest, ss_cold_low_rc, 600 mVpp near the corner (V) | 0.071 | 0.108 |
 | Narrow and wide corners, ff_hot_high_rc to ss_cold_low_rc (kHz) | 492.9 to 906.3, 1983 to 3623 | 495.7 to 907.6, 1990.7 to 3616.8 |
 | Ripple, worst (dB, stretch row) | 0.85 (ff_hot) | 0.75 (ff_hot) |
+| `headroom`, smallest at a fifth of the corner and near it, ss_cold_low_rc (V) | 0.075 and 0.070 (z2 PMOS) | 0.108 and 0.099 |
+| `headroom` at a fifth of the corner, ff_hot and ff_hot_high_rc (V) | 0.063 (x2 mirror) and 0.080 (z2 PMOS) | 0.072 and 0.078 (z2 PMOS) |
+| THD at 300 mVpp, worst corner (dBc) | -49.5 (ss_cold) | -50.3 (ss_cold) |
+| Function row gain error, ss_cold_low_rc (dB) | 0.46 | 0.42 |
 
 The crest cases are scratch copies of `loop` at code 0 in both ranges, with the DC current
 that moves out by 300 mV found in the same run (9.9 uA at ff_hot_high_rc to 14.1 uA at
 ss_cold_low_rc); the before figures are from the same copies at ss_cold only. CCII2's own
-stacks keep 0.064 V or more in every full-scale run below.
+stacks keep 0.064 V or more in every full-scale run below. `headroom_mismatch` (20 samples)
+was not run again.
 
 Full scale at 0.9 of the nominal corner (`fullscale`, 600 mVpp at out, codes 0 and 3). The
 before figures are from the sign-off run of 2026-12-24, the after figures from
