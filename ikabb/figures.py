@@ -354,8 +354,88 @@ def noise(folder):
     return lines
 
 
+# class-AB bias: Iq's design value, the supplies swept and x1's peak current
+IQ_DESIGN_UA = 5.0
+CLASSAB_SUPPLIES = (1.62, 1.8, 1.98)
+CLASSAB_CONVEYORS = ("ccii1", "ccii2")
+PEAK_UA = 46.0
+
+
+def supply_tag(supply):
+    return f"{supply:.2f}".rstrip("0").replace(".", "v")
+
+
+def classab_supply(word, path):
+    supply = float(word)
+    match = [value for value in CLASSAB_SUPPLIES if abs(value - supply) < 1e-6]
+    if not match:
+        raise measure.MeasureError(f"{path}: {word} V is not one of the swept supplies")
+    return match[0]
+
+
+def classab_bias(folder):
+    """Iq of each conveyor's units against its design value, the replica stacks' room and
+    the weaker row of CCII1 while x1 carries its peak, at each supply."""
+    path = folder / "classab_bias.txt"
+    rows = read_words(path, "conveyor supply iq_p_ua iq_n_ua control_p_ua control_n_ua abp_room_v abn_room_v")
+    idle = {}
+    for conveyor, supply, *values in rows:
+        if conveyor not in CLASSAB_CONVEYORS:
+            raise measure.MeasureError(f"{path}: {conveyor} is not a conveyor")
+        key = (conveyor, classab_supply(supply, path))
+        if key in idle:
+            raise measure.MeasureError(f"{path}: {conveyor} at {supply} V is given twice")
+        idle[key] = [float(value) for value in values]
+        if not np.all(np.isfinite(idle[key])):
+            raise measure.MeasureError(f"{path}: {conveyor} at {supply} V holds a value that is not finite")
+    missing = [f"{conveyor} at {supply} V" for conveyor in CLASSAB_CONVEYORS for supply in CLASSAB_SUPPLIES
+               if (conveyor, supply) not in idle]
+    if missing:
+        raise measure.MeasureError(f"{path} lacks {', '.join(missing)}")
+
+    path = folder / "classab_peak.txt"
+    peaks = {}
+    for supply, peak, unit_p, unit_n in read_words(path, "supply peak_ua unit_p_ua unit_n_ua"):
+        key = (classab_supply(supply, path), float(peak))
+        if key[1] not in (0.0, PEAK_UA, -PEAK_UA):
+            raise measure.MeasureError(f"{path}: {peak} uA is not x1's peak")
+        peaks[key] = (float(unit_p), float(unit_n))
+        if not np.all(np.isfinite(peaks[key])):
+            raise measure.MeasureError(f"{path}: the units at {peak} uA and {supply} V are not finite")
+    missing = [f"{peak:g} uA at {supply} V" for supply in CLASSAB_SUPPLIES for peak in (0.0, PEAK_UA, -PEAK_UA)
+               if (supply, peak) not in peaks]
+    if missing:
+        raise measure.MeasureError(f"{path} lacks {', '.join(missing)}")
+
+    lines = []
+    for conveyor in CLASSAB_CONVEYORS:
+        for supply in CLASSAB_SUPPLIES:
+            iq_p, iq_n, control_p, control_n, abp_room, abn_room = idle[conveyor, supply]
+            if min(iq_p, iq_n) <= 0:
+                raise measure.MeasureError(f"{conveyor} at {supply} V has a unit with no idle current")
+            tag = f"{conveyor}_{supply_tag(supply)}"
+            lines += [("iq_ratio", iq_p / IQ_DESIGN_UA), ("iq_ratio", iq_n / IQ_DESIGN_UA),
+                      (f"iq_p_{tag}_ua", iq_p), (f"iq_n_{tag}_ua", iq_n),
+                      (f"control_p_{tag}_ua", control_p), (f"control_n_{tag}_ua", control_n),
+                      ("room_v", abp_room), ("room_v", abn_room),
+                      (f"abp_room_{tag}_v", abp_room), (f"abn_room_{tag}_v", abn_room)]
+
+    # x sources its peak through the PMOS row, so the NMOS row is the weaker one, and the
+    # other way round; each is taken against its own idle current in the same sweep
+    for supply in CLASSAB_SUPPLIES:
+        quiet_p, quiet_n = peaks[supply, 0.0]
+        if min(quiet_p, quiet_n) <= 0:
+            raise measure.MeasureError(f"CCII1 at {supply} V has a unit with no idle current")
+        weak_n = peaks[supply, PEAK_UA][1] / quiet_n
+        weak_p = peaks[supply, -PEAK_UA][0] / quiet_p
+        tag = supply_tag(supply)
+        lines += [("weak_row_ratio", min(weak_p, weak_n)),
+                  (f"weak_p_sinking_{tag}", weak_p), (f"weak_n_sourcing_{tag}", weak_n)]
+    return lines
+
+
 BENCHES = {"ac": ac, "loop": loop, "thd": thd, "function": function, "noise": noise,
-           "headroom": headroom, "fullscale": fullscale}
+           "headroom": headroom, "fullscale": fullscale, "classab_bias": classab_bias}
 
 
 def main(argv, benches=BENCHES, module="ikabb.figures"):
