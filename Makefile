@@ -16,6 +16,10 @@ netlists: $(NETLISTS)
 xschem/ccii1_core.sch: xschem/ccii1_core.py xschem/schematic.py
 	cd xschem && python3 ccii1_core.py
 
+# so is the bias cell's, which copies the core's unit and cascode sizes
+xschem/bias.sch: xschem/bias.py xschem/schematic.py xschem/ccii1_core.py
+	cd xschem && python3 bias.py
+
 # xschem comments out the top cell's .subckt lines, so they are restored here for plain ngspice runs
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -462,7 +462,7 @@ centroids sound.
      - the class-AB budgets are not gated
      - Not fixed yet: read the core through replicas by net, as ``headroom`` does, and hold the three budgets as rows.
      - ``classab_bias --schematic``
-     - Open, in signoff/pending as ``classab_bias_rows``. The reviewer's own read of the extracted core gives Iq of 3.68 to 6.14 uA, the weaker row at 0.37 of Iq and 0.184 V of abp room.
+     - Fixed. ``classab_bias`` reads CCII1 through replicas on the core's nets and runs on the extracted core. Rows ``classab_iq``, ``classab_weak_row`` and ``classab_room`` hold at every corner over 1.62 to 1.98 V: Iq 0.72 to 1.37 of 5 uA, the weaker row at 0.34 of its Iq, and 0.142 V of room (CCII2's abp stack at ss, 1.62 V, -40 C).
    * - 34
      - The layout draws each NMOS unit as two 3 / 8 fingers, while the schematic, the abn replica in bias and the headroom replicas used one 6 / 8 device, which the kit bins apart. Extracted Iq was 3.68 uA against 4.05 uA on the schematic at ss, 1.62 V.
      - bias replica does not copy the drawn unit
@@ -474,7 +474,7 @@ centroids sound.
      - uneven margins
      - Not fixed yet: rebuild pc, nc and pc2 from copies of the class-AB unit and cascode at the unit's density.
      - ``headroom`` and ``headroom_mismatch``
-     - Open, in signoff/pending as ``cascode_replicas``. Every headroom row at the signal's own test points is met.
+     - Fixed. pc, nc and pc2 are two 5 uA strings of cascode copies over unit copies in triode. x1's NMOS stack reads 0.193 to 0.251 V and its PMOS stack 0.116 to 0.142 V over the five corners; ``headroom_mismatch`` reads 0.0642 V at ff_hot_high_rc.
    * - 36
      - At ss, 1.62 V, -40 C with low RC, a crossing of the specified ranges, the wide corner reads 3634.7 to 3639.5 kHz against 3640 kHz, and 2 of 10 mismatch samples pass the limit. doc/crossings.md still gives the figures from before CCII2 was made faster.
      - corner window at a crossing

@@ -51,13 +51,18 @@ signal's peaks (0.063 V at worst, and 0.057 V under 20 mismatch samples at ss_co
 ff_hot_high_rc), the first gain step's sigma under mismatch stays under 0.1 dB (0.075 dB),
 the model's passband gain stays within 0.75 dB of 0 dB and 6.02 dB a step (0.41 dB at worst),
 and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB of the
-small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc).
+small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc). The
+class-AB bias of both conveyors is held over 1.62 to 1.98 V at every corner: Iq within 0.5
+to 2 times its 5 uA design value (0.72 to 1.37), CCII1's weaker row at 0.2 of its Iq or more
+with 46 uA through x (0.34), and 0.1 V or more of room in the abp and abn replica stacks
+(0.142 V), from `signoff sim` runs of `classab_bias` on 2026-12-25.
 
 That configuration ends `SIGNOFF OPEN`, because two project rows are missed and stand in
 `signoff/pending`: full-scale THD at 0.9 of the nominal corner is -42.2 dBc at worst at tt
 but misses -40 dBc in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.5 dBc at
 worst) and at code 0 at ff_hot_high_rc (-25.9 dBc), and x1's stacks leave saturation in
-the same near-corner runs at four corners. At ff_hot_high_rc that tone lies above the
+the same near-corner runs at four corners (at ss_cold and ff_hot_high_rc only since the
+cascode bias replicas were rebuilt, in `signoff sim` runs of 2026-12-25). At ff_hot_high_rc that tone lies above the
 corner and its source is 2.06 Vpp, well past the specified input. Three attempts are
 recorded in doc/failures.md. `signoff/ccii1_core.toml` (the drawn core: zero DRC errors, an
 LVS match, and the core's current step under 20 mismatch samples at every corner) and
@@ -71,8 +76,8 @@ where eight are meant (by the model's passband gain row), en3 decoded from eithe
 `signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.85 dB
 against 0.7 dB at ff_hot, THD -49.5 dBc against -55 dBc at ss_cold), the power-down and
 AGC modes, which are not built yet, and the open finds of the class-AB channel's review:
-the phase margin with the signal's peak current in x, the class-AB bias rows, the wide
-corner at one crossing of the specified ranges, and the cascode bias replicas.
+the phase margin with the signal's peak current in x and the wide corner at one crossing
+of the specified ranges.
 
 ## Using it
 

@@ -67,13 +67,13 @@ so the pair keeps about 0.15 V across it as y swings by 0.15 V.
 
 | Peak test (classab_bias, 46 uA out of or into x, code 0) | ss_cold | tt | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| PMOS unit while x sinks 46 uA, times its Iq | 0.35 | 0.57 | 0.70 | 0.48 | 0.63 |
-| NMOS unit while x sources 46 uA, times its Iq | 0.84 | 0.79 | 0.73 | 0.81 | 0.76 |
+| PMOS unit while x sinks 46 uA, times its Iq | 0.34 | 0.57 | 0.70 | 0.48 | 0.63 |
+| NMOS unit while x sources 46 uA, times its Iq | 0.85 | 0.78 | 0.73 | 0.81 | 0.75 |
 
-The table gives the weaker row at 46 uA, at 1.62 V for ss_cold and ff_hot_high_rc and at
-the corner's supply otherwise (the bench sweeps 1.62, 1.8 and 1.98 V at each corner, and
-the lowest is 0.35 at ss, 1.62 V, -40 C). The PMOS side is the weaker one cold, because
-there the control sits at gp - gn = 0.22 V and Mcn carries 6.6 of the 10.6 uA.
+The table gives the weaker row at 46 uA on the extracted core (`classab_bias`, 2026-12-25),
+at 1.62 V for ss_cold and ff_hot_high_rc and at the corner's supply otherwise. The bench
+sweeps 1.62, 1.8 and 1.98 V at each corner, and the `classab_weak_row` row holds the
+lowest, 0.34 at ss, 1.62 V, -40 C, at 0.2 or more (see Bias).
 
 ### Class-AB against class-A
 
@@ -231,60 +231,122 @@ margin is 0.0577 V, on z2's PMOS stack, over the 0.05 V row, and out's offset sp
 ## Bias
 
 `bias` takes 10 uA into nb and makes every other bias by mirrors, so nothing is
-self-biased.
+self-biased. Its schematic is typed out by xschem/bias.py, which takes CCII1's unit,
+cascode and control sizes from xschem/ccii1_core.py, so the replicas follow the core.
 
 | Node | Made by | Sets |
 |---|---|---|
 | nb | Mref, nfet_01v8 6 / 16, diode on iref | every pull-down copy |
 | pb | Mpb, a 32 / 2 PMOS diode fed from nb | the push copies into nc, nb2, nl, abn, vcg, the Widlar source and CCII1's control |
-| pc | Mpca (7 / 2, triode, gate on pc) under Mpcb (a copy of the cascode, diode), pulled by 10 uA | CCII1's PMOS cascodes: unit drains at Vdsat plus a margin |
-| nc | Mnca (2.5 / 16, triode) under Mncb (a copy of the cascode, diode), pushed by 10 uA | CCII1's NMOS cascodes |
+| pc | two strings, each a copy of the 32 / 0.5 cascode (diode) over eight copies of the 40 / 2 unit in series, gates on pc, pulled by 10 uA | CCII1's PMOS cascodes |
+| nc | two strings, each a copy of the 8 / 0.5 cascode (diode) over eight copies of the 6 / 8 NMOS unit in series, gates on nc, pushed by 10 uA | CCII1's NMOS cascodes |
+| pc2 | two strings, each a copy of CCII2's 16 / 0.6 cascode (diode) over two columns of thirteen copies of its 12 / 1 push unit in series, pulled by 10 uA | CCII2's and zout's PMOS cascodes |
 | nl | Mnl, nfet_01v8_lvt 40 / 1, diode fed 10 uA from pb | the control's sink Mck and the abp stack's sink |
 | abp | two PMOS unit copies (diode) over two Mcp copies (diode, own n-well), pulled by an nl copy | CCII1's control PMOS Mcp |
 | abn | two NMOS unit copies (diode) under two Mcn copies (diode), pushed by a pb copy | CCII1's control NMOS Mcn |
-| pc2 | the same stack as pc with copies of CCII2's unit and cascode | CCII2's PMOS cascodes |
 | nb2 | Mref2, a copy of the CCII2 sink | CCII2 and zout sinks |
 | tb | a Widlar source in weak inversion, Mw2 four times Mw1 over Rw = 5 kohm | both tails: 10 uA at tt, about 0.8 times that at ss_cold and 1.2 times at ff_hot |
 
-The triode device under each cascode replica tracks the unit's Vdsat, because a unit at
-lower overdrive drops less across the triode copy too. The Widlar tail lets the pair's gm
-rise with temperature, so the follower's unity crossing spreads less between ss_cold and
-ff_hot, and Cc can stay smaller for the same margin at ss_cold. pc and nc each carry
-about 10 pF of MOS gate, because a gain change swings seven cascode gates between a rail
-and the bias and their charge would otherwise move pc by 0.3 V for a few microseconds.
+### Cascode replicas
 
-Each replica stack runs 10 uA through two copies of the unit and two of the control
-device, so it sits at the core's current density with 5 uA a unit and 5 uA in each
-control device. The abp stack hangs from vdd, so its room is the design's tightest
+Each cascode bias is a low-voltage cascode replica built from the devices it biases. The
+10 uA reference is split over two strings, so each string runs at 5 uA, the idle current of
+one unit, and every copy sits at the density of the device it copies. In a string the
+cascode copy is a diode, and below it the unit copies run in triode with their gates on the
+bias. Their drop sets the string's top node, which is where the unit's drain sits in the
+core, because the core's cascode sees the same gate and current as its copy. Since the
+triode devices are the unit itself (same type, W/L and corner), the drop follows the unit's
+Vdsat over process and temperature. The number of copies in series sets the margin above
+Vdsat, in steps of about 0.014 V (PMOS) and 0.035 V (NMOS) at this length.
+
+The counts were chosen from bias-point runs of the channel at the five corners, where
+each stack's margins at rest were set against `headroom`'s figures at the peaks. The
+split between a unit and its cascode is what the count decides, and each was picked to
+make the smaller of the two as even as it can over the corners:
+
+- CCII1's PMOS stack has its least total room at ff_hot_high_rc (1.62 V, 85 C) and its
+  unit margin matters most at ss_cold_low_rc. Eight copies leave the unit 0.18 to 0.21 V
+  over its Vdsat at rest and the stack 0.116 to 0.142 V at the peaks.
+- CCII1's NMOS stack had far more room under the unit than over it (the old nfet_01v8
+  triode device put q about 0.7 V up, and the cascode kept 0.085 V at ff_hot_high_rc).
+  Eight copies bring q down by about 0.16 V, which leaves 0.19 to 0.26 V at the peaks.
+- z2's PMOS stack is short of room at ff_hot_high_rc with out at its crest, where the
+  cascode limits, and at the other corners, where the unit limits. Seven copies kept the
+  unit where the class-A replica held it, but under mismatch at ff_hot_high_rc the cascode
+  then carried the whole spread of out's offset (doc/failures.md). Two columns of thirteen,
+  half a step between six and seven, give about 10 mV of the unit's room to the cascode,
+  which holds the mismatch row with 14 mV to spare and costs the unit-limited corners 10
+  to 12 mV.
+
+The NMOS strings are nfet_01v8_lvt of L = 8 like the unit, clear of the kit's 2 to 4 um bin
+(see doc/failures.md). The old replicas ran one cascode copy at 10 uA, twice the unit's
+density, and nc's triode device was an nfet_01v8 under lvt units, so its drop followed a
+different threshold and mobility.
+
+The replica strings add about 10 pF of gate on pc (sixteen 40 / 2 copies) and 6 pF on nc,
+beside the 10 pF MOS capacitors Mdpc and Mdnc, which stay. A gain change swings seven
+cascode gates between a rail and the bias, and without them their charge moves pc by 0.3 V
+for a few microseconds.
+
+The rebuilt replicas leave the other rows where they were, from `signoff sim` runs on
+2026-12-25 with the extracted core. `ac` at the five corners gives gain steps of 6.014 to
+6.019 dB, a narrow corner of 492.8 to 906.2 kHz and a wide one of 1983.5 to 3622.9 kHz.
+`noise` at tt gives 47.1 uV at 27 C and 54.2 uV at 85 C (bias 3.8 uV of it). `loop` keeps
+58.97 deg or more, `thd` -49.6 dBc at worst (ss_cold), and `fullscale` at ff_hot_high_rc
+keeps the code-0 gain error at 0.88 dB.
+
+### Class-AB control bias
+
+The Widlar tail lets the pair's gm rise with temperature, so the follower's unity crossing
+spreads less between ss_cold and ff_hot, and Cc can stay smaller for the same margin at
+ss_cold.
+
+Each class-AB replica stack runs 10 uA through two copies of the unit and two of the
+control device, so it sits at the core's current density with 5 uA a unit and 5 uA in
+each control device. The abp stack hangs from vdd, so its room is the design's tightest
 figure: vdd - Vsg,unit - Vsg,control - Vdsat,sink must stay at 0.1 V or more at ss, 1.62 V,
 -40 C. Two choices keep it there. Mcp and its copies sit in their own n-well tied to their
 source, which takes the body effect out of Vsg,control, and the sink is a wide lvt device
 at about 0.05 V of Vdsat (a copy of the 0.5 V nb sink would have left nothing). The abn
 stack is the mirror image, with lvt NMOS units at about 0.2 V of Vdsat, and its push
-device is a pb copy.
+device is a pb copy. CCII2 makes its own two stacks the same way from nb2.
 
-The `classab_bias` bench reads the control and both stacks at code 0, with y and z at
-1.0 V and x loaded by R2, at 1.62, 1.8 and 1.98 V (schematic core).
+The `classab_bias` bench reads both conveyors at rest at 1.62, 1.8 and 1.98 V at each
+corner, with y at 1.0 V and x loaded by its filter resistor (CCII1 at code 0 with z at
+1.0 V), then CCII1 again with 46 uA taken from x and pushed into it. CCII1's units and
+control devices are read through replicas whose terminals copy the core's nets (p, q, gp
+and gn), because the extracted core renumbers its devices. CCII2 and the stacks in bias
+are schematic and are read by name. Three project rows hold its figures at every corner:
+`classab_iq` (Iq of each row over its 5 uA design value, 0.5 to 2), `classab_weak_row`
+(the weaker row over its own Iq with x1's 46 uA peak, 0.2 or more) and `classab_room` (abp
+and abn room of both conveyors, 0.1 V or more). The run takes 12 to 17 s a corner.
 
-| Corner | Supply | Iq, PMOS / NMOS unit (uA) | Mcp / Mcn (uA) | abp room (V) | abn room (V) |
+Figures from `signoff sim signoff/ikabb.toml classab_bias --corner CORNER --samples 0` on
+2026-12-25, extracted CCII1 core, bias and CCII2 from their schematics. Each cell gives
+the figure at 1.62 V, then at 1.98 V.
+
+| Corner | CCII1 Iq, PMOS / NMOS (uA) | CCII2 Iq, PMOS / NMOS (uA) | CCII1 abp / abn room (V) | CCII2 abp / abn room (V) | Weaker row at 46 uA (of Iq) |
 |---|---|---|---|---|---|
-| ss_cold | 1.62 | 4.05 / 4.01 | 4.0 / 6.6 | 0.184 | 0.193 |
-| ss_cold | 1.98 | 4.75 / 4.71 | 5.4 / 5.6 | 0.527 | 0.546 |
-| tt | 1.62 | 4.90 / 4.83 | 5.8 / 5.0 | 0.568 | 0.261 |
-| tt | 1.8 | 5.22 / 5.15 | 6.4 / 4.6 | 0.740 | 0.437 |
-| tt | 1.98 | 5.55 / 5.48 | 7.0 / 4.2 | 0.913 | 0.615 |
-| ff_hot | 1.62 | 5.61 / 5.47 | 7.1 / 4.0 | 0.913 | 0.323 |
-| ff_hot | 1.98 | 6.25 / 6.11 | 8.1 / 3.2 | 1.260 | 0.677 |
+| tt | 4.85 / 4.79, 5.49 / 5.42 | 4.99 / 4.71, 5.82 / 5.50 | 0.568 / 0.251, 0.913 / 0.605 | 0.515 / 0.338, 0.861 / 0.689 | 0.52, 0.61 |
+| ss_cold | 3.99 / 3.95, 4.68 / 4.64 | 3.78 / 3.63, 4.72 / 4.52 | 0.184 / 0.181, 0.527 / 0.534 | 0.142 / 0.250, 0.486 / 0.601 | 0.34, 0.48 |
+| ff_hot | 5.58 / 5.44, 6.22 / 6.08 | 6.10 / 5.32, 6.85 / 6.06 | 0.913 / 0.315, 1.260 / 0.669 | 0.850 / 0.411, 1.197 / 0.762 | 0.63, 0.70 |
+| ss_cold_low_rc | 4.00 / 3.95, 4.70 / 4.63 | 3.83 / 3.59, 4.76 / 4.48 | 0.184 / 0.181, 0.527 / 0.534 | 0.142 / 0.250, 0.486 / 0.601 | 0.34, 0.48 |
+| ff_hot_high_rc | 5.55 / 5.46, 6.20 / 6.11 | 5.97 / 5.49, 6.73 / 6.23 | 0.913 / 0.315, 1.260 / 0.669 | 0.850 / 0.411, 1.197 / 0.762 | 0.63, 0.71 |
 
-The abp room is vdd - Vsg,unit - Vsg,control - Vdsat,sink of the stack that hangs from
-vdd, and the abn room its mirror image, vdd - abn - Vdsat of the push device. At ss,
-1.62 V, -40 C they are 0.18 and 0.19 V against 0.1 V. Iq stays between 4.0 and 6.3 uA
-over the five corners and three supplies, inside 0.5 to 2 times its 5 uA design value.
-It still rises 6 % (tt) to 9 % (ss_cold) for each 0.18 V of supply, because gp follows vdd while gn does
-not, so the control devices see gp - gn grow from 0.22 V to 0.95 V while their replicas
-sit at their own Vgs. The same effect moves part of Ib from Mcn to Mcp at ff. With
-L = 0.5 in the control the rise was 10 to 12 % a step and Iq spread from 3.8 to 7.3 uA, so the
-control and its copies are L = 1.
+Over the five corners and three supplies Iq stays between 3.95 and 6.22 uA in CCII1 and
+between 3.59 and 6.85 uA in CCII2, so `classab_iq` reads 0.72 to 1.37. The tightest room is
+CCII2's abp stack at ss, 1.62 V, -40 C (0.142 V), then CCII1's abn and abp stacks there (0.181 and 0.184 V).
+The weaker row is the PMOS row while x sinks, lowest at ss, 1.62 V, -40 C, where the control
+sits at gp - gn = 0.22 V and Mcn carries 6.6 of the 10.6 uA. The NMOS row keeps 0.73 to 0.85
+of its Iq while x sources. The two cold corners and the two hot ones differ only in the
+passives, which no stack holds, so their rooms agree. The schematic core reads within 1 %
+of these (4.03 against 3.99 uA at ss, 1.62 V).
+
+Iq rises 6 % (tt) to 9 % (ss_cold) for each 0.18 V of supply, because gp follows vdd while
+gn does not, so the control devices see gp - gn grow from 0.22 V to 0.95 V while their
+replicas sit at their own Vgs. The same effect moves part of Ib from Mcn to Mcp at ff. With
+L = 0.5 in the control the rise was 10 to 12 % a step and Iq spread from 3.8 to 7.3 uA, so
+the control and its copies are L = 1.
 
 ## Headroom
 
@@ -292,30 +354,56 @@ The `headroom` bench reads Vds minus Vdsat of every signal device at the largest
 (300 mVpp in at code 0, and 600 mVpp at out at code 3 in both ranges), then again with
 600 mVpp at out at 0.9 of the nominal corner at codes 0 and 3. The core's devices are read
 through replicas whose terminals copy the core's nets, since extraction renumbers them.
-Project rows hold the smallest at 0.05 V at both places. Figures are from `signoff run
-signoff/ikabb.toml` on 2026-12-24, in volts.
+Project rows hold the smallest at 0.05 V at both places. Figures are from `signoff sim
+signoff/ikabb.toml headroom --corner CORNER --samples 0` on 2026-12-25 with the extracted
+core, before and after the cascode replicas were rebuilt, in volts. A run takes 3.2 to
+4.6 minutes a corner.
 
 | Stack | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| x1 PMOS (unit and cascode) | 0.165 | 0.147 | 0.173 | 0.142 | 0.092 |
-| x1 NMOS | 0.190 | 0.315 | 0.089 | 0.329 | 0.085 |
-| z1 PMOS | 0.164 | 0.146 | 0.173 | 0.141 | 0.102 |
-| z1 NMOS | 0.197 | 0.326 | 0.092 | 0.329 | 0.099 |
+| x1 PMOS (unit and cascode), before | 0.165 | 0.147 | 0.173 | 0.142 | 0.092 |
+| x1 PMOS, after | 0.136 | 0.122 | 0.142 | 0.116 | 0.123 |
+| x1 NMOS, before | 0.190 | 0.315 | 0.089 | 0.329 | 0.085 |
+| x1 NMOS, after | 0.246 | 0.224 | 0.251 | 0.193 | 0.246 |
+| z1 PMOS, before | 0.164 | 0.146 | 0.173 | 0.141 | 0.102 |
+| z1 PMOS, after | 0.135 | 0.121 | 0.142 | 0.116 | 0.133 |
+| z1 NMOS, before | 0.197 | 0.326 | 0.092 | 0.329 | 0.099 |
+| z1 NMOS, after | 0.246 | 0.224 | 0.251 | 0.192 | 0.260 |
+| x2 PMOS, before | 0.096 | 0.094 | 0.089 | 0.082 | 0.103 |
+| x2 PMOS, after | 0.084 | 0.084 | 0.077 | 0.072 | 0.091 |
+| z2 PMOS, before | 0.090 | 0.091 | 0.081 | 0.075 | 0.080 |
+| z2 PMOS, after | 0.078 | 0.080 | 0.069 | 0.064 | 0.086 |
 | x1 pair | 0.116 | 0.113 | 0.110 | 0.108 | 0.117 |
-| x2 PMOS | 0.096 | 0.094 | 0.089 | 0.082 | 0.103 |
-| z2 PMOS | 0.090 | 0.091 | 0.081 | 0.075 | 0.080 |
 | z2 NMOS | 0.175 | 0.166 | 0.175 | 0.163 | 0.114 |
 | x2 mirror | 0.295 | 0.539 | 0.063 | 0.533 | 0.081 |
-| Smallest near the corner | -0.008 (x1 NMOS) | -0.134 (x1 PMOS) | -0.063 (x1 NMOS) | 0.070 (z2 PMOS) | -0.400 (x1 PMOS) |
+| Smallest, before | 0.090 (z2 PMOS) | 0.091 (z2 PMOS) | 0.063 (x2 mirror) | 0.075 (z2 PMOS) | 0.080 (z2 PMOS) |
+| Smallest, after | 0.078 (z2 PMOS) | 0.080 (z2 PMOS) | 0.063 (x2 mirror) | 0.064 (z2 PMOS) | 0.081 (x2 mirror) |
+| Smallest near the corner, before | -0.008 (x1 NMOS) | -0.134 (x1 PMOS) | -0.063 (x1 NMOS) | 0.070 (z2 PMOS) | -0.400 (x1 PMOS) |
+| Smallest near the corner, after | 0.074 (z2 PMOS) | -0.112 (x1 PMOS) | 0.060 (x2 mirror) | 0.059 (z2 PMOS) | -0.370 (x1 PMOS) |
 
-Under 20 mismatch samples the smallest margin is 0.057 V at ff_hot_high_rc and 0.082 V
-at ss_cold, both on z2's PMOS stack. The mismatch row leaves out the runs near the
-corner, which it does not read, so that CI stays within its time.
+The pair, z2's NMOS stack and x2's mirror do not depend on the three replicas and did not
+move. CCII1's stacks now spread by 0.026 V (PMOS) and 0.058 V (NMOS) over the corners,
+against 0.081 and 0.244 V before. x1's NMOS stack had been held by its cascode, since q sat
+well above the unit's need, and its cascode near the corner now keeps 0.150 V at tt and
+0.097 V at ff_hot where it was under water, so the near-corner row is met at tt, ff_hot and
+ss_cold_low_rc. CCII2's PMOS stacks give up 10 to 12 mV, except z2's at ff_hot_high_rc,
+which gains 6 mV there, where the mismatch row is tightest (see Cascode replicas). They
+now read 0.064 to 0.091 V, against 0.075 to 0.103 V before.
 
-Near the corner x1's stacks leave saturation at four corners, and the row stands in
-signoff/pending. At ss_cold and ff_hot_high_rc the tone at 630 kHz or 2.52 MHz lies 1.19
-and 1.28 times above the corner, so the source needs far more than the specified input
-and stage 1's b node, which x follows, swings nearly from rail to rail.
+Under 20 mismatch samples (`signoff sim signoff/ikabb.toml headroom --corner CORNER
+--samples 20 --at near_corner=0 -j 2`, 2026-12-25, extracted core, 11 minutes a corner on
+two cores) the smallest margin is 0.0642 V at ff_hot_high_rc and 0.0653 V at ss_cold, both on
+z2's PMOS stack, against 0.0574 and 0.082 V with the old replicas. At ff_hot_high_rc z2's
+PMOS margin has a mean of 0.082 V and a sigma of 0.010 V over the samples, against 0.083 and
+0.014 V before, because the unit and the cascode now share the spread of out's offset. The
+mismatch row leaves out the runs near the corner, which it does not read, so that CI stays
+within its time.
+
+Near the corner x1's stacks still leave saturation at ss_cold and ff_hot_high_rc, and the
+row stands in signoff/pending. There the tone at 630 kHz or 2.52 MHz lies 1.19 and 1.28
+times above the corner, so the source needs far more than the specified input and stage
+1's b node, which x follows, swings nearly from rail to rail. At ss_cold x1's PMOS stack
+has 0.053 V for its unit and -0.112 V for its cascode, so no split of pc can close it.
 
 ## Offset and full scale
 

@@ -389,3 +389,46 @@ The figures code reads full-scale records by code (`fullscale_c0_r0.txt` and so 
 the full-scale rows cover codes 0 and 3, but the datasheet's run at a fifth of the corner
 still wrote the 18 dB records alone under the old names, and `make datasheet` stopped at its
 first corner. That bench now runs codes 0 and 3 under the same names.
+
+## Class-AB bias bench on the extracted core
+
+`classab_bias` read the core's units and control devices by their schematic names
+(`@m.xcore.xmo0...`), and with the drawn core in place the deck stopped at its first
+`let` ("quiet_p equals what?"), so it ran only with `--schematic` and no row could hold
+its figures. The bench now reads CCII1 through replicas of the PMOS unit, the NMOS unit
+and the two control devices whose terminals copy the core's nets (p, q, gp, gn, abp and
+abn), as `headroom` does, and CCII2 and the stacks in bias by name. The replicas read
+4.024 uA at ss, 1.62 V, -40 C where the schematic core's own device reads 4.033 uA. The
+enables' complements sit on vdd itself, since a source at the corner's {vdd} did not
+follow the bench's supply sweep.
+
+## Cascode replicas at twice the unit's density
+
+pc and nc came from one cascode copy at 10 uA over one triode device (a 7 / 2 PMOS and a
+2.5 / 16 nfet_01v8), and pc2 still copied the class-A CCII2 unit (48 / 2) and cascode
+(64 / 1). x1's NMOS stack read 0.085 V at ff_hot_high_rc and 0.329 V at ss_cold_low_rc in
+`headroom`, held by its cascode at the hot corners, while its unit kept 0.34 to 0.45 V.
+Each bias is now two strings at 5 uA, a copy of the cascode over unit copies in series
+(xschem/bias.py). Bias-point runs of the channel at the five corners with 1, 2, 3, 4, 6, 8,
+10, 12 and 16 copies in series were set against the `headroom` figures of the old
+replicas, and predicted the new figures within 6 mV at the fifth of the corner. Eight
+copies for pc and nc even out CCII1's stacks (0.116 to 0.142 V for PMOS and 0.192 to
+0.260 V for NMOS, against 0.092 to 0.173 and 0.085 to 0.329 V). Ten copies for pc gave the
+old PMOS figures back, and 16 copies on nc left x1's NMOS cascode 0.003 V at ff_hot at rest.
+
+## Mismatch row at ff_hot_high_rc missed after the bias cell grew
+
+With pc2 from two strings of seven push unit copies, `headroom_mismatch` read 0.0452 V at
+ff_hot_high_rc in one of 20 samples (z2's PMOS cascode, with out 32 mV off vocm), under the
+0.05 V row. The old bias run the same way read 0.0574 V. The draws differ because each
+sample's mismatch is drawn device by device in netlist order, and bias stands before
+CCII2 and zout, so the 48 new devices gave every later device another draw: out's offsets
+sample by sample share nothing between the two runs. The two distributions agree (z2's PMOS
+margin 0.0827 V mean and 0.0142 V sigma before, 0.0791 and 0.0140 V after), and both sit
+about 2.3 sigma over the row. At ff_hot_high_rc the cascode limits (the unit kept 0.080 V in
+the failing sample), while at the other corners the unit does. pc2's strings now hold two
+columns of 13 copies in parallel, half a step between six and seven in series, which gives
+about 10 mV of the unit's room to the cascode. The same row then reads 0.0642 V at ff_hot_high_rc
+(mean 0.0822 V, sigma 0.0103 V) and 0.0653 V at ss_cold. Six copies would have moved 18 mV
+and, by the bias-point prediction, left z2's PMOS stack 0.054 V at ff_hot and
+ss_cold_low_rc without mismatch.
