@@ -273,13 +273,14 @@ make the smaller of the two as even as it can over the corners:
 - z2's PMOS stack is short of room at ff_hot_high_rc with out at its crest, where the
   cascode limits, and at the other corners, where the unit limits. Seven copies kept the
   unit where the class-A replica held it, but under mismatch at ff_hot_high_rc the cascode
-  then carried the whole spread of out's offset (doc/failures.md). Two columns of thirteen,
+  then carried the whole spread of out's offset (Design failures, "Mismatch row at
+  ff_hot_high_rc missed after the bias cell grew"). Two columns of thirteen,
   half a step between six and seven, give about 10 mV of the unit's room to the cascode,
   which holds the mismatch row with 14 mV to spare and costs the unit-limited corners 10
   to 12 mV.
 
 The NMOS strings are nfet_01v8_lvt of L = 8 like the unit, clear of the kit's 2 to 4 um bin
-(see doc/failures.md). The old replicas ran one cascode copy at 10 uA, twice the unit's
+that stops ngspice at ff, 85 C. The old replicas ran one cascode copy at 10 uA, twice the unit's
 density, and nc's triode device was an nfet_01v8 under lvt units, so its drop followed a
 different threshold and mobility.
 
@@ -385,8 +386,8 @@ The pair, z2's NMOS stack and x2's mirror do not depend on the three replicas an
 move. CCII1's stacks now spread by 0.026 V (PMOS) and 0.058 V (NMOS) over the corners,
 against 0.081 and 0.244 V before. x1's NMOS stack had been held by its cascode, since q sat
 well above the unit's need, and its cascode near the corner now keeps 0.150 V at tt and
-0.097 V at ff_hot where it was under water, so the near-corner row is met at tt, ff_hot and
-ss_cold_low_rc. CCII2's PMOS stacks give up 10 to 12 mV, except z2's at ff_hot_high_rc,
+0.097 V at ff_hot where it was under water, so the near-corner row is now met at tt and
+ff_hot as well as at ss_cold_low_rc. CCII2's PMOS stacks give up 10 to 12 mV, except z2's at ff_hot_high_rc,
 which gains 6 mV there, where the mismatch row is tightest (see Cascode replicas). They
 now read 0.064 to 0.091 V, against 0.075 to 0.103 V before.
 
