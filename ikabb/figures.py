@@ -98,27 +98,99 @@ def ac(folder):
     return lines
 
 
-# loop gain read at one fifth of each range's corner
+# loop gain read at one fifth of each range's corner, and at the wide range's full-scale tone
 LOOP_GAIN_HZ = {"0": 140e3, "1": 560e3}
+TONE_HZ = 2.52e6
+CONVEYORS = (1, 2)
+SIDES = ("sink", "source")
+
+# Crest currents: x1's for a 300 mVpp source near the corner, x2's for 300 mV at out, and
+# the 46 uA that full scale at out would need at code 0, which only CCII1 is run at.
+SOURCE_PEAK_V = 0.15
+OUT_SWING_V = 0.3
+OVERLOAD_A = 46e-6
+CREST_CASES = {1: ("crest_sink", "crest_source", "overload_sink", "overload_source"),
+               2: ("crest_sink", "crest_source")}
+
+
+def crest_currents(folder, spans):
+    """The currents that the deck forced through x, checked against the crests found from its own runs."""
+    rows = read_words(folder / "crest_x2.txt", "trial_a out_rest_v out_sink_v out_source_v")
+    if len(rows) != 1:
+        raise measure.MeasureError("crest_x2.txt must hold one trial")
+    x2 = dict(zip(SIDES, measure.shift_crest(*(float(word) for word in rows[0]), OUT_SWING_V)))
+    expected, lines = {}, [(f"crest_x2_{side}_ua", x2[side] * 1e6) for side in SIDES]
+    for span in spans:
+        freq, *columns = read_columns(folder / f"crest_r{span}.dat", 5)
+        x1 = measure.crest_current(freq, columns[0] + 1j * columns[1], columns[2] + 1j * columns[3], SOURCE_PEAK_V)
+        lines.append((f"crest_x1_r{span}_ua", x1 * 1e6))
+        magnitudes = {(1, "crest"): x1, (2, "crest"): None, (1, "overload"): OVERLOAD_A, (1, "rest"): 0.0, (2, "rest"): 0.0}
+        for conveyor in CONVEYORS:
+            for case in ("rest",) + CREST_CASES[conveyor]:
+                load, _, side = case.partition("_")
+                magnitude = x2[side] if (conveyor, load) == (2, "crest") else magnitudes[conveyor, load]
+                expected[span, conveyor, case] = -magnitude if side == "source" else magnitude
+    forced = {}
+    for span, conveyor, case, current in read_words(folder / "crest_currents.txt", "span conveyor case current_a"):
+        key = (int(span), int(conveyor), case)
+        if key not in expected:
+            raise measure.MeasureError(f"crest_currents.txt: no case {case} for CCII{conveyor} in range {span}")
+        if abs(float(current) - expected[key]) > 1e-3 * abs(expected[key]) + 1e-12:
+            raise measure.MeasureError(f"crest_currents.txt: CCII{conveyor} {case} in range {span} was forced at "
+                                       f"{float(current):g} A, but its crest is {expected[key]:g} A")
+        forced[key] = float(current)
+    return forced, lines
+
+
+def loop_figures(folder, tag, span):
+    freq, real, imag = read_columns(folder / f"loop_{tag}.dat", 3)
+    loop_gain = real + 1j * imag
+    margin, unity = measure.phase_margin(freq, loop_gain)
+    magnitude = 20 * np.log10(np.abs(loop_gain))
+    at = LOOP_GAIN_HZ[str(span)]
+    return margin, [(f"ugf_{tag}_mhz", unity / 1e6), (f"pm_{tag}_deg", margin),
+                    (f"loop_gain_{tag}_{at / 1e3:.0f}k_db", measure.gain_at(freq, magnitude, at)),
+                    (f"loop_gain_{tag}_{TONE_HZ / 1e3:.0f}k_db", measure.gain_at(freq, magnitude, TONE_HZ))]
 
 
 def loop(folder):
     lines = []
-    names = sorted(path.name for path in folder.glob("loop_*.dat"))
-    if len(names) != 8:
-        raise measure.MeasureError(f"expected 8 loop records, found {len(names)}")
-    for name in names:
-        tag = name[len("loop_"):-len(".dat")]
-        record = re.fullmatch(r"ccii[12]_r([01])_c\d", tag)
-        if not record:
-            raise measure.MeasureError(f"{name} is not a loop record of a conveyor, range and code")
-        freq, real, imag = read_columns(folder / name, 3)
-        loop_gain = real + 1j * imag
-        margin, unity = measure.phase_margin(freq, loop_gain)
-        lines += [("pm_deg", margin), (f"ugf_{tag}_mhz", unity / 1e6), (f"pm_{tag}_deg", margin)]
-        at = LOOP_GAIN_HZ[record[1]]
-        magnitude = measure.gain_at(freq, 20 * np.log10(np.abs(loop_gain)), at)
-        lines.append((f"loop_gain_{tag}_{at / 1e3:.0f}k_db", magnitude))
+    for conveyor in CONVEYORS:
+        for span in (0, 1):
+            for code in (0, 3):
+                margin, figures = loop_figures(folder, f"ccii{conveyor}_r{span}_c{code}", span)
+                lines += [("pm_deg", margin)] + figures
+    forced, crest_lines = crest_currents(folder, (0, 1))
+    lines += crest_lines
+    for conveyor in CONVEYORS:
+        for span in (0, 1):
+            for case in CREST_CASES[conveyor]:
+                if (span, conveyor, case) not in forced:
+                    raise measure.MeasureError(f"crest_currents.txt does not list CCII{conveyor} {case} in range {span}")
+                tag = f"ccii{conveyor}_r{span}_c0_{case}"
+                margin, figures = loop_figures(folder, tag, span)
+                if case.startswith("crest"):
+                    lines.append(("pm_crest_deg", margin))
+                lines += figures + [(f"current_{tag}_ua", forced[span, conveyor, case] * 1e6)]
+    return lines
+
+
+# the step starts at 20 ns, and the last 50 ns of the record give the settled value
+STEP_START_S = 20e-9
+SETTLE_WINDOW_S = 50e-9
+
+
+def crest_step(folder):
+    forced, lines = crest_currents(folder, (0,))
+    for conveyor in CONVEYORS:
+        for case in ("rest",) + CREST_CASES[conveyor]:
+            if (0, conveyor, case) not in forced:
+                raise measure.MeasureError(f"crest_currents.txt does not list CCII{conveyor} {case}")
+            time, x = read_columns(folder / f"step_ccii{conveyor}_{case}.dat", 2)
+            ring = measure.ringing(time, x, STEP_START_S, SETTLE_WINDOW_S)
+            if case.startswith("crest"):
+                lines.append(("ring_pct", ring))
+            lines.append((f"ring_ccii{conveyor}_{case}_pct", ring))
     return lines
 
 
@@ -355,7 +427,7 @@ def noise(folder):
 
 
 BENCHES = {"ac": ac, "loop": loop, "thd": thd, "function": function, "noise": noise,
-           "headroom": headroom, "fullscale": fullscale}
+           "headroom": headroom, "fullscale": fullscale, "crest_step": crest_step}
 
 
 def main(argv, benches=BENCHES, module="ikabb.figures"):

@@ -123,3 +123,51 @@ def headroom(time, vds, vdsat, frequency, periods=4):
     """
     _checked(time, vds, vdsat)
     return least(time, np.abs(vds) - np.abs(vdsat), frequency, periods)
+
+
+def crest_current(freq, gain, current, peak):
+    """Crest of a current for a source of the given peak, from the lowest frequency up to the -3 dB corner.
+
+    gain and current are complex responses per volt of source. The band ends at the last point
+    before the gain first falls under 1/sqrt(2) of its value at the lowest frequency.
+    """
+    _checked(freq, np.abs(gain), np.abs(current))
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the response never falls through its -3 dB corner")
+    return peak * float(np.abs(current[:below[0]]).max())
+
+
+def shift_crest(trial, rest, sunk, sourced, swing):
+    """The currents that move an output by the given swing either way, scaled from one trial current each way.
+
+    A sunk trial must pull the output down and a sourced one push it up.
+    """
+    if trial <= 0 or swing <= 0:
+        raise MeasureError("the trial current and the swing must be positive")
+    if not sunk < rest < sourced:
+        raise MeasureError(f"a sunk trial must lower the output and a sourced one raise it ({sunk:g}, {rest:g}, {sourced:g})")
+    return trial * swing / (rest - sunk), trial * swing / (sourced - rest)
+
+
+def ringing(time, signal, start, tail):
+    """Ringing after a step at start, in percent of the first peak.
+
+    Deviations are taken about the settled value, the mean over the last tail seconds. The
+    first peak is the largest deviation after start, and the ringing is the largest deviation
+    of the other sign after it, or zero if there is none.
+    """
+    _checked(time, signal)
+    if not time[0] < start < time[-1] - tail:
+        raise MeasureError("the step and the settling window do not fit in the record")
+    grid = np.linspace(start, time[-1], int(round((time[-1] - start) / 1e-11)) + 1)
+    values = np.interp(grid, time, signal)
+    settled = values[grid >= time[-1] - tail].mean()
+    deviation = values - settled
+    first = int(np.argmax(np.abs(deviation)))
+    peak = deviation[first]
+    if abs(peak) < 1e-9:
+        raise MeasureError("the signal does not move after the step")
+    opposite = max(0.0, float((-np.sign(peak) * deviation[first:]).max()))
+    return 100 * opposite / abs(peak)

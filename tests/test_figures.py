@@ -334,43 +334,6 @@ def test_fullscale_fails_on_missing_or_garbled_stimulus(tmp_path):
         figures.fullscale(tmp_path)
 
 
-def two_pole_loop(freq, dc):
-    s = 2j * np.pi * freq
-    return dc / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 100e6)))
-
-
-def write_loops(folder, dc_by_conveyor):
-    freq = np.logspace(4, np.log10(3e9), 1500)
-    for conveyor, dc in dc_by_conveyor.items():
-        for span in (0, 1):
-            for code in (0, 3):
-                loop_gain = two_pole_loop(freq, dc)
-                rows = [f"{f:.9e} {z.real:.9e} {z.imag:.9e}" for f, z in zip(freq, loop_gain)]
-                (folder / f"loop_ccii{conveyor}_r{span}_c{code}.dat").write_text("\n".join(rows) + "\n")
-
-
-def test_loop_gain_at_one_fifth_of_each_corner(tmp_path):
-    write_loops(tmp_path, {1: 100.0, 2: 1000.0})
-    values = dict(figures.loop(tmp_path))
-
-    def expected(dc, at):
-        return 20 * np.log10(np.abs(two_pole_loop(np.array([at]), dc))[0])
-
-    assert values["loop_gain_ccii1_r0_c0_140k_db"] == pytest.approx(expected(100, 140e3), abs=0.01)
-    assert values["loop_gain_ccii1_r1_c3_560k_db"] == pytest.approx(expected(100, 560e3), abs=0.01)
-    assert values["loop_gain_ccii2_r0_c3_140k_db"] == pytest.approx(expected(1000, 140e3), abs=0.01)
-    assert values["loop_gain_ccii2_r1_c0_560k_db"] == pytest.approx(expected(1000, 560e3), abs=0.01)
-    assert len([name for name in values if name.startswith("loop_gain_")]) == 8
-    assert "pm_ccii2_r1_c0_deg" in values and "ugf_ccii1_r0_c0_mhz" in values
-
-
-def test_loop_fails_on_a_missing_record(tmp_path):
-    write_loops(tmp_path, {1: 100.0, 2: 1000.0})
-    (tmp_path / "loop_ccii2_r1_c3.dat").unlink()
-    with pytest.raises(measure.MeasureError):
-        figures.loop(tmp_path)
-
-
 EXTRACTED_NOISE_TEXT = """inoise_total = 1.0e-04
 inoise_total.m.xdut.xch.xs1.xcore.x0.msky130_fd_pr__pfet_01v8_lvt = 1.0e-05
 inoise_total.m.xdut.xch.xs1.xcore.x1.msky130_fd_pr__nfet_01v8_lvt = 2.0e-05

@@ -22,8 +22,9 @@ SHIFT = dict(w=1, length=1, fingers=1)
 CONTROL_P = dict(w=80, length=1, fingers=8)
 CONTROL_N = dict(w=40, length=1, fingers=4)
 CONTROL_SINK = dict(w=40, length=1, fingers=4)
-CC_SIDE = 62
-RZ_LENGTH = 1.0
+CC_SIDE = 74
+CG_SIDE = 45
+RZ_LENGTH = 0.5
 RZ_MODEL = "res_high_po_2p85"
 
 # gain slices: slice 0 always on, then en1, en2 twice, en3 four times
@@ -59,13 +60,18 @@ def conveyor(sheet):
     sheet.text(-80, 690, "Thirty copies of the tb diode at equal density.")
     sheet.mos(140, 860, "Mt", NMOS, **TAIL, drain="s", gate="tb", source="vss", body="vss")
     sheet.text(720, -240, "compensation")
-    sheet.text(720, -210, "Cc makes gp the dominant pole. Rz, about 260 ohm,\n"
-                          "puts a zero near the unity crossing. More Rz lifts\n"
-                          "the loop gain above the zero and the crossing with it.\n"
-                          "7.7 pF since the class-AB x stage: its crossing fell\n"
-                          "to 25 to 37 MHz with 9.8 pF, which cost 3 dB of THD.")
+    sheet.text(720, -210, "Cc makes gp the dominant pole, and Rz puts a zero near\n"
+                          "the unity crossing. Both are sized at the sourcing crest,\n"
+                          "where the PMOS row's gm nearly doubles and so does the\n"
+                          "crossing. Above the zero the crossing follows Rz, so Rz\n"
+                          "is short (about 200 ohm) and Cc 11 pF.")
     sheet.mim(800, 0, "Cc", CC_SIDE, CC_SIDE, "cz", "vdd")
     sheet.resistor(800, 160, "Rz", RZ_MODEL, RZ_LENGTH, "cz", "gp", "vss")
+    sheet.text(720, 300, "Cg carries gp to gn above a few MHz. At the sinking crest\n"
+                         "Mcn carries under a tenth of Ib, and without Cg the gn\n"
+                         "path integrates on the NMOS gates beside gp's pole and\n"
+                         "the follower rings. Bottom plate on gn.")
+    sheet.mim(800, 460, "Cg", CG_SIDE, CG_SIDE, "gp", "gn")
 
 
 def x_device(sheet):
