@@ -15,8 +15,9 @@ set control_n_model nfet_01v8_lvt; set control_n_w 40; set control_n_l 1;   set 
 set ib_source_model pfet_01v8_lvt; set ib_source_w 32; set ib_source_l 2;   set ib_source_nf 2
 set ib_sink_model nfet_01v8_lvt;   set ib_sink_w 40;   set ib_sink_l 1;     set ib_sink_nf 4
 set switch_w 0.42; set switch_l 0.15
-set cc_side 62
-set rz_model res_high_po_2p85; set rz_l 1.0
+set cc_side 74
+set cg_side 45
+set rz_model res_high_po_2p85; set rz_l 0.7
 
 # Unit order along the rows, left to right. Every group (x device, slice 0, en1,
 # en2, en3) is mirrored about the centre, and slice 1 is split into two halves.
@@ -325,7 +326,25 @@ set y_tail [expr {$y_y_bar + 0.9 + $tail_f / 2}]
 set offset_t [expr {min(0.5, $tail_f / 2 - 0.35)}]
 set y_tb_bar [expr {$y_tail + $tail_f / 2 + 0.275}]
 
-# Compensation: Cc with Rz above it, on the left
+# Compensation: Cg on the far left, then Cc with Rz above it
+set cg [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cg_side l $cg_side]
+load $cg
+units internal
+select top cell
+select area m4
+lassign [select bbox] cg_x1 cg_y1 cg_x2 cg_y2
+select clear
+select top cell
+select area m3
+lassign [select bbox] cg_m3_x1 cg_m3_y1 cg_m3_x2 cg_m3_y2
+select clear
+select top cell
+select area mimcap
+lassign [select bbox] cg_cap_x1 cg_cap_y1 cg_cap_x2 cg_cap_y2
+load ccii1_core
+set cg_x [expr {-min($cg_x1, $cg_m3_x1) * 0.005 + 0.5}]
+set cg_right [expr {$cg_x + max($cg_x2, $cg_m3_x2) * 0.005}]
+
 set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side]
 load $cc
 units internal
@@ -337,7 +356,7 @@ select top cell
 select area mimcap
 lassign [select bbox] cap_x1 cap_y1 cap_x2 cap_y2
 load ccii1_core
-set cc_x [expr {-$cc_x1 * 0.005 + 0.5}]
+set cc_x [expr {$cg_right + 2.0 - $cc_x1 * 0.005}]
 set cc_y [expr {($y_pc + $y_d2_bar) / 2}]
 
 # Class-AB control under Cc: Mcn and Mck in a row above the ring, the gn and gp tracks,
@@ -366,6 +385,14 @@ box values 0 0 0 0
 getcell $rz child 0 0 parent [grid $cap_middle]um [grid $rz_y]um
 set rz_low [expr {$rz_y - $rz_l / 2 - 1.0}]
 set rz_high [expr {$rz_y + $rz_l / 2 + 1.0}]
+
+# Cg level with the foot of Cc
+set cg_y [expr {$cc_y + ($cc_y1 - $cg_y1) * 0.005}]
+box values 0 0 0 0
+getcell $cg child 0 0 parent [grid $cg_x]um [grid $cg_y]um
+set cg_middle [expr {$cg_x + ($cg_cap_x1 + $cg_cap_x2) * 0.0025}]
+set cg_cap_top [expr {$cg_y + $cg_cap_y2 * 0.005}]
+set cg_plate_low [expr {$cg_y + $cg_m3_y1 * 0.005}]
 
 # Spines of metal 3 that tie the rows together
 set x_spine [expr {$cc_right + 2.5}]
@@ -811,6 +838,15 @@ via3 $cap_middle $rz_low
 vwire m4 $cap_middle [expr {$cap_top - 1.0}] $rz_low 0.4
 hwire m4 $cc_y $cc_strip [expr {$spine(vdd) + 0.3}] 0.4
 via3 $spine(vdd) $cc_y
+
+# Cg: its top plate joins Rz's gp end, and its bottom plate runs down to the control's gn track
+vwire m4 $cg_middle [expr {$cg_cap_top - 1.0}] $rz_high 0.4
+via3 $cg_middle $rz_high
+via2 $cg_middle $rz_high
+hwire m2 $rz_high $cg_middle $cap_middle
+vwire m3 $cg_middle $y_control_gn [expr {$cg_plate_low + 0.5}] 0.4
+via2 $cg_middle $y_control_gn
+hwire m2 $y_control_gn $cg_middle $x_control_left
 
 # Spines
 foreach net {gp gn d2 vdd vss z xo} {

@@ -24,7 +24,7 @@ CONTROL_N = dict(w=40, length=1, fingers=4)
 CONTROL_SINK = dict(w=40, length=1, fingers=4)
 CC_SIDE = 74
 CG_SIDE = 45
-RZ_LENGTH = 0.5
+RZ_LENGTH = 0.7
 RZ_MODEL = "res_high_po_2p85"
 
 # gain slices: slice 0 always on, then en1, en2 twice, en3 four times
@@ -64,7 +64,7 @@ def conveyor(sheet):
                           "the unity crossing. Both are sized at the sourcing crest,\n"
                           "where the PMOS row's gm nearly doubles and so does the\n"
                           "crossing. Above the zero the crossing follows Rz, so Rz\n"
-                          "is short (about 200 ohm) and Cc 11 pF.")
+                          "is short (about 220 ohm) and Cc 11 pF.")
     sheet.mim(800, 0, "Cc", CC_SIDE, CC_SIDE, "cz", "vdd")
     sheet.resistor(800, 160, "Rz", RZ_MODEL, RZ_LENGTH, "cz", "gp", "vss")
     sheet.text(720, 300, "Cg carries gp to gn above a few MHz. At the sinking crest\n"
