@@ -29,18 +29,21 @@ doc/ccii1_core_layout.png shows the drawn core.
 doc/datasheet.md is the channel's datasheet: how it is used, its pins and operating
 conditions, every figure at the five locked corners with its source and run, the figures
 that no row holds, and plots. The short version, from `signoff run signoff/ikabb.toml` on
-2026-12-24 on the channel with the extracted core (every other cell from its schematic):
+2026-12-24 on the channel with the extracted core (every other cell from its schematic).
+Rows marked * were run again on 2026-12-25 with CCII1's crest compensation, one bench at
+a time at each corner (`signoff sim signoff/ikabb.toml BENCH --corner C --samples 0`,
+extracted core); the mismatch rows were not run again.
 
 | Figure | Specification | Worst over the five corners |
 |---|---|---|
 | Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.014 to 6.020, and 5.887 to 6.149 |
-| -3 dB corner, narrow and wide (kHz) | 490 to 910, 1960 to 3640 | 492.9 to 906.3, 1983 to 3623 |
-| Range ratio | 3.8 to 4.2 | 3.994 to 4.053 |
-| Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.0, 46.5 |
-| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) | -46 or less | -49.5 |
-| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) | 60 or less | 47.2, 54.3 |
-| Supply current at 18 dB, wide, tt (mA) | 2.2 or less | 0.85 |
-| Follower phase margin (deg) | 55 or more | 58.6 |
+| -3 dB corner, narrow and wide (kHz) * | 490 to 910, 1960 to 3640 | 493.0 to 906.5, 1984 to 3622 |
+| Range ratio * | 3.8 to 4.2 | 3.992 to 4.051 |
+| Attenuation at five times the corner, narrow and wide (dB) * | 40 or more | 50.1, 46.8 |
+| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) * | -46 or less | -47.5 |
+| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) * | 60 or less | 47.2, 54.3 |
+| Supply current at 18 dB, wide, tt (mA) * | 2.2 or less | 0.85 |
+| Follower phase margin (deg) * | 55 or more | 58.6 |
 | Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.40 |
 | Model against transistors, -3 dB corner (%) | 5 or less | 0.59 |
 | Logic testbench failures, unknown outputs after power-up | 0 | 0, 0 |
@@ -52,9 +55,11 @@ ff_hot_high_rc), the first gain step's sigma under mismatch stays under 0.1 dB (
 the model's passband gain stays within 0.75 dB of 0 dB and 6.02 dB a step (0.41 dB at worst),
 and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB of the
 small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc).
+With each conveyor's crest current forced through x, sunk or sourced, the follower keeps
+52.0 deg at worst (CCII2 at ss_cold; CCII1 55.0 deg), over the 45 deg of the crest row.
 
 That configuration ends `SIGNOFF OPEN`, because two project rows are missed and stand in
-`signoff/pending`: full-scale THD at 0.9 of the nominal corner is -42.2 dBc at worst at tt
+`signoff/pending` (the third, on ringing at the crests, is below): full-scale THD at 0.9 of the nominal corner is -42.2 dBc at worst at tt
 but misses -40 dBc in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.5 dBc at
 worst) and at code 0 at ff_hot_high_rc (-25.9 dBc), and x1's stacks leave saturation in
 the same near-corner runs at four corners. At ff_hot_high_rc that tone lies above the
@@ -68,11 +73,16 @@ where eight are meant (by the model's passband gain row), en3 decoded from eithe
 (by the logic testbench) and one slice's cascode gates drawn on the wrong enable tracks
 (by the core's LVS).
 
-`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.85 dB
-against 0.7 dB at ff_hot, THD -49.5 dBc against -55 dBc at ss_cold), the power-down and
+A 2 uA step into x with the crest current held must not overshoot by more than 10 % of its
+first peak. CCII1 keeps 7.5 % at worst, but CCII2 reads up to 18.7 % at its crests and 13.5 %
+at rest, so `crest_ringing` also stands in `signoff/pending` (doc/conveyors.md, "CCII1 at
+its crests").
+
+`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.89 dB
+against 0.7 dB at ff_hot, THD -47.5 dBc against -55 dBc at ss_cold), the power-down and
 AGC modes, which are not built yet, and the open finds of the class-AB channel's review:
-the phase margin with the signal's peak current in x, the class-AB bias rows, the wide
-corner at one crossing of the specified ranges, and the cascode bias replicas.
+the class-AB bias rows, the wide corner at one crossing of the specified ranges, and the
+cascode bias replicas.
 
 ## Using it
 

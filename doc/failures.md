@@ -389,3 +389,46 @@ The figures code reads full-scale records by code (`fullscale_c0_r0.txt` and so 
 the full-scale rows cover codes 0 and 3, but the datasheet's run at a fifth of the corner
 still wrote the 18 dB records alone under the old names, and `make datasheet` stopped at its
 first corner. That bench now runs codes 0 and 3 under the same names.
+
+## CCII1 ringing at the sinking crest
+
+The `loop` crest cases and the `crest_step` bench were first run on the core as it stood
+(extracted, 2026-12-24 runs of `signoff sim signoff/ikabb.toml loop` and `crest_step` at the
+five corners). At code 0 every crest margin was 46.6 deg or more, but a 2 uA step into x with
+x1's crest current held rang: 34.4 % against the first peak at ss_cold with the crest sunk
+(9.1 to 25.4 % at the other corners), and 9.6 % at ss_cold_low_rc with it sourced. At
+46 uA the margin fell to 28.8 deg sunk and 39.9 deg sourced at ss_cold, as the class-AB
+review had found.
+
+The cause is the path to gn. At rest gn follows gp through the control at 0.45 of its
+swing, with a pole near 10 MHz. At the sinking crest Mcn carries 0.9 of the 10 uA of Ib
+(ss_cold, schematic op), so gn moves 6.2 times as far as gp at DC but its pole falls to
+about 1.4 MHz, and the NMOS row then integrates a second time beside gp's own pole. At the
+sourcing crest the PMOS row's gm rises to 1.5 times its rest value, and above Rz's zero
+the crossing follows that gm (65 to 79 MHz), where the long output units' gate charge
+and the x node's pole cost phase.
+
+Attempts, each on a copy of the schematic core (attempt 5 also on a copy of the extracted
+one) in scratch runs of the loop and step cases at ss_cold and ss_cold_low_rc, code 0,
+narrow, with THD from copies of the `thd` deck at ss_cold:
+
+| Attempt | Change | Crest margin, sunk / sourced (deg) | Ringing, sunk / sourced (%) | Side effect |
+|---|---|---|---|---|
+| 1 | Cascode compensation, 0.5 to 2 pF from x to g1 | 48.5 to 40.3 / 43.4 to 31.0 | 34 to 69 / 17 to 36 | idle margin 65 to 40 deg; the x stage's own gain (1.3 to 4) is too low for the local loop |
+| 2 | Miller from xo to gp (1 pF), bare or with 2 or 5 kohm, and a second one to gn | 2 to 24 / 15 to 67 | 72 to 94 / 4 to 59 | idle margin 16 to 52 deg |
+| 3 | Control and Ib doubled at the same density | 36.0 / 58.4 | 42 / 3.5 | the gn path's DC gain grows with it |
+| 4 | Cn, 3 to 20 pF from gn to vss, which slows the gn path below the crossing | 66 to 85 / 58 | 0.2 to 16 / 3 | THD at 560 kHz at ss_cold -42.6 dBc with 10 pF against -49.8 (schematic), since the NMOS half loses its loop gain in band |
+| 5 | Cg, 1 to 6 pF from gp to gn, with Cc at 62 to 86 um and Rz at 0.5 to 1.3 um | 64 to 85 / 44 to 68 | 1 to 16 / 0.1 to 23 | each pF of Cg costs 3 to 4 deg at the sourcing crest, from the NMOS units' gate charge that Cg brings into the loop at 75 MHz; each um of Cc costs about 0.16 dB of THD at 560 kHz |
+
+Cg leaves the THD alone (-49.9 dBc with 4 pF at Cc 62), Cc moves the sourcing crossing
+only below Rz's zero, and Rz sets it above, so the mend is attempt 5 with Cc at 74 um
+(about 11 pF), Rz at 0.7 um (about 220 ohm) and Cg at 45 um (about 4 pF). Rz at 0.5 um
+fails the poly resistor's width rule (P+ poly.1a) in Magic. The results are in "CCII1 at
+its crests" under the conveyor notes.
+
+## CCII2 rings at rest and at its crests
+
+The same step into x2 reads 4.7 to 13.5 % at rest and 3.0 to 18.7 % at the crests of x2
+(10 to 14 uA) over the five corners, on the channel with the extracted core, against the
+crest row's 10 %. CCII2's margin is 58.6 deg at rest and 52.0 deg at its crest at ss_cold.
+The CCII2 schematic is not changed here, so `crest_ringing` stands in signoff/pending.
