@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac thd noise supply loop function switch_ron headroom fullscale
+BENCHES := ac thd noise supply loop crest_step function switch_ron headroom fullscale
 
 .PHONY: all netlists layout typical crossings unit signoff test clean
 

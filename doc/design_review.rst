@@ -448,9 +448,9 @@ centroids sound.
    * - 31
      - With a DC current forced through x before the loop is broken, the follower's phase margin at ss_cold falls from 72.0 deg at rest to 42.6 deg with 23 uA sunk (the THD row's crest) and 28.7 deg with 46 uA sunk; CCII2 reads 50.8 deg with 12 uA sunk. ``loop`` reads the idle bias only.
      - margin at the signal's peaks
-     - Not fixed yet. A capacitor from gp to gn in CCII1, as CCII2's Cg, is the first candidate, with loop cases at +/-23 and +/-46 uA at x1 and +/-12 uA at x2.
-     - the reviewer's runs of a copy of ``loop``
-     - Open, in signoff/pending as ``loop_at_peaks``. THD at ss_cold meets its row, and no ringing has been looked for in a transient.
+     - CCII1 takes Cc at 11 pF and Rz at about 220 ohm for the sourcing crest, and Cg (0.5 pF) from gp to gn for the sinking one, which more Cg would cure at the cost of the full-scale gain at code 0. ``loop`` forces each conveyor's crest current of the same run through x, both signs, code 0, both ranges; ``crest_step`` reads the ringing after a 2 uA step with the crest held.
+     - ``phase_margin_crest`` and ``crest_ringing`` in ``signoff/ikabb.toml``
+     - Margin fixed: 57.0 deg at worst for CCII1 and 52.0 deg for CCII2 at their crests, 43.8 deg for CCII1 at 46 uA sunk (printed only). Ringing open: CCII1 rings 0.1 % with its crest sourced but up to 23.2 % with it sunk, CCII2 up to 18.7 %, and ``crest_ringing`` stands in signoff/pending.
    * - 32
      - ``fullscale`` and the near-corner ``headroom`` runs put the tone at 0.9 of the nominal corner and size the source with no limit. At ff_hot_high_rc the tone is 1.28 times that corner's own corner and the source reaches 2.06 Vpp at code 0, 6.9 times the specified input; at ss_cold_low_rc the tone is at 0.70 of the corner.
      - the rows do not measure what they claim

@@ -16,7 +16,7 @@ set ib_source_model pfet_01v8_lvt; set ib_source_w 32; set ib_source_l 2;   set 
 set ib_sink_model nfet_01v8_lvt;   set ib_sink_w 40;   set ib_sink_l 1;     set ib_sink_nf 4
 set switch_w 0.42; set switch_l 0.15
 set cc_side 74
-set cg_side 45
+set cg_side 16
 set rz_model res_high_po_2p85; set rz_l 0.7
 
 # Unit order along the rows, left to right. Every group (x device, slice 0, en1,

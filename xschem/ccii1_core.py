@@ -23,7 +23,7 @@ CONTROL_P = dict(w=80, length=1, fingers=8)
 CONTROL_N = dict(w=40, length=1, fingers=4)
 CONTROL_SINK = dict(w=40, length=1, fingers=4)
 CC_SIDE = 74
-CG_SIDE = 45
+CG_SIDE = 16
 RZ_LENGTH = 0.7
 RZ_MODEL = "res_high_po_2p85"
 
@@ -69,8 +69,9 @@ def conveyor(sheet):
     sheet.resistor(800, 160, "Rz", RZ_MODEL, RZ_LENGTH, "cz", "gp", "vss")
     sheet.text(720, 300, "Cg carries gp to gn above a few MHz. At the sinking crest\n"
                          "Mcn carries under a tenth of Ib, and without Cg the gn\n"
-                         "path integrates on the NMOS gates beside gp's pole and\n"
-                         "the follower rings. Bottom plate on gn.")
+                         "path integrates on the NMOS gates beside gp's pole. Only\n"
+                         "0.5 pF, because more costs the full-scale gain at code 0\n"
+                         "and ff_hot_high_rc (1.04 dB with 2 pF). Bottom plate on gn.")
     sheet.mim(800, 460, "Cg", CG_SIDE, CG_SIDE, "gp", "gn")
 
 

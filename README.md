@@ -56,7 +56,7 @@ the model's passband gain stays within 0.75 dB of 0 dB and 6.02 dB a step (0.41 
 and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB of the
 small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc).
 With each conveyor's crest current forced through x, sunk or sourced, the follower keeps
-52.0 deg at worst (CCII2 at ss_cold; CCII1 55.0 deg), over the 45 deg of the crest row.
+52.0 deg at worst (CCII2 at ss_cold; CCII1 57.0 deg), over the 45 deg of the crest row.
 
 That configuration ends `SIGNOFF OPEN`, because two project rows are missed and stand in
 `signoff/pending` (the third, on ringing at the crests, is below): full-scale THD at 0.9 of the nominal corner is -42.2 dBc at worst at tt
@@ -74,9 +74,10 @@ where eight are meant (by the model's passband gain row), en3 decoded from eithe
 (by the core's LVS).
 
 A 2 uA step into x with the crest current held must not overshoot by more than 10 % of its
-first peak. CCII1 keeps 7.5 % at worst, but CCII2 reads up to 18.7 % at its crests and 13.5 %
-at rest, so `crest_ringing` also stands in `signoff/pending` (doc/conveyors.md, "CCII1 at
-its crests").
+first peak. CCII1 keeps 0.1 % with its crest sourced but reads up to 23.2 % with it sunk
+(34.4 % before its compensation was changed), and CCII2 reads up to 18.7 % at its crests
+and 13.5 % at rest, so `crest_ringing` also stands in `signoff/pending` (doc/conveyors.md,
+"CCII1 at its crests").
 
 `signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.89 dB
 against 0.7 dB at ff_hot, THD -47.5 dBc against -55 dBc at ss_cold), the power-down and

@@ -36,7 +36,7 @@ was redrawn.
 | Mirror M3, M4 | pfet_01v8_lvt | 270 / 1 | 150 uA | room for M4 above gp at ff, 85 C |
 | Tail Mt | nfet_01v8 | 60 / 1 | 300 uA at tt | 30 copies of the tail diode |
 | Cc, Rz | cap_mim_m3_1, res_high_po_2p85 | 74 x 74, L 0.7 | | 11 pF and about 220 ohm from gp to vdd, sized at the sourcing crest |
-| Cg | cap_mim_m3_1 | 45 x 45 | | 4 pF from gp to gn, for the sinking crest |
+| Cg | cap_mim_m3_1 | 16 x 16 | | 0.5 pF from gp to gn, for the sinking crest; more costs the full-scale gain at code 0 |
 
 The pair still drives gp alone. Mcs pushes Ib (10 uA) into gp, Mck takes it out of gn, and
 Mcp and Mcn share it between them, so the pair's own balance is untouched. The PMOS
@@ -330,10 +330,10 @@ given above, under "Both conveyors class-AB".
 Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. Cg, from gp
 to gn, carries gp's swing to the NMOS row above a few MHz, where the control alone would
 lag. At rest, from `loop` on the extracted core (`signoff sim signoff/ikabb.toml loop
---corner C --samples 0` at the five corners, 2026-12-25), CCII1 crosses at 27 to 37 MHz with
-66.4 deg or more, and CCII2 at 75 to 100 MHz with 58.6 deg or more, its worst at ss_cold.
+--corner C --samples 0` at the five corners, 2026-12-25), CCII1 crosses at 23 to 33 MHz with
+70.2 deg or more, and CCII2 at 75 to 100 MHz with 58.6 deg or more, its worst at ss_cold.
 CCII1's loop gain at 140 and 560 kHz is 35.9 to 47.4 dB over the corners, codes and
-ranges. Extraction first cost 10 deg, mostly from diffusion on the x device's drain node
+ranges (37.1 to 47.5 dB before the change). Extraction first cost 10 deg, mostly from diffusion on the x device's drain node
 p, which the layout keeps on inner columns.
 
 ### CCII1 at its crests
@@ -344,10 +344,13 @@ rest value at the crest of a 300 mVpp source, and the crossing follows it. When 
 Mcn is left with under a tenth of Ib, gn's own pole falls to about 1.4 MHz, and the NMOS
 row, which then carries the current, sits behind a second integrator. The old compensation
 (7.7 pF, 260 ohm, no Cg) kept 46.6 deg at ss_cold with the crest sunk, but a 2 uA step into
-x rang by 34 % of its first peak there. Cg gives the gn path a direct route at the
-crossing, and since above Rz's zero the sourcing crossing follows Rz and not Cc, Rz was
-shortened and Cc grown to hold that crossing down. doc/failures.md records the
-alternatives that were run and why they were dropped.
+x rang by 34 % of its first peak there, and by up to 9.6 % with the crest sourced. Above
+Rz's zero the sourcing crossing follows Rz and not Cc, so Rz was shortened and Cc grown to
+hold that crossing down. Cg gives the gn path a direct route at the crossing. 4 pF of Cg
+held the sinking crest's ringing to 5.4 % on the drawn core, but it drags the idle row's gate with the
+clipped one when x1 is driven past the specified input, and the full-scale gain at code 0
+at ff_hot_high_rc rose to 1.185 dB against its 1 dB row, so Cg is 0.5 pF.
+doc/failures.md records the alternatives that were run and why they were dropped.
 
 `loop` forces each conveyor's crest current through x with the probe's shunt source before
 the loop is broken, at code 0 in both ranges. The crests come from the same run: x1's is
@@ -358,11 +361,11 @@ from the runs above.
 
 | Conveyor | Corner | Crest, sunk / sourced (uA) | Margin at rest, sunk, sourced (deg) | Loop gain at 2.52 MHz at rest, sunk, sourced (dB) |
 |---|---|---|---|---|
-| CCII1 | tt | 22.9 / 22.9 | 68.1, 69.2, 59.1 | 21.1, 21.7, 23.6 |
-| CCII1 | ss_cold | 21.1 / 21.1 | 71.1, 72.5, 55.0 | 21.1, 21.8, 24.8 |
-| CCII1 | ff_hot | 25.4 / 25.4 | 66.5, 67.1, 60.1 | 20.7, 20.9, 22.7 |
-| CCII1 | ss_cold_low_rc | 26.8 / 26.8 | 68.2, 68.7, 56.5 | 22.5, 24.1, 26.2 |
-| CCII1 | ff_hot_high_rc | 19.9 / 19.9 | 68.3, 69.9, 60.6 | 20.1, 19.9, 21.9 |
+| CCII1 | tt | 22.9 / 22.9 | 73.2, 65.2, 66.1 | 21.1, 24.0, 23.5 |
+| CCII1 | ss_cold | 21.1 / 21.1 | 78.4, 57.0, 64.8 | 20.9, 24.2, 24.7 |
+| CCII1 | ff_hot | 25.4 / 25.4 | 70.3, 66.7, 65.2 | 20.9, 22.8, 22.6 |
+| CCII1 | ss_cold_low_rc | 26.8 / 26.8 | 73.9, 59.0, 63.6 | 22.5, 26.6, 26.1 |
+| CCII1 | ff_hot_high_rc | 19.9 / 19.9 | 73.3, 69.0, 67.9 | 20.2, 22.0, 21.7 |
 | CCII2 | tt | 11.6 / 11.7 | 60.9, 56.8, 58.3 | 28.4, 33.1, 27.6 |
 | CCII2 | ss_cold | 10.6 / 10.6 | 58.6, 52.0, 52.5 | 28.5, 34.2, 29.3 |
 | CCII2 | ff_hot | 13.1 / 13.2 | 67.7, 65.3, 64.8 | 24.3, 29.0, 23.5 |
@@ -370,19 +373,19 @@ from the runs above.
 | CCII2 | ff_hot_high_rc | 9.9 / 9.9 | 61.4, 58.4, 59.8 | 26.0, 29.8, 25.1 |
 
 Before the change CCII1 read 46.6 to 62.5 deg sunk and 53.4 to 58.1 deg sourced, and 22.0 to
-24.3 dB at 2.52 MHz at rest, so the mend costs about 2 dB of loop gain at the wide range's
-full-scale tone. The project row `phase_margin_crest` holds every crest case at 45 deg.
+24.3 dB at 2.52 MHz at rest, so the mend costs about 2 dB of loop gain at rest at the wide
+range's full-scale tone. The project row `phase_margin_crest` holds every crest case at 45 deg.
 
 The 46 uA that a 600 mVpp output would need at code 0 lies past the specified input, and
 `loop` prints it for CCII1 under names that no row judges:
 
 | Corner | Margin at 46 uA, sunk / sourced (deg) | Loop gain at 2.52 MHz, sunk / sourced (dB) |
 |---|---|---|
-| tt | 68.0 / 50.6 | 23.1 / 25.6 |
-| ss_cold | 70.3 / 40.6 | 24.6 / 27.4 |
-| ff_hot | 66.4 / 55.0 | 21.8 / 24.3 |
-| ss_cold_low_rc | 67.4 / 49.4 | 25.8 / 27.9 |
-| ff_hot_high_rc | 68.9 / 50.6 | 21.1 / 24.1 |
+| tt | 59.2 / 57.3 | 26.3 / 25.6 |
+| ss_cold | 43.8 / 48.7 | 27.9 / 27.3 |
+| ff_hot | 63.7 / 60.1 | 24.2 / 24.2 |
+| ss_cold_low_rc | 52.5 / 55.9 | 28.9 / 27.8 |
+| ff_hot_high_rc | 63.7 / 57.7 | 24.0 / 24.0 |
 
 Before the change these read 28.8 / 39.9 deg at ss_cold.
 
@@ -393,18 +396,20 @@ after it, about the settled value. Its runs (`signoff sim signoff/ikabb.toml cre
 
 | Case | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| CCII1 at rest | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| CCII1, crest sunk | 2.5 | 5.4 | 0.1 | 4.1 | 1.4 |
-| CCII1, crest sourced | 4.4 | 7.5 | 2.6 | 6.6 | 3.6 |
-| CCII1, 46 uA sunk (no row) | 4.2 | 8.5 | 0.8 | 5.8 | 2.8 |
-| CCII1, 46 uA sourced (no row) | 14.4 | 21.6 | 8.9 | 15.1 | 14.7 |
+| CCII1 at rest | 0.6 | 0.1 | 0.4 | 0.1 | 1.7 |
+| CCII1, crest sunk | 13.6 | 23.2 | 7.7 | 19.3 | 10.2 |
+| CCII1, crest sourced | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| CCII1, 46 uA sunk (no row) | 20.0 | 35.7 | 11.2 | 26.0 | 16.0 |
+| CCII1, 46 uA sourced (no row) | 5.4 | 9.9 | 2.7 | 6.0 | 5.5 |
 | CCII2 at rest | 8.3 | 11.4 | 6.1 | 4.7 | 13.5 |
 | CCII2, crest sunk | 11.3 | 17.1 | 3.0 | 10.4 | 11.7 |
 | CCII2, crest sourced | 12.8 | 18.7 | 12.4 | 12.0 | 17.9 |
 
 Before the change CCII1 read 0.2 to 2.7 % at rest, 9.1 to 34.4 % with the crest sunk and
-5.8 to 9.6 % with it sourced. CCII2 misses the `crest_ringing` row's 10 % at every corner,
-at rest too where its margin is 58.6 deg, and the row stands in signoff/pending.
+5.8 to 9.6 % with it sourced. The sourcing crest is mended and the sinking one is not:
+CCII1 still rings past the `crest_ringing` row's 10 % there at four corners, a single slow
+undershoot as the gn path catches up with gp. CCII2 misses the row at every corner, at
+rest too where its margin is 58.6 deg, and the row stands in signoff/pending.
 
 THD at the row's 300 mVpp source is -49.5 dBc at worst (ss_cold) and -52.7 dBc at tt,
 against the -55 dBc stretch target.
@@ -465,9 +470,9 @@ in the main n-well, shares its pb gate bar and has its drain on the end of the g
 is still a port of the cell, but nothing inside uses it, so its label sits on a pad of
 its own.
 
-The compensation fills the left end. Cc (74 um a side) has Rz above it, and Cg (45 um a
+The compensation fills the left end. Cc (74 um a side) has Rz above it, and Cg (16 um a
 side) stands further left, level with the foot of Cc. Cg's top plate rises on metal 4 and
 joins Rz's gp end on the metal 2 track above Cc, and its bottom plate, gn, runs down on
 metal 3 to the control's gn track, so neither plate crosses the other capacitor. The core
-is 302.8 x 112.9 um (`make layout`), 48 um wider than before Cg. Extraction is capacitance
+is 273.8 x 112.9 um (`make layout`), 31 um wider than before. Extraction is capacitance
 only, as before.

@@ -199,10 +199,11 @@ Two project rows on full scale near the corner are missed and pending: THD of -4
 (-36.5 dBc at worst in the wide range, -25.9 dBc at code 0 at ff_hot_high_rc) and the
 0.05 V of headroom in the same runs (x1's stacks leave saturation at four corners). Three
 attempts are recorded in doc/failures.md. The review of the class-AB channel also left
-four finds open: the phase margin with the signal's peak current in x (28.7 deg at
-ss_cold with 46 uA sunk), no row on the class-AB bias figures, the wide corner at one
+three finds open: no row on the class-AB bias figures, the wide corner at one
 crossing of the specified ranges (3639.5 kHz against 3640 kHz at ss, 1.62 V, -40 C, low
-RC), and the cascode bias replicas. out's DC offset under mismatch, which reaches about
+RC), and the cascode bias replicas. CCII2 rings by up to 18.7 % of its first peak after a small
+step into x2 at its crest, against the 10 % of the `crest_ringing` row (doc/conveyors.md).
+out's DC offset under mismatch, which reaches about
 51 mV (doc/conveyors.md), is held by no row. The control logic's timing is taken with the
 flow's own extraction at nominal RC, not at minimum and maximum RC.
 

@@ -421,10 +421,34 @@ narrow, with THD from copies of the `thd` deck at ss_cold:
 | 5 | Cg, 1 to 6 pF from gp to gn, with Cc at 62 to 86 um and Rz at 0.5 to 1.3 um | 64 to 85 / 44 to 68 | 1 to 16 / 0.1 to 23 | each pF of Cg costs 3 to 4 deg at the sourcing crest, from the NMOS units' gate charge that Cg brings into the loop at 75 MHz; each um of Cc costs about 0.16 dB of THD at 560 kHz |
 
 Cg leaves the THD alone (-49.9 dBc with 4 pF at Cc 62), Cc moves the sourcing crossing
-only below Rz's zero, and Rz sets it above, so the mend is attempt 5 with Cc at 74 um
-(about 11 pF), Rz at 0.7 um (about 220 ohm) and Cg at 45 um (about 4 pF). Rz at 0.5 um
-fails the poly resistor's width rule (P+ poly.1a) in Magic. The results are in "CCII1 at
-its crests" under the conveyor notes.
+only below Rz's zero, and Rz sets it above, so the first mend was attempt 5 with Cc at
+74 um (about 11 pF), Rz at 0.7 um (about 220 ohm) and Cg at 45 um (about 4 pF). Rz at
+0.5 um fails the poly resistor's width rule (P+ poly.1a) in Magic. That core was drawn,
+and on its extraction CCII1 kept 55.0 deg at its crests and rang 7.5 % at worst, but
+`fullscale` at ff_hot_high_rc read a gain error of 1.185 dB at code 0 in the wide range
+against the 1 dB of `full_scale_gain_code0`, which had read 0.95 dB. There the 2.52 MHz
+tone lies above the corner, the source is driven to about 2 Vpp and x1's stacks leave
+saturation, and Cg drags the idle row's gate with the clipped one. On copies of the
+extracted core with Cc at 74 um and Rz at 0.7 um (ff_hot_high_rc for the gain error,
+ss_cold for the crest sunk):
+
+| Cg (pF) | Gain error, code 0, wide (dB) | Margin, crest sunk (deg) | Ringing, crest sunk (%) |
+|---|---|---|---|
+| none | 0.896 | 46.4 | 34.0 |
+| 0.5 | 0.931 | 55.6 | 24.8 |
+| 0.7 | 0.946 | 58.4 | 22.2 |
+| 1 | 0.970 | 61.9 | 19.0 |
+| 1.5 | 1.006 | 65.9 | 15.1 |
+| 2 | 1.039 | 68.4 | 12.4 |
+| 3 | 1.099 | 70.9 | 8.8 |
+| 4 | 1.149 | 71.9 | 6.6 |
+
+The core before any change read 0.947 dB and 34.4 %. Doubling the control and Ib as well
+(schematic core, Cg 4 pF) brought the gain error from 1.41 to 1.21 dB but the ringing from
+5.0 to 9.8 %. The core now takes Cg at 0.5 pF (16 um a side), which leaves the gain error
+under its old value and lifts the sinking crest's margin by about 9 deg, and the sinking
+crest's ringing is left open. The results are in "CCII1 at its crests" under the
+conveyor notes.
 
 ## CCII2 rings at rest and at its crests
 
