@@ -37,10 +37,10 @@ extracted core); the mismatch rows were not run again.
 | Figure | Specification | Worst over the five corners |
 |---|---|---|
 | Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.014 to 6.020, and 5.887 to 6.149 |
-| -3 dB corner, narrow and wide (kHz) * | 490 to 910, 1960 to 3640 | 493.0 to 906.5, 1984 to 3622 |
-| Range ratio * | 3.8 to 4.2 | 3.992 to 4.051 |
-| Attenuation at five times the corner, narrow and wide (dB) * | 40 or more | 50.1, 46.8 |
-| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) * | -46 or less | -47.5 |
+| -3 dB corner, narrow and wide (kHz) * | 490 to 910, 1960 to 3640 | 493.0 to 906.6, 1986 to 3627 |
+| Range ratio * | 3.8 to 4.2 | 3.997 to 4.060 |
+| Attenuation at five times the corner, narrow and wide (dB) * | 40 or more | 50.1, 46.9 |
+| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) * | -46 or less | -47.2 |
 | Input noise at 18 dB, narrow, 27 and 85 C (uVrms) * | 60 or less | 47.2, 54.3 |
 | Supply current at 18 dB, wide, tt (mA) * | 2.2 or less | 0.85 |
 | Follower phase margin (deg) * | 55 or more | 58.6 |
@@ -79,8 +79,8 @@ first peak. CCII1 keeps 0.1 % with its crest sourced but reads up to 23.2 % with
 and 13.5 % at rest, so `crest_ringing` also stands in `signoff/pending` (doc/conveyors.md,
 "CCII1 at its crests").
 
-`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.89 dB
-against 0.7 dB at ff_hot, THD -47.5 dBc against -55 dBc at ss_cold), the power-down and
+`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.91 dB
+against 0.7 dB at ff_hot, THD -47.2 dBc against -55 dBc at ss_cold), the power-down and
 AGC modes, which are not built yet, and the open finds of the class-AB channel's review:
 the class-AB bias rows, the wide corner at one crossing of the specified ranges, and the
 cascode bias replicas.

@@ -376,6 +376,16 @@ Before the change CCII1 read 46.6 to 62.5 deg sunk and 53.4 to 58.1 deg sourced,
 24.3 dB at 2.52 MHz at rest, so the mend costs about 2 dB of loop gain at rest at the wide
 range's full-scale tone. The project row `phase_margin_crest` holds every crest case at 45 deg.
 
+The change moves the channel's other figures a little, from runs of each bench at each
+corner on the extracted core (2026-12-25). THD at the 300 mVpp row falls from -49.5 to
+-47.2 dBc at ss_cold, the wide range's ripple (a stretch row) rises from 0.85 to 0.91 dB at
+ff_hot, the wide corner at ss_cold_low_rc rises from 3623 to 3627 kHz, and the full-scale
+gain error at code 0 at ff_hot_high_rc falls from 0.95 to 0.94 dB. Full-scale THD at 0.9
+of the nominal corner, a row already pending, moves by up to 1 dB (-35.9 dBc wide at code
+0 at ss_cold, against -36.5). Noise, supply, function, the gain steps, headroom and the
+model's rows read as before. At the crossing of ss, 1.62 V, -40 C with low RC the wide
+corner now reads 3635.6 to 3641.2 kHz against 3640 kHz, outside CI.
+
 The 46 uA that a 600 mVpp output would need at code 0 lies past the specified input, and
 `loop` prints it for CCII1 under names that no row judges:
 
