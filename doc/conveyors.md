@@ -35,7 +35,8 @@ was redrawn.
 | Level shift Mls | nfet_01v8_lvt | 1 / 1 | 10 uA from Mlp | sets vcg, so the pair keeps about 0.15 V |
 | Mirror M3, M4 | pfet_01v8_lvt | 270 / 1 | 150 uA | room for M4 above gp at ff, 85 C |
 | Tail Mt | nfet_01v8 | 60 / 1 | 300 uA at tt | 30 copies of the tail diode |
-| Cc, Rz | cap_mim_m3_1, res_high_po_2p85 | 62 x 62, L 1 | | 7.7 pF and about 260 ohm from gp to vdd |
+| Cc, Rz | cap_mim_m3_1, res_high_po_2p85 | 74 x 74, L 0.7 | | 11 pF and about 220 ohm from gp to vdd, sized at the sourcing crest |
+| Cg | cap_mim_m3_1 | 16 x 16 | | 0.5 pF from gp to gn, for the sinking crest; more costs the full-scale gain at code 0 |
 
 The pair still drives gp alone. Mcs pushes Ib (10 uA) into gp, Mck takes it out of gn, and
 Mcp and Mcn share it between them, so the pair's own balance is untouched. The PMOS
@@ -519,14 +520,100 @@ given above, under "Both conveyors class-AB".
 
 ## Stability and linearity
 
-Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. From `loop`
-in the sign-off run, CCII1 crosses at 27 to 40 MHz with 63.9 deg or more, and CCII2 at 75
-to 100 MHz with 58.6 deg or more, its worst at ss_cold. With four units a row CCII2
-crosses at 74 to 111 MHz with 60.0 deg or more, its worst at tt (2026-12-25). CCII1's loop gain at 140 kHz is 41
-to 48 dB over the corners and codes. Extraction first cost 10 deg, mostly from diffusion
-on the x device's drain node p, which the layout keeps on inner columns. `loop` reads the
-idle bias only. With the peak current of the signal forced through x, the margin falls
-well below 55 deg (signoff/pending, `loop_at_peaks`).
+Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. Cg, from gp
+to gn, carries gp's swing to the NMOS row above a few MHz, where the control alone would
+lag. At rest, from `loop` on the extracted core (`signoff sim signoff/ikabb.toml loop
+--corner C --samples 0` at the five corners, 2026-12-25), CCII1 crosses at 23 to 33 MHz with
+70.2 deg or more, and CCII2, with four units a row, at 74 to 111 MHz with 60.0 deg or more (2026-12-25 runs
+of the same bench on the two-unit CCII2 gave 75 to 100 MHz and 58.6 deg).
+CCII1's loop gain at 140 and 560 kHz is 35.9 to 47.4 dB over the corners, codes and
+ranges (37.1 to 47.5 dB before the change). Extraction first cost 10 deg, mostly from diffusion on the x device's drain node
+p, which the layout keeps on inner columns.
+
+### CCII1 at its crests
+
+A class-AB follower is not the same loop at the signal's crest as at rest. When x
+sources, the PMOS row carries most of the current and its gm rises to about 1.5 times its
+rest value at the crest of a 300 mVpp source, and the crossing follows it. When x sinks,
+Mcn is left with under a tenth of Ib, gn's own pole falls to about 1.4 MHz, and the NMOS
+row, which then carries the current, sits behind a second integrator. The old compensation
+(7.7 pF, 260 ohm, no Cg) kept 46.6 deg at ss_cold with the crest sunk, but a 2 uA step into
+x rang by 34 % of its first peak there, and by up to 9.6 % with the crest sourced. Above
+Rz's zero the sourcing crossing follows Rz and not Cc, so Rz was shortened and Cc grown to
+hold that crossing down. Cg gives the gn path a direct route at the crossing. 4 pF of Cg
+held the sinking crest's ringing to 5.4 % on the drawn core, but it drags the idle row's gate with the
+clipped one when x1 is driven past the specified input, and the full-scale gain at code 0
+at ff_hot_high_rc rose to 1.185 dB against its 1 dB row, so Cg is 0.5 pF.
+doc/failures.md records the alternatives that were run and why they were dropped.
+
+`loop` forces each conveyor's crest current through x with the probe's shunt source before
+the loop is broken, at code 0 in both ranges. The crests come from the same run: x1's is
+the largest x1 current per volt of source up to the -3 dB corner, times 150 mV, and x2's
+is the DC current that moves out by 300 mV, scaled from a 10 uA trial each way. The
+margins below are the worse of the two ranges and the loop gains are the narrow range's,
+from the runs above.
+
+| Conveyor | Corner | Crest, sunk / sourced (uA) | Margin at rest, sunk, sourced (deg) | Loop gain at 2.52 MHz at rest, sunk, sourced (dB) |
+|---|---|---|---|---|
+| CCII1 | tt | 22.9 / 22.9 | 73.2, 65.2, 66.1 | 21.1, 24.0, 23.5 |
+| CCII1 | ss_cold | 21.1 / 21.1 | 78.4, 57.0, 64.8 | 20.9, 24.2, 24.7 |
+| CCII1 | ff_hot | 25.4 / 25.4 | 70.3, 66.7, 65.2 | 20.9, 22.8, 22.6 |
+| CCII1 | ss_cold_low_rc | 26.8 / 26.8 | 73.9, 59.0, 63.6 | 22.5, 26.6, 26.1 |
+| CCII1 | ff_hot_high_rc | 19.9 / 19.9 | 73.3, 69.0, 67.9 | 20.2, 22.0, 21.7 |
+| CCII2 | tt | 11.6 / 11.7 | 60.9, 56.8, 58.3 | 28.4, 33.1, 27.6 |
+| CCII2 | ss_cold | 10.6 / 10.6 | 58.6, 52.0, 52.5 | 28.5, 34.2, 29.3 |
+| CCII2 | ff_hot | 13.1 / 13.2 | 67.7, 65.3, 64.8 | 24.3, 29.0, 23.5 |
+| CCII2 | ss_cold_low_rc | 14.1 / 14.1 | 61.9, 56.9, 56.8 | 28.9, 34.8, 29.3 |
+| CCII2 | ff_hot_high_rc | 9.9 / 9.9 | 61.4, 58.4, 59.8 | 26.0, 29.8, 25.1 |
+
+Before the change CCII1 read 46.6 to 62.5 deg sunk and 53.4 to 58.1 deg sourced, and 22.0 to
+24.3 dB at 2.52 MHz at rest, so the mend costs about 2 dB of loop gain at rest at the wide
+range's full-scale tone. The project row `phase_margin_crest` holds every crest case at 45 deg.
+
+The change moves the channel's other figures a little, from runs of each bench at each
+corner on the extracted core (2026-12-25). THD at the 300 mVpp row falls from -49.5 to
+-47.2 dBc at ss_cold, the wide range's ripple (a stretch row) rises from 0.85 to 0.91 dB at
+ff_hot, the wide corner at ss_cold_low_rc rises from 3623 to 3627 kHz, and the full-scale
+gain error at code 0 at ff_hot_high_rc falls from 0.95 to 0.94 dB. Full-scale THD at 0.9
+of the nominal corner, a row already pending, moves by up to 1 dB (-35.9 dBc wide at code
+0 at ss_cold, against -36.5). Noise, supply, function, the gain steps, headroom and the
+model's rows read as before. At the crossing of ss, 1.62 V, -40 C with low RC the wide
+corner now reads 3635.6 to 3641.2 kHz against 3640 kHz, outside CI.
+
+The 46 uA that a 600 mVpp output would need at code 0 lies past the specified input, and
+`loop` prints it for CCII1 under names that no row judges:
+
+| Corner | Margin at 46 uA, sunk / sourced (deg) | Loop gain at 2.52 MHz, sunk / sourced (dB) |
+|---|---|---|
+| tt | 59.2 / 57.3 | 26.3 / 25.6 |
+| ss_cold | 43.8 / 48.7 | 27.9 / 27.3 |
+| ff_hot | 63.7 / 60.1 | 24.2 / 24.2 |
+| ss_cold_low_rc | 52.5 / 55.9 | 28.9 / 27.8 |
+| ff_hot_high_rc | 63.7 / 57.7 | 24.0 / 24.0 |
+
+Before the change these read 28.8 / 39.9 deg at ss_cold.
+
+`crest_step` holds the crest current at x, steps it by 2 uA with 1 ns edges, and reads
+`ring_pct`: the largest excursion of v(x) against the first peak, of the other sign and
+after it, about the settled value. Its runs (`signoff sim signoff/ikabb.toml crest_step
+--corner C --samples 0`, extracted core, 2026-12-25) give, in percent:
+
+| Case | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| CCII1 at rest | 0.6 | 0.1 | 0.4 | 0.1 | 1.7 |
+| CCII1, crest sunk | 13.6 | 23.2 | 7.7 | 19.3 | 10.2 |
+| CCII1, crest sourced | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| CCII1, 46 uA sunk (no row) | 20.0 | 35.7 | 11.2 | 26.0 | 16.0 |
+| CCII1, 46 uA sourced (no row) | 5.4 | 9.9 | 2.7 | 6.0 | 5.5 |
+| CCII2 at rest | 8.3 | 11.4 | 6.1 | 4.7 | 13.5 |
+| CCII2, crest sunk | 11.3 | 17.1 | 3.0 | 10.4 | 11.7 |
+| CCII2, crest sourced | 12.8 | 18.7 | 12.4 | 12.0 | 17.9 |
+
+Before the change CCII1 read 0.2 to 2.7 % at rest, 9.1 to 34.4 % with the crest sunk and
+5.8 to 9.6 % with it sourced. The sourcing crest is mended and the sinking one is not:
+CCII1 still rings past the `crest_ringing` row's 10 % there at four corners, a single slow
+undershoot as the gn path catches up with gp. CCII2 misses the row at every corner, at
+rest too where its margin is 58.6 deg, and the row stands in signoff/pending.
 
 THD at the row's 300 mVpp source is -49.5 dBc at worst (ss_cold) and -52.7 dBc at tt,
 against the -55 dBc stretch target.
@@ -586,3 +673,10 @@ Every control device has gn on its inner columns. Mcs, a copy of Mlp, stands nex
 in the main n-well, shares its pb gate bar and has its drain on the end of the gp bar. nb
 is still a port of the cell, but nothing inside uses it, so its label sits on a pad of
 its own.
+
+The compensation fills the left end. Cc (74 um a side) has Rz above it, and Cg (16 um a
+side) stands further left, level with the foot of Cc. Cg's top plate rises on metal 4 and
+joins Rz's gp end on the metal 2 track above Cc, and its bottom plate, gn, runs down on
+metal 3 to the control's gn track, so neither plate crosses the other capacitor. The core
+is 273.8 x 112.9 um (`make layout`), 31 um wider than before. Extraction is capacitance
+only, as before.
