@@ -11,17 +11,17 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=vss}
 T {grounded range capacitor, Cs switched in for the narrow range} -120 -300 0 0 0.2 0.2 {}
 T {c0 is the top plate (capm, via3 to metal4) and c1 the metal3 bottom plate, as Magic extracts the kit's cell} -120 -270 0 0 0.2 0.2 {}
 T {wide segment} -20 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=32.02 L=29.85 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=32.28 L=29.85 MF=3 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
-T {Cw 5.79 pF = 2 fF/um2 x (W + 0.15)(L + 0.15) x MF at tt} 20 50 0 0 0.2 0.2 {}
+T {Cw 5.84 pF = 2 fF/um2 x (W + 0.15)(L + 0.15) x MF at tt} 20 50 0 0 0.2 0.2 {}
 T {sized net of the 0.17 pF that Cs, its bottom plate and M1 add in the wide range} 20 75 0 0 0.2 0.2 {}
 T {narrow segment} -20 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C2 model=cap_mim_m3_1 W=33.18 L=29.85 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C2 model=cap_mim_m3_1 W=33.30 L=29.85 MF=9 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 0 280 0 0 {name=l4 lab=bottom}
 T {range switch} 280 170 0 0 0.2 0.2 {}
-T {Cs 18.00 pF, same formula, narrow total 23.79 pF} 20 300 0 0 0.2 0.2 {}
+T {Cs 18.07 pF, same formula, narrow total 23.90 pF} 20 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M1 L=0.15 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l5 lab=bottom}
 C {lab_pin.sym} 320 280 0 1 {name=l6 lab=vss}

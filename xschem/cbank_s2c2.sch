@@ -13,15 +13,15 @@ T {floating range capacitor, Cs switched in for the narrow range} -120 -300 0 0 
 T {c0 is the top plate (capm, via3 to metal4) and c1 the metal3 bottom plate, as Magic extracts the kit's cell} -120 -270 0 0 0.2 0.2 {}
 T {Both bottom plates sit on a, so b sees only top plates and the switch drains.} -120 -240 0 0 0.2 0.2 {}
 T {wide segment} -20 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=32.78 L=29.85 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=33.04 L=29.85 MF=3 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=b}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=a}
-T {Cw 5.93 pF = 2 fF/um2 x (W + 0.15)(L + 0.15) x MF at tt} 20 50 0 0 0.2 0.2 {}
+T {Cw 5.98 pF = 2 fF/um2 x (W + 0.15)(L + 0.15) x MF at tt} 20 50 0 0 0.2 0.2 {}
 T {narrow segment} -20 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C2 model=cap_mim_m3_1 W=33.18 L=29.85 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=C2 model=cap_mim_m3_1 W=33.30 L=29.85 MF=9 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l3 lab=plate}
 C {lab_pin.sym} 0 280 0 0 {name=l4 lab=a}
-T {Cs 18.00 pF, same formula, narrow total 23.93 pF} 20 300 0 0 0.2 0.2 {}
+T {Cs 18.07 pF, same formula, narrow total 24.04 pF} 20 300 0 0 0.2 0.2 {}
 T {range switch, native NMOS, drain on b} 300 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 250 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l5 lab=b}
