@@ -21,7 +21,7 @@ xschem/zout.sch: xschem/zout.py xschem/schematic.py
 	cd xschem && python3 zout.py
 
 # so is the bias cell's, which copies the core's unit and cascode sizes
-xschem/bias.sch: xschem/bias.py xschem/schematic.py xschem/ccii1_core.py
+xschem/bias.sch: xschem/bias.py xschem/schematic.py xschem/ccii1_core.py xschem/zout.py
 	cd xschem && python3 bias.py
 
 # xschem comments out the top cell's .subckt lines, so they are restored here for plain ngspice runs

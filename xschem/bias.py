@@ -7,12 +7,9 @@ from pathlib import Path
 
 from schematic import Schematic
 from ccii1_core import UNIT_P, CASCODE_P, UNIT_N, CASCODE_N, CONTROL_P, CONTROL_N, CONTROL_SINK, UNIT_BIAS
+from zout import UNIT_P as UNIT_P2, CASCODE_P as CASCODE_P2
 
 PMOS, PMOS_THICK, NMOS, NMOS_LVT = "pfet_01v8_lvt", "pfet_01v8", "nfet_01v8", "nfet_01v8_lvt"
-
-# CCII2's push unit and the cascode that each unit has in x2 and zout
-UNIT_P2 = dict(w=12, length=1, fingers=1)
-CASCODE_P2 = dict(w=16, length=0.6, fingers=1)
 
 REFERENCE = dict(w=6, length=16, fingers=2)
 TAIL_DIODE = dict(w=2, length=1, fingers=1)
