@@ -82,13 +82,15 @@ C {lab_pin.sym} 620 480 0 0 {name=l34 lab=vcg}
 C {lab_pin.sym} 660 510 0 1 {name=l35 lab=s}
 C {lab_pin.sym} 660 480 0 1 {name=l36 lab=vss}
 T {compensation} 960 -240 0 0 0.2 0.2 {}
-T {Cc, about 0.8 pF, sets gp as the dominant pole.
-Rz, about 1.1 kohm, puts its zero near the
-crossing, 75 to 110 MHz over the corners. There
+T {Cc, about 1 pF, sets gp as the dominant pole.
+22 um a side, because 20 um left 54 deg at ff,
+1.98 V, -40 C with high RC, a crossing outside
+the locked corners. Rz, about 1.1 kohm, puts its
+zero near the crossing. There
 is no gp-gn capacitor: with four units a row, gn
 carries twenty unit gates, and a Cg only loaded gp
 and cost phase margin.} 960 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=Cc model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=Cc model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l37 lab=cz}
 C {lab_pin.sym} 1040 30 0 1 {name=l38 lab=vdd}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1040 160 0 0 {name=Rz L=4 model=res_high_po_1p41 spiceprefix=X mult=1}

@@ -154,7 +154,7 @@ change and its figures.
 | Ib source Mo3, sink Ms4 | pfet_01v8_lvt, nfet_01v8 | 64 / 2, 32 / 2 | 20 uA | feed the control, so the pair's balance is untouched |
 | Pair cascodes Ms13, Ms14 | nfet_01v8_lvt | 40 / 0.5 | 100 uA | gate on vcg, one Vgs of Ms15 (1 / 1.5 at 10 uA) above the tail node |
 | Mirror M3, M4 | pfet_01v8_lvt | 45 / 1 | 100 uA | half the old gate area, for the mirror pole |
-| Cc, Rz | cap_mim_m3_1, res_high_po_1p41 | 20 x 20, L 4 | | 0.81 pF and about 1.1 kohm from gp to vdd |
+| Cc, Rz | cap_mim_m3_1, res_high_po_1p41 | 22 x 22, L 4 | | 0.98 pF and about 1.1 kohm from gp to vdd; 22 um, since 20 um left 54.3 deg at ff, 1.98 V, -40 C with high RC |
 
 Every device of the x stage, the control and the local references is named Mo (PMOS) or Ms
 (NMOS) and a number, because the model bench groups a CCII2 device by those names.

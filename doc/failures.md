@@ -586,3 +586,16 @@ The same step into x2 reads 4.7 to 13.5 % at rest and 3.0 to 18.7 % at the crest
 (10 to 14 uA) over the five corners, on the channel with the extracted core, against the
 crest row's 10 %. CCII2's margin is 58.6 deg at rest and 52.0 deg at its crest at ss_cold.
 The CCII2 schematic is not changed here, so `crest_ringing` stands in signoff/pending.
+
+## CCII2 at 54 deg at a fast, cold crossing
+
+With four units a row, CCII2's Cc at 20 x 20 um (0.81 pF) kept 60 deg or more at the five
+locked corners, but `make crossings` (2026-12-25) read 54.3 deg at ff, 1.98 V, -40 C with
+high RC, under the 55 deg that the phase margin row asks. There the pair's gm is highest
+and the output load largest, so the crossing rose to 120 MHz. On copies of the channel at
+that crossing (`signoff sim signoff/crossings/crossings.toml loop`) Rz at L = 3 or 5 read
+54.7 and 52.7 deg, and Cc at 22 and 24 um 58.4 and 62.0 deg. Cc is now 22 x 22 um (0.98 pF):
+`loop` at the five corners reads 65.6 deg or more at rest and 56.4 deg or more at the
+crests, and full-scale THD at the largest specified signal at ff_hot moves from -46.7 to
+-46.2 dBc (`signoff sim signoff/ikabb.toml fullscale_own --corner ff_hot`, schematic CCII2,
+extracted core).
