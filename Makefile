@@ -42,11 +42,15 @@ layout: layout/ccii1_core.tcl
 typical: netlists
 	@set -e; for bench in $(BENCHES); do signoff sim signoff/ikabb.toml $$bench --corner tt --samples 0; done
 
-# the shortest benches at the crossings of the specified ranges, outside CI; see doc/crossings.md
+# the shortest benches at the crossings of the specified ranges, outside CI; see doc/crossings.md.
+# The corner's two extremes are then run under 10 mismatch samples: the highest at ss, 1.62 V,
+# -40 C with low RC, and the lowest at ff_hot_high_rc.
 CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply slow_hot_slow_passives low_rc_cold high_rc_hot slow_cold_fast_passives_low_supply
 crossings: netlists
 	@set -e; for corner in $(CROSSINGS); do for bench in ac loop switch_ron; do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0; done; done
+	signoff sim signoff/ikabb.toml ac --corner ss_cold_low_rc --at vdd=1.62 --samples 10 --out build/signoff/crossings.mismatch.high
+	signoff sim signoff/ikabb.toml ac --corner ff_hot_high_rc --samples 10 --out build/signoff/crossings.mismatch.low
 
 .PHONY: datasheet
 

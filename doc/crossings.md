@@ -5,11 +5,10 @@ transistors in four ways. The specification's ranges also allow other combinatio
 the shortest benches of every block (ac for the filter and the gain array, loop for both
 conveyors, switch_ron for the range switches) run once at seven crossings with
 `make crossings`, which uses `signoff/crossings/crossings.toml`. The figures are from the
-run of 2026-12-24, with the extracted core and the other cells from their schematics, and
-no mismatch. They predate the class-AB conveyors and were not run again. A run of `ac`
-on the class-AB channel at ss, 1.62 V, -40 C with low RC, from the review of the class-AB
-channel (doc/design_review.rst), reads the wide corner at 3634.7 to 3639.5 kHz against
-3640 kHz, and signoff/pending lists it.
+run of 2026-12-25 (`make crossings`), on the class-AB channel with the range banks centred
+again, CCII2's Cc at 22 um and the extracted core, the other cells from their schematics,
+and no mismatch. The same target then runs `ac` under 10 mismatch samples at the wide
+corner's two extremes.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -25,22 +24,30 @@ channel (doc/design_review.rst), reads the wide corner at 3634.7 to 3639.5 kHz a
 
 | Crossing | Narrow corner (kHz) | Wide corner (kHz) | Gain steps (dB) | Phase margin (deg) | Floating switch (ohm) |
 |---|---|---|---|---|---|
-| slow_hot_fast_passives | 844 to 847 | 3421 to 3435 | 6.011 to 6.018 | 66.1 to 68.4 | 246 |
-| fast_cold_slow_passives | 529 to 531 | 2106 to 2111 | 6.012 to 6.018 | 57.0 to 63.8 | 90 |
-| fast_hot_low_supply | 834 to 837 | 3381 to 3396 | 6.011 to 6.018 | 66.0 to 69.7 | 186 |
-| slow_hot_slow_passives | 498 to 499 | 2001 to 2010 | 6.008 to 6.017 | 64.0 to 66.3 | 246 |
-| low_rc_cold | 898 to 901 | 3594 to 3603 | 6.012 to 6.018 | 63.9 to 67.2 | 118 |
-| high_rc_hot | 497 to 498 | 1995 to 2002 | 6.011 to 6.018 | 63.7 to 65.8 | 180 |
-| slow_cold_fast_passives_low_supply | 898 to 901 | 3598 to 3609 | 6.009 to 6.018 | 64.6 to 67.9 | 181 |
+| slow_hot_fast_passives | 842.6 to 846.9 | 3408 to 3416 | 6.017 to 6.019 | 68.9 to 72.9 | 246 |
+| fast_cold_slow_passives | 528.6 to 530.8 | 2103 to 2105 | 6.016 to 6.019 | 58.4 to 74.0 | 90 |
+| fast_hot_low_supply | 834.1 to 838.4 | 3373 to 3382 | 6.016 to 6.019 | 71.2 to 72.1 | 186 |
+| slow_hot_slow_passives | 497.4 to 499.2 | 1999 to 2003 | 6.015 to 6.019 | 65.9 to 75.3 | 246 |
+| low_rc_cold | 896.9 to 901.6 | 3589 to 3593 | 6.017 to 6.019 | 67.3 to 73.9 | 118 |
+| high_rc_hot | 496.3 to 498.1 | 1989 to 1993 | 6.016 to 6.019 | 64.4 to 74.1 | 180 |
+| slow_cold_fast_passives_low_supply | 897.9 to 902.7 | 3605 to 3611 | 6.017 to 6.019 | 70.4 to 75.9 | 181 |
 
 Every crossing meets every row that these benches print. The narrow corner stays inside
 the lock's two RC extremes, ss_cold_low_rc and ff_hot_high_rc, because it rises with slower
 transistors, a higher supply and lower RC. The wide corner does not follow the supply so
-closely since the move to the 0.01 dB response. At ss, -40 C with low RC it reads 3609 kHz
-at 1.62 V against 3606 kHz at ss_cold_low_rc (1.98 V), so the seventh crossing was added
-for it. It leaves 0.86 % of room under 3640 kHz, which is about ten sigma of the wide
-corner's mismatch. The smallest margin, 57.0 deg at ff, 1.98 V, -40 C, is CCII1's at its
-highest crossing frequency.
+closely: at ss, -40 C with low RC it reads 3611 kHz at 1.62 V against 3598 kHz at
+ss_cold_low_rc (1.98 V), so that crossing, and not the locked corner, is the top of the
+wide range. The wide banks are centred between it and ff_hot_high_rc. Under 10 mismatch
+samples (`signoff sim signoff/ikabb.toml ac --samples 10`, at ss_cold_low_rc with
+`--at vdd=1.62` and at ff_hot_high_rc) the wide corner spans 3599 to 3618 kHz and 1975 to
+1986 kHz, 0.61 % and 0.74 % inside the specification's 3640 and 1960 kHz, and the narrow
+corner 896.4 to 903.3 kHz and 492.6 to 495.5 kHz.
+
+Before the banks were centred again, the wide corner at that crossing read 3635.6 to
+3641.2 kHz with CCII1's new compensation, past the limit without mismatch, and the
+narrow corner at ss_cold_low_rc 907.8 kHz. The smallest margin, 58.4 deg at ff, 1.98 V,
+-40 C with high RC, is CCII2's. With its Cc at 20 um that crossing read 54.3 deg, under
+the 55 deg row, which the failure notes record.
 
 ## What failed and was mended
 

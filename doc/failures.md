@@ -599,3 +599,15 @@ that crossing (`signoff sim signoff/crossings/crossings.toml loop`) Rz at L = 3 
 crests, and full-scale THD at the largest specified signal at ff_hot moves from -46.7 to
 -46.2 dBc (`signoff sim signoff/ikabb.toml fullscale_own --corner ff_hot`, schematic CCII2,
 extracted core).
+
+## Wide corner past 3640 kHz at ss, 1.62 V, -40 C with low RC
+
+CCII2's faster class-AB crossing lifted the wide corner at this crossing of the specified
+ranges to 3634.7 to 3639.5 kHz, and CCII1's larger Cc and CCII2's four units a row took it
+to 3629.1 to 3634.4 kHz (`signoff sim signoff/crossings/crossings.toml ac`, 2026-12-25),
+with 3641 kHz reached under mismatch before that. The narrow corner at ss_cold_low_rc read
+907.8 kHz against 910. The banks had been centred between the two locked extremes, but
+the top of the wide range is this crossing. Every wide segment was raised by 0.8 % and
+every narrow total by 0.5 % (xschem/cbank_*.sch), which centres both ranges between
+ff_hot_high_rc and this crossing: the wide corner spans 1975 to 3618 kHz under 10 mismatch
+samples at the two ends, and `make crossings` records the runs in doc/crossings.md.
