@@ -333,6 +333,23 @@ row misses only at ff_hot in the wide range at code 3 (-45.8 dBc). The gain erro
 CCII1's z1 and x1 stacks, which the change in stage 2 does not move (see the failure notes).
 The bench takes 158 s at tt on one thread.
 
+On the merged channel, with the rebuilt cascode replicas, CCII1's new compensation,
+CCII2's Cc at 22 um and the banks centred again (`signoff sim signoff/ikabb.toml fullscale_own
+--corner C --samples 0` at the five corners, 2026-12-25, extracted core), the largest
+specified signal reads as below: tone in kHz, source and out levels in mVpp, THD in dBc.
+
+| Corner | Narrow, code 1 | Narrow, code 3 | Wide, code 1 | Wide, code 3 |
+|---|---|---|---|---|
+| tt | 593 kHz, 300 / 513 mVpp, -57.2 dBc | 594 kHz, 87 / 599 mVpp, -55.4 dBc | 2371 kHz, 300 / 531 mVpp, -49.8 dBc | 2368 kHz, 85 / 599 mVpp, -48.9 dBc
+| ss_cold | 479 kHz, 300 / 516 mVpp, -56.0 dBc | 479 kHz, 87 / 599 mVpp, -55.7 dBc | 1912 kHz, 300 / 530 mVpp, -49.1 dBc | 1909 kHz, 85 / 599 mVpp, -49.6 dBc
+| ff_hot | 756 kHz, 300 / 508 mVpp, -55.4 dBc | 757 kHz, 88 / 600 mVpp, -52.8 dBc | 3041 kHz, 300 / 533 mVpp, -47.7 dBc | 3036 kHz, 84 / 599 mVpp, -46.2 dBc
+| ss_cold_low_rc | 812 kHz, 300 / 500 mVpp, -54.7 dBc | 814 kHz, 89 / 599 mVpp, -53.1 dBc | 3240 kHz, 300 / 520 mVpp, -46.8 dBc | 3238 kHz, 86 / 598 mVpp, -46.6 dBc
+| ff_hot_high_rc | 446 kHz, 300 / 521 mVpp, -53.7 dBc | 446 kHz, 86 / 599 mVpp, -52.2 dBc | 1787 kHz, 300 / 537 mVpp, -51.5 dBc | 1782 kHz, 84 / 599 mVpp, -49.5 dBc
+
+The rows are met: THD -46.2 dBc at worst (ff_hot, wide, code 3), so the -46 dBc stretch
+row is met too, the gain within 0.03 dB, and every stack keeps 0.068 V or more (z1's
+NMOS stack at ff_hot_high_rc, code 3), since nc's replica now runs at the units' density.
+
 ## Bias
 
 `bias` takes 10 uA into nb and makes every other bias by mirrors, so nothing is
@@ -486,9 +503,14 @@ core, before and after the cascode replicas were rebuilt, in volts. A run takes 
 | Smallest, after | 0.078 (z2 PMOS) | 0.080 (z2 PMOS) | 0.063 (x2 mirror) | 0.064 (z2 PMOS) | 0.081 (x2 mirror) |
 | Smallest near the corner, before | -0.008 (x1 NMOS) | -0.134 (x1 PMOS) | -0.063 (x1 NMOS) | 0.070 (z2 PMOS) | -0.400 (x1 PMOS) |
 | Smallest near the corner, after | 0.074 (z2 PMOS) | -0.112 (x1 PMOS) | 0.060 (x2 mirror) | 0.059 (z2 PMOS) | -0.370 (x1 PMOS) |
+| Smallest, merged channel | 0.111 (z2 PMOS) | 0.109 (x2 pair) | 0.072 (x2 mirror) | 0.100 (z2 PMOS) | 0.090 (z2 PMOS) |
+| Smallest near the corner, merged channel | 0.103 (x1 pair) | -0.127 (x1 PMOS) | 0.070 (x2 mirror) | 0.092 (z1 PMOS) | -0.369 (x1 PMOS) |
 
-The pair, z2's NMOS stack and x2's mirror do not depend on the three replicas and did not
-move. CCII1's stacks now spread by 0.026 V (PMOS) and 0.058 V (NMOS) over the corners,
+The last two lines are the merged channel, with four units a row in CCII2 (its Cc at
+22 um), CCII1's new compensation and the banks centred again (`signoff sim
+signoff/ikabb.toml headroom --corner C --samples 0` at the five corners, 2026-12-25),
+where CCII2's stacks swing half as far a unit. The pair, z2's NMOS stack and x2's mirror do
+not depend on the three replicas and did not move with them. CCII1's stacks now spread by 0.026 V (PMOS) and 0.058 V (NMOS) over the corners,
 against 0.081 and 0.244 V before. x1's NMOS stack had been held by its cascode, since q sat
 well above the unit's need, and its cascode near the corner now keeps 0.150 V at tt and
 0.097 V at ff_hot where it was under water, so the near-corner row is now met at tt and
@@ -523,11 +545,10 @@ given above, under "Both conveyors class-AB".
 Cc sets gp as the dominant pole and Rz puts a zero near the unity crossing. Cg, from gp
 to gn, carries gp's swing to the NMOS row above a few MHz, where the control alone would
 lag. At rest, from `loop` on the extracted core (`signoff sim signoff/ikabb.toml loop
---corner C --samples 0` at the five corners, 2026-12-25), CCII1 crosses at 23 to 33 MHz with
-70.2 deg or more, and CCII2, with four units a row, at 74 to 111 MHz with 60.0 deg or more (2026-12-25 runs
-of the same bench on the two-unit CCII2 gave 75 to 100 MHz and 58.6 deg).
-CCII1's loop gain at 140 and 560 kHz is 35.9 to 47.4 dB over the corners, codes and
-ranges (37.1 to 47.5 dB before the change). Extraction first cost 10 deg, mostly from diffusion on the x device's drain node
+--corner C --samples 0` at the five corners, 2026-12-25), CCII1 crosses at 23 to 32 MHz with
+70.4 deg or more, and CCII2, with four units a row and its Cc at 22 um, at 69 to 104 MHz
+with 65.6 deg or more. CCII1's loop gain at 140 and 560 kHz is 35.8 to 47.3 dB over the
+corners, codes and ranges (37.1 to 47.5 dB before its Cc grew). Extraction first cost 10 deg, mostly from diffusion on the x device's drain node
 p, which the layout keeps on inner columns.
 
 ### CCII1 at its crests
@@ -551,45 +572,43 @@ the loop is broken, at code 0 in both ranges. The crests come from the same run:
 the largest x1 current per volt of source up to the -3 dB corner, times 150 mV, and x2's
 is the DC current that moves out by 300 mV, scaled from a 10 uA trial each way. The
 margins below are the worse of the two ranges and the loop gains are the narrow range's,
-from the runs above.
+from `signoff sim signoff/ikabb.toml loop --corner C --samples 0` at the five corners on
+2026-12-25, on the merged channel (extracted core, four units a row in CCII2 with its Cc at
+22 um, rebuilt cascode replicas, banks centred again).
 
 | Conveyor | Corner | Crest, sunk / sourced (uA) | Margin at rest, sunk, sourced (deg) | Loop gain at 2.52 MHz at rest, sunk, sourced (dB) |
 |---|---|---|---|---|
-| CCII1 | tt | 22.9 / 22.9 | 73.2, 65.2, 66.1 | 21.1, 24.0, 23.5 |
-| CCII1 | ss_cold | 21.1 / 21.1 | 78.4, 57.0, 64.8 | 20.9, 24.2, 24.7 |
-| CCII1 | ff_hot | 25.4 / 25.4 | 70.3, 66.7, 65.2 | 20.9, 22.8, 22.6 |
-| CCII1 | ss_cold_low_rc | 26.8 / 26.8 | 73.9, 59.0, 63.6 | 22.5, 26.6, 26.1 |
-| CCII1 | ff_hot_high_rc | 19.9 / 19.9 | 73.3, 69.0, 67.9 | 20.2, 22.0, 21.7 |
-| CCII2 | tt | 11.6 / 11.7 | 60.9, 56.8, 58.3 | 28.4, 33.1, 27.6 |
-| CCII2 | ss_cold | 10.6 / 10.6 | 58.6, 52.0, 52.5 | 28.5, 34.2, 29.3 |
-| CCII2 | ff_hot | 13.1 / 13.2 | 67.7, 65.3, 64.8 | 24.3, 29.0, 23.5 |
-| CCII2 | ss_cold_low_rc | 14.1 / 14.1 | 61.9, 56.9, 56.8 | 28.9, 34.8, 29.3 |
-| CCII2 | ff_hot_high_rc | 9.9 / 9.9 | 61.4, 58.4, 59.8 | 26.0, 29.8, 25.1 |
+| CCII1 | tt | 22.9 / 22.9 | 73.2, 65.1, 66.3 | 21.1, 24.0, 23.4 |
+| CCII1 | ss_cold | 21.1 / 21.1 | 78.5, 56.7, 65.2 | 20.8, 24.2, 24.6 |
+| CCII1 | ff_hot | 25.4 / 25.4 | 70.4, 66.8, 65.5 | 20.9, 22.7, 22.5 |
+| CCII1 | ss_cold_low_rc | 26.8 / 26.8 | 73.9, 58.9, 63.8 | 22.4, 26.5, 26.0 |
+| CCII1 | ff_hot_high_rc | 19.9 / 19.9 | 73.5, 69.0, 68.2 | 20.1, 21.9, 21.7 |
+| CCII2 | tt | 11.7 / 11.7 | 65.6, 66.9, 60.7 | 31.0, 32.9, 30.2 |
+| CCII2 | ss_cold | 10.6 / 10.7 | 67.1, 69.3, 56.4 | 31.3, 33.4, 31.3 |
+| CCII2 | ff_hot | 13.2 / 13.2 | 69.2, 69.7, 65.6 | 28.1, 30.1, 27.0 |
+| CCII2 | ss_cold_low_rc | 14.1 / 14.2 | 66.3, 67.4, 58.8 | 31.4, 33.9, 31.3 |
+| CCII2 | ff_hot_high_rc | 9.9 / 10.0 | 67.2, 69.4, 63.0 | 29.4, 31.1, 28.5 |
 
 Before the change CCII1 read 46.6 to 62.5 deg sunk and 53.4 to 58.1 deg sourced, and 22.0 to
 24.3 dB at 2.52 MHz at rest, so the mend costs about 2 dB of loop gain at rest at the wide
 range's full-scale tone. The project row `phase_margin_crest` holds every crest case at 45 deg.
 
-The change moves the channel's other figures a little, from runs of each bench at each
-corner on the extracted core (2026-12-25). THD at the 300 mVpp row falls from -49.5 to
--47.2 dBc at ss_cold, the wide range's ripple (a stretch row) rises from 0.85 to 0.91 dB at
-ff_hot, the wide corner at ss_cold_low_rc rises from 3623 to 3627 kHz, and the full-scale
-gain error at code 0 at ff_hot_high_rc falls from 0.95 to 0.94 dB. Full-scale THD at 0.9
-of the nominal corner, a row already pending, moves by up to 1 dB (-35.9 dBc wide at code
-0 at ss_cold, against -36.5). Noise, supply, function, the gain steps, headroom and the
-model's rows read as before. At the crossing of ss, 1.62 V, -40 C with low RC the wide
-corner now reads 3635.6 to 3641.2 kHz against 3640 kHz, outside CI.
+The larger Cc moves the channel's other figures a little. On the core alone (runs of
+each bench at each corner on 2026-12-25, before the other changes merged) THD at the
+300 mVpp row fell from -49.5 to -47.2 dBc at ss_cold, the full-scale gain error at code 0
+at ff_hot_high_rc from 0.95 to 0.94 dB, and the wide corner at ss_cold_low_rc rose from
+3623 to 3627 kHz, which the banks now absorb (see Corner centring).
 
 The 46 uA that a 600 mVpp output would need at code 0 lies past the specified input, and
 `loop` prints it for CCII1 under names that no row judges:
 
 | Corner | Margin at 46 uA, sunk / sourced (deg) | Loop gain at 2.52 MHz, sunk / sourced (dB) |
 |---|---|---|
-| tt | 59.2 / 57.3 | 26.3 / 25.6 |
-| ss_cold | 43.8 / 48.7 | 27.9 / 27.3 |
-| ff_hot | 63.7 / 60.1 | 24.2 / 24.2 |
-| ss_cold_low_rc | 52.5 / 55.9 | 28.9 / 27.8 |
-| ff_hot_high_rc | 63.7 / 57.7 | 24.0 / 24.0 |
+| tt | 59.3 / 58.0 | 26.1 / 25.4 |
+| ss_cold | 43.5 / 49.8 | 27.6 / 27.1 |
+| ff_hot | 63.9 / 60.7 | 24.0 / 24.1 |
+| ss_cold_low_rc | 52.6 / 56.5 | 28.6 / 27.7 |
+| ff_hot_high_rc | 63.8 / 58.6 | 23.9 / 23.8 |
 
 Before the change these read 28.8 / 39.9 deg at ss_cold.
 
@@ -601,22 +620,24 @@ after it, about the settled value. Its runs (`signoff sim signoff/ikabb.toml cre
 | Case | tt | ss_cold | ff_hot | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
 | CCII1 at rest | 0.6 | 0.1 | 0.4 | 0.1 | 1.7 |
-| CCII1, crest sunk | 13.6 | 23.2 | 7.7 | 19.3 | 10.2 |
+| CCII1, crest sunk | 13.7 | 23.5 | 7.7 | 19.4 | 10.2 |
 | CCII1, crest sourced | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| CCII1, 46 uA sunk (no row) | 20.0 | 35.7 | 11.2 | 26.0 | 16.0 |
-| CCII1, 46 uA sourced (no row) | 5.4 | 9.9 | 2.7 | 6.0 | 5.5 |
-| CCII2 at rest | 8.3 | 11.4 | 6.1 | 4.7 | 13.5 |
-| CCII2, crest sunk | 11.3 | 17.1 | 3.0 | 10.4 | 11.7 |
-| CCII2, crest sourced | 12.8 | 18.7 | 12.4 | 12.0 | 17.9 |
+| CCII1, 46 uA sunk (no row) | 19.8 | 35.8 | 11.0 | 25.8 | 15.8 |
+| CCII1, 46 uA sourced (no row) | 4.8 | 9.0 | 2.1 | 5.4 | 4.7 |
+| CCII2 at rest | 3.6 | 3.4 | 4.6 | 0.6 | 6.9 |
+| CCII2, crest sunk | 10.7 | 14.0 | 9.7 | 10.6 | 11.8 |
+| CCII2, crest sourced | 5.5 | 7.6 | 3.5 | 5.1 | 7.1 |
 
 Before the change CCII1 read 0.2 to 2.7 % at rest, 9.1 to 34.4 % with the crest sunk and
 5.8 to 9.6 % with it sourced. The sourcing crest is mended and the sinking one is not:
 CCII1 still rings past the `crest_ringing` row's 10 % there at four corners, a single slow
-undershoot as the gn path catches up with gp. CCII2 misses the row at every corner, at
-rest too where its margin is 58.6 deg, and the row stands in signoff/pending.
+undershoot as the gn path catches up with gp. CCII2 misses it with its crest sunk at four
+corners (9.7 to 14.0 %), by one undershoot at about 60 MHz. With its Cc at 20 um CCII2
+read 8.0 to 12.8 % at its crests and up to 7.9 % at rest, and with two units a row up to
+18.7 % and 13.5 %. The row stands in signoff/pending.
 
-THD at the row's 300 mVpp source is -49.5 dBc at worst (ss_cold) and -52.7 dBc at tt,
-against the -55 dBc stretch target.
+THD at the row's 300 mVpp source is -47.8 dBc at worst (ss_cold) and -50.2 dBc at tt,
+against the -55 dBc stretch target (`signoff sim signoff/ikabb.toml thd`, 2026-12-25).
 
 ## Corner centring
 
@@ -629,26 +650,30 @@ both ranges between ss_cold_low_rc and ff_hot_high_rc. The filter is a 0.01 dB C
 response, because the 0.1 dB one put too much of the noise at the top of the band
 (doc/failures.md), and the banks were centred again for it.
 
-| Range | Lowest (ff_hot_high_rc) | Highest (ss_cold_low_rc) | Limits | Sigma under mismatch |
-|---|---|---|---|---|
-| Narrow | 492.9 kHz | 906.3 kHz | 490 to 910 kHz | 0.08 to 0.11 % |
-| Wide | 1983 kHz | 3623 kHz | 1960 to 3640 kHz | 0.11 to 0.12 % |
+The top of the wide range is not a locked corner but the crossing at ss, 1.62 V, -40 C
+with low RC, where CCII2's faster class-AB crossing lifts the wide corner above its value
+at ss_cold_low_rc. Both ranges are therefore centred between ff_hot_high_rc and that
+crossing: every wide segment is 0.8 % larger than before and every narrow total 0.5 %.
+The figures are from `signoff sim signoff/ikabb.toml ac` at the locked corners and from
+`make crossings` on 2026-12-25, without mismatch and under 10 mismatch samples.
 
-The room left is 0.6 and 0.4 % at the two ends of the narrow range, and 1.2 and 0.5 % in
-the wide range. Against the corner's mismatch (20 samples at ss_cold_low_rc and
-ff_hot_high_rc from the datasheet's runs, doc/datasheet_figures.md) that is 5 sigma at
-either end of the narrow range, and 10 and 4 sigma in the wide one. CCII2's faster
-crossing raised the highest wide corner, and at ss, -40 C with low RC it now needs the
-lowest supply: at 1.62 V it reads 3634.7 to 3639.5 kHz against 3640 kHz, a crossing of the
-specified ranges outside CI, where 2 of 10 mismatch samples pass the limit. The wide banks
-are not re-centred yet, and signoff/pending lists it.
+| Range | Lowest (ff_hot_high_rc) | Highest | Under 10 mismatch samples | Limits |
+|---|---|---|---|---|
+| Narrow | 493.5 kHz | 904.0 kHz (ss_cold_low_rc) | 492.6 kHz (low end only) | 490 to 910 kHz |
+| Wide | 1978 kHz | 3611 kHz (ss, 1.62 V, -40 C, low RC) | 1975 and 3618 kHz | 1960 to 3640 kHz |
+
+Under mismatch each end of the wide range keeps 0.74 and 0.61 % of room, and the narrow
+range 0.53 % at its low end. The narrow range's top, at ss_cold_low_rc, was not run under
+mismatch; at 1.62 V there the narrow corner spans 896.4 to 903.3 kHz over the samples. The sigma of the wide corner under mismatch is about 0.15 %
+(2.9 and 4.7 kHz), so each end lies four sigma or more inside.
 
 ## Noise
 
-Input noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 47.2 uVrms at 27 C and
-54.3 uVrms at 85 C against 60 uV (`signoff run`, tt). The shares at 85 C are the stage 1
-resistors 30.8 uV, stage 2 21.5, x1's NMOS units 21.0, the gain array 20.2, x1's PMOS units
-and cascodes 19.1, the pair, mirror and control 16.9 and the bias 3.8.
+Input noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 48.2 uVrms at 27 C and
+55.4 uVrms at 85 C against 60 uV (`signoff sim signoff/ikabb.toml noise --corner tt`,
+2026-12-25, extracted core). The shares at 85 C are the stage 1 resistors 30.9 uV, stage 2
+24.2 (21.5 with two units a row in CCII2), x1's NMOS units 21.0, the gain array 20.2, x1's
+PMOS units and cascodes 19.1, the pair, mirror and control 17.0 and the bias 3.8.
 
 ## Layout
 
