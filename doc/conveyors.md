@@ -187,15 +187,16 @@ The class-AB follower crossed at 2.0 (ss_cold) to 2.8 (ff_hot_high_rc) times the
 one, from `loop` at each corner (schematic CCII2, extracted CCII1 core). Crossings span
 codes 0 and 3 in both ranges, and each margin is the lowest of the four. The class-A and
 two-unit columns are from runs on 2026-12-24, the four-unit ones from `signoff sim
-signoff/ikabb.toml loop --corner CORNER` on 2026-12-25.
+signoff/ikabb.toml loop --corner CORNER` on 2026-12-25, first with Cc at 20 um and then,
+on the merged channel, at 22 um.
 
-| Corner | Crossing, class-A (MHz) | Crossing, two units (MHz) | Crossing, four units (MHz) | Margin, class-A / two / four units (deg) |
+| Corner | Crossing, class-A (MHz) | Crossing, two units (MHz) | Crossing, four units, Cc 20 / 22 um (MHz) | Margin, class-A / two / four units, Cc 20 / 22 um (deg) |
 |---|---|---|---|---|
-| tt | 34.8 to 35.7 | 87.7 to 89.5 | 87.9 to 90.0 | 65.0 / 60.9 / 60.0 |
-| ss_cold | 47.8 to 48.8 | 94.0 to 95.7 | 99.2 to 101.5 | 64.2 / 58.5 / 61.4 |
-| ff_hot | 27.4 to 28.4 | 75.3 to 77.0 | 74.0 to 76.2 | 67.8 / 67.7 / 64.3 |
-| ss_cold_low_rc | 46.6 to 47.9 | 97.3 to 99.5 | 108.1 to 110.9 | 65.7 / 61.9 / 61.0 |
-| ff_hot_high_rc | 29.1 to 29.7 | 81.3 to 82.7 | 75.2 to 77.0 | 65.0 / 61.4 / 61.4 |
+| tt | 34.8 to 35.7 | 87.7 to 89.5 | 87.9 to 90.0 / 82.6 to 84.8 | 65.0 / 60.9 / 60.0 / 65.6 |
+| ss_cold | 47.8 to 48.8 | 94.0 to 95.7 | 99.2 to 101.5 / 94.2 to 96.6 | 64.2 / 58.5 / 61.4 / 67.1 |
+| ff_hot | 27.4 to 28.4 | 75.3 to 77.0 | 74.0 to 76.2 / 68.9 to 71.1 | 67.8 / 67.7 / 64.3 / 69.2 |
+| ss_cold_low_rc | 46.6 to 47.9 | 97.3 to 99.5 | 108.1 to 110.9 / 101.1 to 104.0 | 65.7 / 61.9 / 61.0 / 66.3 |
+| ff_hot_high_rc | 29.1 to 29.7 | 81.3 to 82.7 | 75.2 to 77.0 / 71.0 to 72.9 | 65.0 / 61.4 / 61.4 / 67.2 |
 
 Stage 2's Q no longer rises with CCII2's lag, so its corners moved, and the stage 2 banks
 were rescaled to centre both ranges again (narrow 492.9 to 905.0 kHz, wide 1975.6 to
