@@ -450,13 +450,13 @@ centroids sound.
      - margin at the signal's peaks
      - CCII1 takes Cc at 11 pF and Rz at about 220 ohm for the sourcing crest, and Cg (0.5 pF) from gp to gn for the sinking one, which more Cg would cure at the cost of the full-scale gain at code 0. ``loop`` forces each conveyor's crest current of the same run through x, both signs, code 0, both ranges; ``crest_step`` reads the ringing after a 2 uA step with the crest held.
      - ``phase_margin_crest`` and ``crest_ringing`` in ``signoff/ikabb.toml``
-     - Margin fixed: 57.0 deg at worst for CCII1 and 52.0 deg for CCII2 at their crests, 43.8 deg for CCII1 at 46 uA sunk (printed only). Ringing open: CCII1 rings 0.1 % with its crest sourced but up to 23.2 % with it sunk, CCII2 up to 18.7 %, and ``crest_ringing`` stands in signoff/pending.
+     - Margin fixed: 56.7 deg at worst for CCII1 and 56.4 deg for CCII2 at their crests, 43.5 deg for CCII1 at 46 uA sunk (printed only), from ``signoff sim signoff/ikabb.toml loop`` at the five corners on 2026-12-25. Ringing open: CCII1 rings 0.1 % with its crest sourced but up to 23.5 % with it sunk, CCII2 up to 14.0 % with its crest sunk (``crest_step``, same date), and ``crest_ringing`` stands in signoff/pending.
    * - 32
      - ``fullscale`` and the near-corner ``headroom`` runs put the tone at 0.9 of the nominal corner and size the source with no limit. At ff_hot_high_rc the tone is 1.28 times that corner's own corner and the source reaches 2.06 Vpp at code 0, 6.9 times the specified input; at ss_cold_low_rc the tone is at 0.70 of the corner.
      - the rows do not measure what they claim
-     - Not changed, so that no row is eased. A row at 0.9 of each corner's own corner with the source held to the input range would be a new row beside these.
-     - ``fullscale``, ``headroom``
-     - Open, in the reasons of ``full_scale_thd`` and ``headroom_near_corner`` in signoff/pending.
+     - Not changed, so that no row is eased. New rows beside them (finding 42) drive the largest specified signal at 0.9 of each corner's own corner.
+     - ``fullscale``, ``headroom``; ``fullscale_own``
+     - The old rows stay printed and pending at code 0 (``full_scale_thd`` -35.0 dBc at ss_cold and -26.2 dBc at ff_hot_high_rc; ``headroom_near_corner`` -0.127 and -0.369 V). The new rows are met (finding 42).
    * - 33
      - ``classab_bias`` reads the core's devices by name, so it runs only on the schematic core, and no row reads Iq over supply, the weaker row at 46 uA or the abp and abn room.
      - the class-AB budgets are not gated
@@ -474,17 +474,70 @@ centroids sound.
      - uneven margins
      - Not fixed yet: rebuild pc, nc and pc2 from copies of the class-AB unit and cascode at the unit's density.
      - ``headroom`` and ``headroom_mismatch``
-     - Fixed. pc, nc and pc2 are two 5 uA strings of cascode copies over unit copies in triode. x1's NMOS stack reads 0.193 to 0.251 V and its PMOS stack 0.116 to 0.142 V over the five corners; ``headroom_mismatch`` reads 0.0642 V at ff_hot_high_rc.
+     - Fixed. pc, nc and pc2 are two 5 uA strings of cascode copies over unit copies in triode. x1's NMOS stack reads 0.193 to 0.251 V and its PMOS stack 0.116 to 0.142 V over the five corners; ``headroom_mismatch`` reads 0.0642 V at ff_hot_high_rc (``signoff sim``, 2026-12-25, before CCII2's four units a row merged).
    * - 36
      - At ss, 1.62 V, -40 C with low RC, a crossing of the specified ranges, the wide corner reads 3634.7 to 3639.5 kHz against 3640 kHz, and 2 of 10 mismatch samples pass the limit. doc/crossings.md still gives the figures from before CCII2 was made faster.
      - corner window at a crossing
-     - Not fixed yet: re-centre the wide banks between this crossing and ff_hot_high_rc (1983.7 kHz).
-     - ``make crossings``
-     - Open, in signoff/pending as ``wide_corner_crossing``.
+     - Every wide segment 0.8 % larger and every narrow total 0.5 %, centring both ranges between ff_hot_high_rc and this crossing.
+     - ``make crossings``, which now ends with ``ac`` under 10 mismatch samples at both ends of the wide range
+     - Fixed. The wide corner spans 1975 to 3618 kHz under 10 mismatch samples at the two ends, 0.74 and 0.61 % inside the limits (``make crossings``, 2026-12-25). doc/crossings.md gives the seven crossings again.
    * - 37
      - README and doc/conveyors.md still described class-A conveyors, signoff/pending listed the class-AB conveyors as not built and kept ``full_scale_gain_code0``, which is now met (0.91 dB at ff_hot_high_rc), and the failure notes gave ``headroom_mismatch`` as open at 0.045 V where it reads 0.0577 V.
      - stale documents
      - README, doc/conveyors.md, doc/failures.md and signoff/pending brought to the class-AB channel.
      - reading
      - Fixed.
+
+Review of the class-AB channel at its peaks
+-------------------------------------------
+
+The class-AB channel was run from a clean clone and probed with copies of its decks: a
+harmonic read of each stage at full scale in the wide range, and source steps at code 0.
+The plan's revision for the signal's peaks was then read by one reviewer with no part in
+it, who ran copies of ``loop`` with DC currents forced through x and a gp-gn capacitor
+added, crest steps, CCII2 bias points at 1, 1.5 and 2 times Iq, and transients at 0.9 of
+the measured corner. Unless a row says otherwise, "Now" figures are from ``signoff sim
+signoff/ikabb.toml BENCH --corner C --samples 0`` at the five corners on 2026-12-25, on the
+merged channel with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 38
+     - A Cg from gp to gn in CCII1 mends only the sinking crest (28.8 to 59.1 deg with 2 pF at ss_cold, code 0, narrow, 46 uA); sourcing 46 uA the crossing moves from 34.5 to 88.5 MHz and the margin falls to 32.6 deg with 2 pF, and the idle margin from 71.3 to 63.3 deg.
+     - the planned fix fails its own row and spends the locked margin
+     - Compensation sized at the sourcing crest: Cc at about 11 pF and Rz at about 220 ohm, so that the sourcing crossing stays near 40 to 56 MHz, and Cg at 0.5 pF for the sinking side. Cascode compensation into g1 and Miller capacitors from xo to gp and gn were run and dropped, since the x stage's own gain is only 1.3 to 4 (doc/failures.md). The core is redrawn with them.
+     - ``loop`` crest cases, both signs, both ranges, every corner; row ``phase_margin_crest``
+     - Met. CCII1 keeps 70.4 deg or more at rest and 56.7 deg or more at its crests; at 46 uA it keeps 43.5 deg sunk and 49.8 deg sourced at ss_cold (printed, no row). Loop gain at 2.52 MHz at rest is 20.1 to 22.4 dB against 22.0 to 24.3 dB before. The drawn core has zero DRC errors and an LVS match, and its layout fault is still caught.
+   * - 39
+     - A full-scale source step at ss_cold, code 0, was taken as proof of no ringing, although x1 then carries under 1 uA at 60 ns; with 46 uA held sunk a 2 uA step of 1 ns edges rings at about 20 MHz for some 150 ns.
+     - a false claim of stability at the crest
+     - The claim dropped. ``crest_step`` holds each crest current of the same run at x and steps it by 2 uA with 1 ns edges; ``ring_pct`` is the largest excursion of x of the other sign after the first peak, as a share of that peak.
+     - ``crest_step``; row ``crest_ringing`` (10 %)
+     - Open, in signoff/pending. CCII1 reads 0.1 % at its sourcing crest and 7.7 to 23.5 % at its sinking crest, a slow undershoot while the gn path catches up; CCII2 reads 3.5 to 7.6 % sourcing and 9.7 to 14.0 % sinking. Cg of 3 pF or more brings CCII1 under 10 %, but breaks the met ``full_scale_gain_code0`` row at ff_hot_high_rc (1.10 dB against 1 dB), where the source is driven to about 2 Vpp. Five attempts are recorded in doc/failures.md.
+   * - 40
+     - Fixed crest currents of 46, 23 and 12 uA suit tt only: the x2 current that moves out by 300 mV runs from 14.1 uA at ss_cold_low_rc to 9.9 uA at ff_hot_high_rc.
+     - the row passes a design that fails at its real crest
+     - Each crest is found in the same run at each corner: x2's from a 10 uA trial each way scaled to 300 mV at out, x1's from the largest x1 current per volt of source up to the -3 dB corner of that run, times 150 mV; code 0 only. The figure code checks the forced currents against the crests it recomputes.
+     - ``loop``, ``crest_step``; unit tests in tests/test_loop.py
+     - Fixed. The crests read 19.9 to 26.8 uA at x1 and 9.9 to 14.2 uA at x2 over the five corners.
+   * - 41
+     - Equal push and pull k and a higher Iq in CCII2 were tried (0.3 dB; 0.2 and 1.3 dB at 1.25 and 1.5 times Iq); about 8 dB is needed, and more Iq takes z2's PMOS stack at the crest from 0.071 to 0.054 V and CCII2's abp room from 0.142 to 0.095 V.
+     - the planned levers cannot close the row and break headroom rows
+     - The source measured first: stage 2 alone from a pure current showed CCII2's follower error carrying the H2. Each row now has four units and zout sixteen at the same density and Iq, so each unit swings half as far; Cg was removed, Rz shortened, and Cc grown to 22 um for the margin at ff, 1.98 V, -40 C.
+     - stage-2 harmonic read (doc/failures.md); ``fullscale``, ``fullscale_own``, ``classab_bias``
+     - Met. Stage 2 alone at ff_hot reads out H2 -46.4 dBc against -39.1. In the channel the largest specified signal at 0.9 of the wide corner reads -46.2 dBc at ff_hot (code 3, 600 mVpp at out), z2's PMOS stack keeps 0.100 V at ss_cold_low_rc, CCII2's abp room is still 0.142 V, and noise at 85 C is 55.4 uV (54.3 before).
+   * - 42
+     - 600 mVpp at out at 0.9 of the measured corner at code 0 needs about 700 mVpp at the source, past the specified 300 mVpp; at 300 mVpp in, out near the corner is only 257 to 262 mVpp at code 0.
+     - the new row fails by design and pulls room from elsewhere
+     - Rows ``full_scale_thd_own`` (-40 dBc, stretch -46), ``full_scale_gain_own`` (1 dB) and ``headroom_own`` (0.05 V) drive the smaller of 600 mVpp at out and 300 mVpp at the source, at 0.9 of the corner measured in the same run, codes 1 and 3, both ranges, and print the source level. The rows at the nominal corner stay unchanged and printed.
+     - ``fullscale_own`` at every corner
+     - Met. THD -46.2 dBc at worst (ff_hot, wide, code 3), gain within 0.03 dB, stacks 0.068 V or more; the source reaches 300 mVpp at code 1 (out 500 to 537 mVpp) and 84 to 89 mVpp at code 3.
 
