@@ -513,7 +513,7 @@ merged channel with the extracted core.
    * - 38
      - A Cg from gp to gn in CCII1 mends only the sinking crest (28.8 to 59.1 deg with 2 pF at ss_cold, code 0, narrow, 46 uA); sourcing 46 uA the crossing moves from 34.5 to 88.5 MHz and the margin falls to 32.6 deg with 2 pF, and the idle margin from 71.3 to 63.3 deg.
      - the planned fix fails its own row and spends the locked margin
-     - Compensation sized at the sourcing crest: Cc at about 11 pF and Rz at about 220 ohm, so that the sourcing crossing stays near 40 to 56 MHz, and Cg at 0.5 pF for the sinking side. Cascode compensation into g1 and Miller capacitors from xo to gp and gn were run and dropped, since the x stage's own gain is only 1.3 to 4 (doc/failures.md). The core is redrawn with them.
+     - Compensation sized at the sourcing crest: Cc at about 11 pF and Rz at about 220 ohm, so that the sourcing crossing stays at 34 to 59 MHz, and Cg at 0.5 pF for the sinking side. Cascode compensation into g1 and Miller capacitors from xo to gp and gn were run and dropped, since the x stage's own gain is only 1.3 to 4 (doc/failures.md). The core is redrawn with them.
      - ``loop`` crest cases, both signs, both ranges, every corner; row ``phase_margin_crest``
      - Met. CCII1 keeps 70.4 deg or more at rest and 56.7 deg or more at its crests; at 46 uA it keeps 43.5 deg sunk and 49.8 deg sourced at ss_cold (printed, no row). Loop gain at 2.52 MHz at rest is 20.1 to 22.4 dB against 22.0 to 24.3 dB before. The drawn core has zero DRC errors and an LVS match, and its layout fault is still caught.
    * - 39
