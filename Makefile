@@ -47,7 +47,7 @@ typical: netlists
 # -40 C with low RC, and the lowest at ff_hot_high_rc.
 CROSSINGS := slow_hot_fast_passives fast_cold_slow_passives fast_hot_low_supply slow_hot_slow_passives low_rc_cold high_rc_hot slow_cold_fast_passives_low_supply
 crossings: netlists
-	@set -e; for corner in $(CROSSINGS); do for bench in ac loop switch_ron; do \
+	@set -e; for corner in $(CROSSINGS); do for bench in ac loop crest_step switch_ron; do \
 	  signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0; done; done
 	signoff sim signoff/ikabb.toml ac --corner ss_cold_low_rc --at vdd=1.62 --samples 10 --out build/signoff/crossings.mismatch.high
 	signoff sim signoff/ikabb.toml ac --corner ff_hot_high_rc --samples 10 --out build/signoff/crossings.mismatch.low

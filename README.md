@@ -28,66 +28,62 @@ doc/ccii1_core_layout.png shows the drawn core.
 
 doc/datasheet.md is the channel's datasheet: how it is used, its pins and operating
 conditions, every figure at the five locked corners with its source and run, the figures
-that no row holds, and plots. The short version, from `signoff run signoff/ikabb.toml` on
-2026-12-24 on the channel with the extracted core (every other cell from its schematic).
-Rows marked * were run again on 2026-12-25 with CCII1's crest compensation, one bench at
-a time at each corner (`signoff sim signoff/ikabb.toml BENCH --corner C --samples 0`,
-extracted core); the mismatch rows were not run again.
+that no row holds, and plots. The short version comes from `signoff sim signoff/ikabb.toml
+BENCH --corner C` runs of every bench at the five corners on 2026-12-25, on the channel with
+the extracted core (every other cell from its schematic); the mismatch figures are 20
+samples with the fixed seed, and the logic figures are from the sign-off run of 2026-12-24,
+since the logic did not change.
 
 | Figure | Specification | Worst over the five corners |
 |---|---|---|
-| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.014 to 6.020, and 5.887 to 6.149 |
-| -3 dB corner, narrow and wide (kHz) * | 490 to 910, 1960 to 3640 | 493.0 to 906.6, 1986 to 3627 |
-| Range ratio * | 3.8 to 4.2 | 3.997 to 4.060 |
-| Attenuation at five times the corner, narrow and wide (dB) * | 40 or more | 50.1, 46.9 |
-| THD, 300 mVpp at a fifth of the corner, 0 dB (dBc) * | -46 or less | -47.2 |
-| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) * | 60 or less | 47.2, 54.3 |
-| Supply current at 18 dB, wide, tt (mA) * | 2.2 or less | 0.85 |
-| Follower phase margin (deg) * | 55 or more | 58.6 |
-| Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.40 |
-| Model against transistors, -3 dB corner (%) | 5 or less | 0.59 |
+| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.015 to 6.019, and MMSTEP |
+| -3 dB corner, narrow and wide (kHz) | 490 to 910, 1960 to 3640 | 493.5 to 904.0, 1978 to 3598 |
+| Range ratio | 3.8 to 4.2 | 3.976 to 4.038 |
+| Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.1, 46.5 |
+| THD, 300 mVpp at the source at a fifth of the corner, 0 dB (dBc) | -46 or less | -47.8 |
+| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) | 60 or less | 48.2, 55.4 |
+| Supply current at 18 dB, wide, tt (mA) | 2.2 or less | 0.90 |
+| Follower phase margin at rest (deg) | 55 or more | 65.6 |
+| Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.42 |
+| Model against transistors, -3 dB corner (%) | 5 or less | 0.65 |
 | Logic testbench failures, unknown outputs after power-up | 0 | 0, 0 |
 | Routed logic: worst slack (ns), routing violations | 0 or more, 0 | 0.216, 0 |
 
-The channel's own rows hold more: every signal stack keeps 0.05 V above Vdsat at the
-signal's peaks (0.063 V at worst, and 0.057 V under 20 mismatch samples at ss_cold and
-ff_hot_high_rc), the first gain step's sigma under mismatch stays under 0.1 dB (0.075 dB),
-the model's passband gain stays within 0.75 dB of 0 dB and 6.02 dB a step (0.41 dB at worst),
-and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB of the
-small-signal gain at codes 0 and 3 (0.95 dB at worst, at code 0 at ff_hot_high_rc). The
-class-AB bias of both conveyors is held over 1.62 to 1.98 V at every corner: Iq within 0.5
-to 2 times its 5 uA design value (0.72 to 1.37), CCII1's weaker row at 0.2 of its Iq or more
-with 46 uA through x (0.34), and 0.1 V or more of room in the abp and abn replica stacks
-(0.142 V), from `signoff sim` runs of `classab_bias` on 2026-12-25.
-With each conveyor's crest current forced through x, sunk or sourced, the follower keeps
-52.0 deg at worst (CCII2 at ss_cold; CCII1 57.0 deg), over the 45 deg of the crest row.
+The channel's own rows hold more. With each conveyor's crest current of the same run
+forced through x, sunk or sourced, the follower keeps 56.4 deg at worst against the 45 deg
+row. At the largest signal the specification allows (the smaller of 600 mVpp at out and
+300 mVpp at the source, at 0.9 of the corner measured in the same run, codes 1 and 3), THD
+is -46.2 dBc at worst against -40 dBc (stretch -46), the gain stays within 0.03 dB of the
+small-signal gain and every stack keeps 0.068 V above Vdsat. Both conveyors' class-AB bias
+holds over 1.62 to 1.98 V at every corner: Iq at 0.73 to 1.34 of its 5 uA design value, the
+weaker row at 0.34 of its Iq with 46 uA through x1, and 0.142 V of room in the replica
+stacks against 0.1 V. Every signal stack keeps 0.072 V above Vdsat at the signal's peaks
+(MMHEAD under 20 mismatch samples), the first gain step's sigma under mismatch is MMSIGMA dB
+against 0.1 dB, the model's passband gain stays within 0.44 dB of 0 dB and 6.02 dB a step,
+and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB at codes
+0 and 3 (0.91 dB at worst, at code 0 at ff_hot_high_rc).
 
-That configuration ends `SIGNOFF OPEN`, because two project rows are missed and stand in
-`signoff/pending` (the third, on ringing at the crests, is below): full-scale THD at 0.9 of the nominal corner is -42.2 dBc at worst at tt
-but misses -40 dBc in the wide range at ss_cold, ff_hot and ss_cold_low_rc (-36.5 dBc at
-worst) and at code 0 at ff_hot_high_rc (-25.9 dBc), and x1's stacks leave saturation in
-the same near-corner runs at four corners (at ss_cold and ff_hot_high_rc only since the
-cascode bias replicas were rebuilt, in `signoff sim` runs of 2026-12-25). At ff_hot_high_rc that tone lies above the
-corner and its source is 2.06 Vpp, well past the specified input. Three attempts are
-recorded in doc/failures.md. `signoff/ccii1_core.toml` (the drawn core: zero DRC errors, an
-LVS match, and the core's current step under 20 mismatch samples at every corner) and
+`signoff run signoff/ikabb.toml` ends `SIGNOFF OPEN`, because three project rows are missed
+and stand in `signoff/pending`. Two ask for more than the specified input: full-scale THD
+at 0.9 of the nominal corner misses -40 dBc at code 0 at ss_cold in the wide range
+(-35.0 dBc) and at ff_hot_high_rc (-26.2 dBc), and x1's stacks leave saturation in the same
+near-corner runs at those two corners, where the tone lies 1.19 and 1.28 times above the
+corner and the source is driven to 1.5 and 2 Vpp. The third is the ringing after a small
+current step with the crest current held: CCII1 reads up to 23.5 % of its first peak with
+its crest sunk and CCII2 up to 14.0 %, against 10 %. The attempts are recorded in
+doc/failures.md. `signoff/ccii1_core.toml` (the drawn core: zero DRC errors, an LVS
+match, and the core's current step under 20 mismatch samples at every corner) and
 `signoff/hot_low_supply.toml` (the crossings at 1.62 V and 85 C that broke the first cut)
-end `SIGNOFF PASS`. Four planted faults, each a patch applied to a copy, are caught: the
+and `signoff/fast_cold.toml` (CCII2's margin at ff, 1.98 V, -40 C with high RC, 58.4 deg
+against 55) end `SIGNOFF PASS`. Four planted faults, each a patch applied to a copy, are caught: the
 core instance's en2 pins swapped (by the gain step row), zout with fifteen push-pull slices
-where sixteen are meant (by the model's passband gain row), en3 decoded from either gain bit
+where sixteen are meant (by the model's row on zout's current ratio, 3.75 against 4 within 2 %), en3 decoded from either gain bit
 (by the logic testbench) and one slice's cascode gates drawn on the wrong enable tracks
 (by the core's LVS).
 
-A 2 uA step into x with the crest current held must not overshoot by more than 10 % of its
-first peak. CCII1 keeps 0.1 % with its crest sourced but reads up to 23.2 % with it sunk
-(34.4 % before its compensation was changed), and CCII2 reads up to 18.7 % at its crests
-and 13.5 % at rest, so `crest_ringing` also stands in `signoff/pending` (doc/conveyors.md,
-"CCII1 at its crests").
-
-`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.91 dB
-against 0.7 dB at ff_hot, THD -47.2 dBc against -55 dBc at ss_cold), the power-down and
-AGC modes, which are not built yet, and the open finds of the class-AB channel's review:
-the wide corner at one crossing of the specified ranges.
+`signoff/pending`, which CI prints whole, also lists the stretch rows (ripple 0.80 dB
+against 0.7 dB at ff_hot, THD -47.8 dBc against -55 dBc at ss_cold) and the power-down and
+AGC modes, which are not built yet.
 
 ## Using it
 
@@ -115,7 +111,8 @@ make datasheet  # the datasheet's runs and plots, into doc/, outside CI
 configuration last, so its last line is the channel's verdict, `SIGNOFF OPEN ikabb` while
 rows stand in `signoff/pending`. The configurations are
 `signoff/ikabb.toml` (the channel, on the locked limits), `signoff/ccii1_core.toml` (the
-drawn core alone) and `signoff/hot_low_supply.toml` (the mended crossings). While
+drawn core alone), and `signoff/hot_low_supply.toml` and `signoff/fast_cold.toml` (the
+mended crossings). While
 designing, one bench runs at one corner with `signoff sim signoff/ikabb.toml BENCH
 --corner tt`, and `--schematic` runs the core's schematic in place of its extraction.
 
@@ -123,7 +120,7 @@ designing, one bench runs at one corner with `signoff sim signoff/ikabb.toml BEN
 
 | Folder | What it holds |
 |---|---|
-| xschem/ | leaf cells: bias, ccii1_core (typed out by ccii1_core.py), ccii2, zout and the four capacitor banks |
+| xschem/ | leaf cells: bias, ccii1_core and zout (each typed out by the script of its name), ccii2 and the four capacitor banks |
 | layout/ | ccii1_core.tcl, the Magic script that draws the core |
 | spice/ | hand-written levels: stage1, stage2, ctrl (kit cells) and the top ikabb |
 | rtl/ | ctrl.sv, the same decode as spice/ctrl.spice |

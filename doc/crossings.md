@@ -2,8 +2,8 @@
 
 The locked corners tie the supply to the process and pair the passives with the
 transistors in four ways. The specification's ranges also allow other combinations, so
-the shortest benches of every block (ac for the filter and the gain array, loop for both
-conveyors, switch_ron for the range switches) run once at seven crossings with
+the shortest benches of every block (ac for the filter and the gain array, loop and
+crest_step for both conveyors, switch_ron for the range switches) run once at seven crossings with
 `make crossings`, which uses `signoff/crossings/crossings.toml`. The figures are from the
 run of 2026-12-25 (`make crossings`), on the class-AB channel with the range banks centred
 again, CCII2's Cc at 22 um and the extracted core, the other cells from their schematics,
@@ -47,7 +47,8 @@ Before the banks were centred again, the wide corner at that crossing read 3635.
 3641.2 kHz with CCII1's new compensation, past the limit without mismatch, and the
 narrow corner at ss_cold_low_rc 907.8 kHz. The smallest margin, 58.4 deg at ff, 1.98 V,
 -40 C with high RC, is CCII2's. With its Cc at 20 um that crossing read 54.3 deg, under
-the 55 deg row, which the failure notes record.
+the 55 deg row, which the failure notes record, and signoff/fast_cold.toml now holds the
+row there in CI.
 
 ## What failed and was mended
 
