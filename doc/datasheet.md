@@ -118,7 +118,7 @@ slow and fast corners with a 5 % derate. doc/logic.md gives the details.
 
 The sign-off run also plants four faults that a designer could make, each as a patch on a
 copy of the project, and each is caught: the core's en2 pins swapped (by the gain step
-row), zout drawn with fifteen of its sixteen push-pull slices (by the model's passband gain row), en3
+row), zout drawn with fifteen of its sixteen push-pull slices (by the model's row on zout's current ratio), en3
 decoded from either gain bit (by the logic testbench), and one slice's cascode gates drawn
 on the wrong enable tracks (by the core's LVS).
 

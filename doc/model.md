@@ -155,11 +155,13 @@ from code 0 to code 3, where alpha falls slightly short of 2.
 
 Since zout has sixteen slices, the planted slip (fifteen slices where sixteen are meant,
 tests/faults/zout_seven_units.patch, run on a copy) costs 0.56 dB and moves alpha2 to 3.75.
-The model row catches it where the resistor ratio already pulls the gain down most: at
-ss_cold_low_rc gain_error_db reads 0.996 dB against 0.439 dB without the slip (`signoff sim
-signoff/ikabb.toml model --corner ss_cold_low_rc` on a patched copy, 2026-12-25). At tt it
-would read about 0.74 dB, just inside the row. With eight slices the same slip cost 1.16 dB
-and gave 1.367 dB at tt.
+gain_error_db sees it only where the resistor ratio already pulls the gain down most: at
+ss_cold_low_rc it reads 0.996 dB against 0.439 dB without the slip (`signoff sim
+signoff/ikabb.toml model --corner ss_cold_low_rc` on a patched copy, 2026-12-25), and at tt
+0.74 dB, just inside the row. With eight slices the same slip cost 1.16 dB and gave
+1.367 dB at tt. The bench's alpha2 is therefore held by a row of its own, model_alpha2, at
+4 within 2 %: it reads 4.000 to 4.006 over the five corners (`signoff sim
+signoff/ikabb.toml model` at each corner, 2026-12-25), and the fault is aimed at that row.
 
 ## Sweeps and noise
 
