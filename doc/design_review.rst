@@ -521,7 +521,7 @@ merged channel with the extracted core.
      - a false claim of stability at the crest
      - The claim dropped. ``crest_step`` holds each crest current of the same run at x and steps it by 2 uA with 1 ns edges; ``ring_pct`` is the largest excursion of x of the other sign after the first peak, as a share of that peak.
      - ``crest_step``; row ``crest_ringing`` (10 %)
-     - Open, in signoff/pending. CCII1 reads 0.1 % at its sourcing crest and 7.7 to 23.5 % at its sinking crest, a slow undershoot while the gn path catches up; CCII2 reads 3.5 to 7.6 % sourcing and 9.7 to 14.0 % sinking. Cg of 3 pF or more brings CCII1 under 10 %, but breaks the met ``full_scale_gain_code0`` row at ff_hot_high_rc (1.10 dB against 1 dB), where the source is driven to about 2 Vpp. Five attempts are recorded in doc/failures.md.
+     - Open, in signoff/pending. CCII1 reads 0.1 % at its sourcing crest and 7.7 to 23.5 % at its sinking crest, a ring near 17 MHz that dies in three lobes; CCII2 reads 3.5 to 7.6 % sourcing and 9.7 to 14.0 % sinking. Cg of 3 pF or more brings CCII1 under 10 %, but breaks the met ``full_scale_gain_code0`` row at ff_hot_high_rc (1.10 dB against 1 dB), where the source is driven to about 2 Vpp. Five attempts are recorded in doc/failures.md.
    * - 40
      - Fixed crest currents of 46, 23 and 12 uA suit tt only: the x2 current that moves out by 300 mV runs from 14.1 uA at ss_cold_low_rc to 9.9 uA at ff_hot_high_rc.
      - the row passes a design that fails at its real crest

@@ -631,8 +631,12 @@ after it, about the settled value. Its runs (`signoff sim signoff/ikabb.toml cre
 
 Before the change CCII1 read 0.2 to 2.7 % at rest, 9.1 to 34.4 % with the crest sunk and
 5.8 to 9.6 % with it sourced. The sourcing crest is mended and the sinking one is not:
-CCII1 still rings past the `crest_ringing` row's 10 % there at four corners, a single slow
-undershoot as the gn path catches up with gp. CCII2 misses it with its crest sunk at four
+CCII1 still rings past the `crest_ringing` row's 10 % there at four corners: at ss_cold x
+peaks at 5.75 mV, swings back to -1.35 mV at 53 ns and to +0.20 mV at 97 ns, a ring near
+17 MHz that dies in three lobes. The crest margin does not bound it: CCII1 keeps 56.7 deg
+there, while a two-pole loop at that margin would overshoot by about 12 %, because the gn
+path's slow pole adds a doublet below the crossing. The margin row is therefore no proof of
+a clean step, and `crest_ringing` is the row that judges it. CCII2 misses it with its crest sunk at four
 corners (9.7 to 14.0 %), by one undershoot at about 60 MHz. With its Cc at 20 um CCII2
 read 8.0 to 12.8 % at its crests and up to 7.9 % at rest, and with two units a row up to
 18.7 % and 13.5 %. The row stands in signoff/pending.
