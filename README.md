@@ -36,7 +36,7 @@ since the logic did not change.
 
 | Figure | Specification | Worst over the five corners |
 |---|---|---|
-| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.015 to 6.019, and MMSTEP |
+| Gain step, and under 20 mismatch samples (dB) | 6.0 +/- 0.3 | 6.015 to 6.019, and 5.895 to 6.140 |
 | -3 dB corner, narrow and wide (kHz) | 490 to 910, 1960 to 3640 | 493.5 to 904.0, 1978 to 3598 |
 | Range ratio | 3.8 to 4.2 | 3.976 to 4.038 |
 | Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.1, 46.5 |
@@ -58,7 +58,7 @@ small-signal gain and every stack keeps 0.068 V above Vdsat. Both conveyors' cla
 holds over 1.62 to 1.98 V at every corner: Iq at 0.73 to 1.34 of its 5 uA design value, the
 weaker row at 0.34 of its Iq with 46 uA through x1, and 0.142 V of room in the replica
 stacks against 0.1 V. Every signal stack keeps 0.072 V above Vdsat at the signal's peaks
-(MMHEAD under 20 mismatch samples), the first gain step's sigma under mismatch is MMSIGMA dB
+(0.062 V under 20 mismatch samples at ss_cold and ff_hot_high_rc), the first gain step's sigma under mismatch is 0.058 dB at worst
 against 0.1 dB, the model's passband gain stays within 0.44 dB of 0 dB and 6.02 dB a step,
 and a 600 mVpp tone at out at 0.9 of the nominal corner keeps its gain within 1 dB at codes
 0 and 3 (0.91 dB at worst, at code 0 at ff_hot_high_rc).
