@@ -536,10 +536,13 @@ has 0.053 V for its unit and -0.112 V for its cascode, so no split of pc can clo
 
 ## Offset and full scale
 
-out's DC offset against vocm is 0.5 to 10.8 mV without mismatch. Under 20 mismatch
-samples it reaches 51 mV, mostly from the DC match of the eight gain slices' units, which
-stage 2 passes and z2 multiplies by four. The full-scale figures near the corner are
-given above, under "Both conveyors class-AB".
+out's DC offset against vocm is 3.1 to 10.7 mV without mismatch (`headroom` at the five
+corners, 2026-12-25). Under 20 mismatch samples at ss_cold and ff_hot_high_rc it reaches
+38.6 mV (`signoff sim signoff/ikabb.toml headroom --samples 20 --at near_corner=0`, same
+date), against 51 mV with two units a row in CCII2, mostly from the DC match of the eight
+gain slices' units, which stage 2 passes and z2 multiplies by four. The same runs keep
+0.062 V of stack margin at worst (z2's PMOS stack at ff_hot_high_rc). The full-scale
+figures are given above, under "Both conveyors class-AB" and "Four units a row".
 
 ## Stability and linearity
 
