@@ -50,6 +50,28 @@ narrow corner at ss_cold_low_rc 907.8 kHz. The smallest margin, 58.4 deg at ff, 
 the 55 deg row, which the failure notes record, and signoff/fast_cold.toml now holds the
 row there in CI.
 
+The crest cases of `loop` and `crest_step` ran at the same crossings
+(`signoff sim signoff/crossings/crossings.toml loop crest_step`, 2026-12-25). Every crest
+margin meets the 45 deg row, but two are thinner than at any locked corner: CCII1's sinking
+crest at ss, 1.62 V, -40 C with low RC, where x1's crest is largest (47.0 deg, and 29.1 %
+of ringing), and CCII2's at ff, 1.98 V, -40 C with high RC (52.1 deg). The ringing misses
+the pending 10 % row at every crossing, as it does at the locked corners.
+
+| Crossing | Smallest crest margin (deg) | Ringing, CCII1 crest sunk (%) | Ringing, CCII2 at its crests (%) |
+|---|---|---|---|
+| slow_hot_fast_passives | 60.3 | 14.9 | 10.4 |
+| fast_cold_slow_passives | 52.1 | 12.1 | 12.9 |
+| fast_hot_low_supply | 64.7 | 10.1 | 10.7 |
+| slow_hot_slow_passives | 61.0 | 13.4 | 11.2 |
+| low_rc_cold | 58.3 | 19.5 | 11.4 |
+| high_rc_hot | 60.0 | 10.4 | 10.8 |
+| slow_cold_fast_passives_low_supply | 47.0 | 29.1 | 15.1 |
+
+`headroom` near the corner, a row already pending at the locked corners, also misses at two
+crossings: at ff, 1.62 V, 85 C with low RC x1's PMOS stack reads -0.016 V, and at ff, 1.98 V,
+-40 C with high RC x1's NMOS stack 0.020 V. Here the tone lies below the corner, but the
+source is still driven past the specified input at code 0.
+
 ## What failed and was mended
 
 The first cut broke hot at 1.62 V. At ss and ff with low RC the gain steps reached 6.75
