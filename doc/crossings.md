@@ -70,7 +70,8 @@ the pending 10 % row at every crossing, as it does at the locked corners.
 `headroom` near the corner, a row already pending at the locked corners, also misses at two
 crossings: at ff, 1.62 V, 85 C with low RC x1's PMOS stack reads -0.016 V, and at ff, 1.98 V,
 -40 C with high RC x1's NMOS stack 0.020 V. Here the tone lies below the corner, but the
-source is still driven past the specified input at code 0.
+source is still driven past the specified input at code 0. These two runs were made
+before CCII2's Cc grew to 22 um, which does not touch x1's stacks.
 
 ## What failed and was mended
 
