@@ -1,14 +1,15 @@
 Design review
 =============
 
-The design was reviewed seven times by reviewers who had no part in it. The plan was
+The design was reviewed nine times by reviewers who had no part in it. The plan was
 reviewed before any circuit work, with only the requirements and the plan to hand. The
 first cut was read as netlists and measured figures after it landed. The revised design
 (new bias, pair cascodes, steered slices, wide resistors) was given, with the
 specification, to one more reviewer who worked concrete cases by calculation and by
 simulation on a clone. The move from a 0.1 dB to a 0.01 dB Chebyshev response was given
 the same way to a fourth reviewer. The signed-off channel, the plan for class-AB
-conveyors and modes, and the class-AB channel itself were each given to one more. Each
+conveyors and modes, the class-AB channel itself, the plan's revision for the signal's
+peaks, and the channel built on that revision were each given to one more. Each
 row gives the failing case as it was shown, its severity, the fix, the bench or run that
 covers it, and where it stands. "Now" figures name their runs. Unless a row says
 otherwise they come from the channel with the extracted core and the other cells from
@@ -540,4 +541,76 @@ merged channel with the extracted core.
      - Rows ``full_scale_thd_own`` (-40 dBc, stretch -46), ``full_scale_gain_own`` (1 dB) and ``headroom_own`` (0.05 V) drive the smaller of 600 mVpp at out and 300 mVpp at the source, at 0.9 of the corner measured in the same run, codes 1 and 3, both ranges, and print the source level. The rows at the nominal corner stay unchanged and printed.
      - ``fullscale_own`` at every corner
      - Met. THD -46.2 dBc at worst (ff_hot, wide, code 3), gain within 0.03 dB, stacks 0.068 V or more; the source reaches 300 mVpp at code 1 (out 500 to 537 mVpp) and 84 to 89 mVpp at code 3.
+
+Review of the channel at its crests
+-----------------------------------
+
+The channel built on that revision (CCII1's new compensation and redrawn core, the crest
+cases and the crest step bench, four units a row in CCII2, the rows at the largest
+specified signal, the class-AB bias rows, the rebuilt cascode replicas and the centred
+banks) was given with the specification to one reviewer with no part in it. It ran
+``signoff sim`` benches one corner at a time on a clone with the extracted core, scratch
+decks in plain ngspice, and a hand calculation of the ringing figure for a two-pole loop.
+It did not run a whole ``signoff run``, ``headroom_mismatch`` at ss_cold, the gain step's
+mismatch rows, the model sweep, the datasheet runs, or the logic and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 43
+     - ``headroom_own`` is met at all five corners (0.068 V at worst) but still stood in signoff/pending, and signoff turns a pending row with nothing failing under it into a failure, so the run ends ``SIGNOFF FAIL``.
+     - CI fails
+     - The row taken off the pending list, with the other stale entries.
+     - the CI run's last line
+     - Fixed.
+   * - 44
+     - CCII2's margin at rest is 54.25 deg at ff, 1.98 V, -40 C with high RC, a crossing of the specified ranges, against the specification's 55 deg; nothing listed it.
+     - specification row missed at a crossing
+     - CCII2's Cc from 20 to 22 um (0.98 pF). The crossing is kept as a row in ``signoff/fast_cold.toml``, which CI runs.
+     - ``loop`` in ``signoff/fast_cold.toml``; ``make crossings``
+     - Fixed. 58.4 deg at that crossing, 65.6 deg or more at the locked corners (``make crossings`` and ``signoff sim signoff/ikabb.toml loop``, 2026-12-25).
+   * - 45
+     - The zout fault (fifteen of sixteen slices) reads 0.740 dB at tt against the 0.75 dB ``model_gain`` row and is caught only at ss_cold_low_rc and ff_hot; ``function`` would not catch it.
+     - fault caught thinly
+     - A model row ``model_alpha2`` holds zout's current ratio at 4 within 2 %, and the fault is aimed at it. ``model_gain`` is unchanged.
+     - the ``zout_seven_units`` fault on ``model_alpha2``
+     - Fixed. alpha2 reads 4.000 to 4.006 over the corners, and 3.753 at tt with the fault (a patched copy, ``signoff sim signoff/ikabb.toml model --corner tt``).
+   * - 46
+     - signoff/pending, README and the conveyor notes still gave figures from before the banks were centred again and before four units a row (the wide corner at the crossing, CCII2's ringing, noise, the corners), and the banks had changed with no recorded run.
+     - stale documents
+     - Every bench run again at the five corners on the merged channel, with the mismatch rows and the crossings, and the documents brought to those runs.
+     - reading
+     - Fixed.
+   * - 47
+     - The crest margins are thinner at crossings than at the locked corners: CCII1's sinking crest is 46.97 deg at ss, 1.62 V, -40 C with low RC (ringing 29.1 %), and CCII2's sourcing crest 48.7 deg at ff, 1.98 V, -40 C with high RC.
+     - thin margin outside the locked corners
+     - Recorded. ``make crossings`` now runs ``crest_step`` beside ``loop``.
+     - ``make crossings``
+     - Both pass 45 deg: 47.0 and 52.1 deg after CCII2's Cc grew (doc/crossings.md).
+   * - 48
+     - ``phase_margin_crest`` at 45 deg does not bound the ringing: for a two-pole loop the ringing figure is the step overshoot, and 10 % needs about 58.5 deg, while CCII1's sinking crest keeps 57.0 deg at ss_cold and rings 23.5 %. The notes called the waveform a single slow undershoot; it is a ring near 17 MHz in three lobes.
+     - a claim the figure does not support
+     - The notes describe the waveform as measured and no longer take the crest margin as proof of a clean step; ``crest_ringing`` judges it.
+     - ``crest_step``
+     - Fixed in doc/conveyors.md and signoff/pending; ``crest_ringing`` stays pending.
+   * - 49
+     - ``headroom_near_corner`` also misses at two crossings where the tone lies below the corner: -0.016 V at ff, 1.62 V, 85 C with low RC (x1's PMOS stack) and 0.020 V at ff, 1.98 V, -40 C with high RC (x1's NMOS stack), since the source is still driven past the specified input.
+     - pending reason incomplete
+     - Both cases listed in the row's pending reason and in doc/crossings.md.
+     - ``headroom`` at those crossings
+     - Listed; the row at the largest specified signal, ``headroom_own``, is met.
+
+The reviewer also found sound: the crest currents' signs and their source in the same run
+at each range (x1's crest peaks at 10 kHz, which is conservative), the source and out
+levels and the tone of ``fullscale_own``, the replicas of ``classab_bias`` against the
+extracted devices and at two more crossings, the rebuilt cascode replicas at four
+crossings and under mismatch at ff_hot_high_rc, the locked rows at the locked corners,
+``hot_low_supply``, the four fault patches, the drawn core's DRC and LVS, and the unit tests.
 
