@@ -164,32 +164,32 @@ on the wrong enable tracks (by the core's LVS).
 
 The figures below come from doc/datasheet_figures.md, which doc/datasheet_plots.py
 generates from its own runs of the channel with the extracted core (`make datasheet`,
-2026-12-24, at commit 0f6cf5d, the design described here). That file names each run. The
+2026-12-25, at commit e9a2009, the design described here). That file names each run. The
 two rejection figures are read from the same `ac` runs.
 
 | Figure | Narrow | Wide | Note |
 |---|---|---|---|
-| Full-scale THD (600 mVpp at out) at a fifth of the corner, tt, codes 0 and 3 | -60.1 and -59.8 dBc | -48.3 and -59.3 dBc | -55.2 dBc narrow and -46.0 dBc wide at worst, at ff_hot_high_rc and ss_cold |
-| Full-scale THD at 0.9 of the nominal corner, tt, codes 0 and 3 | -49.4 and -49.5 dBc | -44.1 and -42.2 dBc | -25.9 and -27.3 dBc at code 0 at ff_hot_high_rc, where the tone lies above the corner |
-| Rejection at 1.728 MHz (DECT's adjacent channel), every code | 36.9 dB at tt | | 25.9 dB at worst, ss_cold_low_rc |
-| Rejection at 1.152 MHz (the adjacent channel's near edge), every code | 22.5 dB at tt | | 10.8 dB at worst, ss_cold_low_rc |
-| Group delay at 10 kHz, tt | 0.69 us | 0.18 us | |
+| Full-scale THD (600 mVpp at out) at a fifth of the corner, tt, codes 0 and 3 | -57.6 and -60.4 dBc | -45.9 and -63.5 dBc | -44.2 dBc wide at code 0 at ss_cold, where the source needs about 700 mVpp |
+| Full-scale THD at 0.9 of the nominal corner, tt, codes 0 and 3 | -55.8 and -55.6 dBc | -51.8 and -49.1 dBc | -35.0 dBc wide at code 0 at ss_cold and -26.2 dBc narrow at code 0 at ff_hot_high_rc, where the tone lies above the corner |
+| Rejection at 1.728 MHz (DECT's adjacent channel), every code | 36.9 dB at tt | | 26.0 dB at worst, ss_cold_low_rc |
+| Rejection at 1.152 MHz (the adjacent channel's near edge), every code | 22.5 dB at tt | | 10.9 dB at worst, ss_cold_low_rc |
+| Group delay at 10 kHz, tt | 0.69 us | 0.19 us | |
 | Group delay variation up to the corner, tt | 0.46 us | 0.13 us | |
-| Gain error against 0, 6, 12 and 18 dB, every code | -0.41 to +0.09 dB | -0.41 to +0.09 dB | lowest at ss_cold_low_rc, code 0 |
-| Corner's sigma under 20 mismatch samples | 0.56 to 0.73 kHz | 2.3 to 4.0 kHz | |
-| Room to the corner window, in sigmas | 5 | 4 and 10 | at ss_cold_low_rc and ff_hot_high_rc |
-| Source swing at 0 dB for THD of -46 dBc, tt | above 600 mVpp | above 600 mVpp | the sweep ends at 600 mVpp, and the gain moves less than 1 dB up to there |
-| Swing at out at 18 dB for THD of -46 dBc, tt | above 1002 mVpp | above 1008 mVpp | the sweep's end |
-| Start-up, supply ramp start to out within 1 % | 11.3 us at tt | | 13.7 us at ss_cold, with a 10 us ramp |
-| Input noise over the range's band, 18 dB, tt | 47.2 and 54.4 uV | 93.5 and 107.5 uV | 27 and 85 C, 1 kHz to 700 kHz and to 2.8 MHz |
+| Gain error against 0, 6, 12 and 18 dB, every code | -0.44 to +0.05 dB | -0.44 to +0.05 dB | lowest at ss_cold_low_rc, code 0 |
+| Corner's sigma under 20 mismatch samples | 0.41 to 0.58 kHz | 1.5 to 3.1 kHz | |
+| Room to the corner window, in sigmas | 8 and 10 | 12 and 14 | at ff_hot_high_rc and ss_cold_low_rc |
+| Source swing at 0 dB for THD of -46 dBc, tt | above 600 mVpp | 598 mVpp | twice the input range; the sweep ends at 600 mVpp |
+| Swing at out at 18 dB for THD of -46 dBc, tt | above 999 mVpp | above 1006 mVpp | the sweep's end |
+| Start-up, supply ramp start to out within 1 % | 11.3 us at tt | | 14.5 us at ss_cold, with a 10 us ramp |
+| Input noise over the range's band, 18 dB, tt | 48.2 and 55.5 uV | 95.6 and 110.0 uV | 27 and 85 C, 1 kHz to 700 kHz and to 2.8 MHz |
 
 The input accepts the specified 300 mVpp with room, and at a fifth of the corner THD
-stays under -46 dBc up to the end of each level sweep. Near the corner the full-scale THD
-is -42 to -50 dBc at tt but falls to -36.5 dBc in the wide range at ss_cold, and at code 0
-at ff_hot_high_rc a 600 mVpp output at 630 kHz needs a source of 2.06 Vpp, far past the
-specified input. An AGC should keep the ADC below full scale for blockers near the band
-edge. The room to the corner window is small at ss_cold_low_rc and ff_hot_high_rc: the
-two corners span the window within 0.4 to 0.6 % in the narrow range.
+stays under -46 dBc up to twice the input range. At the largest specified signal near the
+corner THD is -46.2 dBc at worst (above). A 600 mVpp output at code 0 near the corner
+needs a source of 1.5 to 2 Vpp at ss_cold and ff_hot_high_rc, far past the input range,
+and there THD falls to -35 and -26 dBc. An AGC should keep the ADC below full scale for
+blockers near the band edge. The corner window keeps eight sigma or more of the corner's
+mismatch at its tightest end.
 
 ## Plots
 
@@ -213,8 +213,8 @@ THD at a fifth of each range's corner against the tone's level, at 0 and 18 dB, 
 
 THD of a 600 mVpp tone at out from 0.2 to 0.9 of each range's nominal corner, at 0 and
 18 dB, tt. The -46 dBc line is the THD row's limit, which applies at 300 mVpp at the
-source and a fifth of the corner. In the wide range at code 0 THD reaches -39.8 dBc at
-1.68 MHz.
+source and a fifth of the corner. In the wide range at code 0 THD reaches -39.4 dBc at
+1.12 MHz, where 600 mVpp at out takes about twice the specified 300 mVpp at the source.
 
 ![Input noise density](datasheet_noise.png)
 
