@@ -228,6 +228,21 @@ proc two_net_columns {d even odd side tracks} {
     }
 }
 
+# bounding boxes of some layers of a generated cell, in internal units, then back to the core
+proc layer_boxes {cell layers} {
+    load $cell
+    units internal
+    set boxes {}
+    foreach layer $layers {
+        select top cell
+        select area $layer
+        lappend boxes [select bbox]
+        select clear
+    }
+    load ccii1_core
+    return $boxes
+}
+
 proc width_of {nf l} { expr {$nf * ($l + 0.29) + 0.29} }
 
 proc halve {w nf} {
@@ -328,34 +343,17 @@ set y_tb_bar [expr {$y_tail + $tail_f / 2 + 0.275}]
 
 # Compensation: Cg on the far left, then Cc with Rz above it
 set cg [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cg_side l $cg_side]
-load $cg
-units internal
-select top cell
-select area m4
-lassign [select bbox] cg_x1 cg_y1 cg_x2 cg_y2
-select clear
-select top cell
-select area m3
-lassign [select bbox] cg_m3_x1 cg_m3_y1 cg_m3_x2 cg_m3_y2
-select clear
-select top cell
-select area mimcap
-lassign [select bbox] cg_cap_x1 cg_cap_y1 cg_cap_x2 cg_cap_y2
-load ccii1_core
+lassign [layer_boxes $cg {m4 m3 mimcap}] cg_box cg_m3_box cg_cap_box
+lassign $cg_box cg_x1 cg_y1 cg_x2 cg_y2
+lassign $cg_m3_box cg_m3_x1 cg_m3_y1 cg_m3_x2 cg_m3_y2
+lassign $cg_cap_box cg_cap_x1 cg_cap_y1 cg_cap_x2 cg_cap_y2
 set cg_x [expr {-min($cg_x1, $cg_m3_x1) * 0.005 + 0.5}]
 set cg_right [expr {$cg_x + max($cg_x2, $cg_m3_x2) * 0.005}]
 
 set cc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_side l $cc_side]
-load $cc
-units internal
-select top cell
-select area m4
-lassign [select bbox] cc_x1 cc_y1 cc_x2 cc_y2
-select clear
-select top cell
-select area mimcap
-lassign [select bbox] cap_x1 cap_y1 cap_x2 cap_y2
-load ccii1_core
+lassign [layer_boxes $cc {m4 mimcap}] cc_box cap_box
+lassign $cc_box cc_x1 cc_y1 cc_x2 cc_y2
+lassign $cap_box cap_x1 cap_y1 cap_x2 cap_y2
 set cc_x [expr {$cg_right + 2.0 - $cc_x1 * 0.005}]
 set cc_y [expr {($y_pc + $y_d2_bar) / 2}]
 
