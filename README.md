@@ -41,7 +41,7 @@ since the logic did not change.
 | Range ratio | 3.8 to 4.2 | 3.976 to 4.038 |
 | Attenuation at five times the corner, narrow and wide (dB) | 40 or more | 50.1, 46.5 |
 | THD, 300 mVpp at the source at a fifth of the corner, 0 dB (dBc) | -46 or less | -47.8 |
-| Input noise at 18 dB, narrow, 27 and 85 C (uVrms) | 60 or less | 48.2, 55.4 |
+| Input noise at 18 dB, narrow, tt at 27 and 85 C (uVrms) | 60 or less | 48.2, 55.4 |
 | Supply current at 18 dB, wide, tt (mA) | 2.2 or less | 0.90 |
 | Follower phase margin at rest (deg) | 55 or more | 65.6 |
 | Full-scale tone after start-up, 18 dB (dB of gain error) | 1 or less | 0.42 |
