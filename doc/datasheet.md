@@ -146,7 +146,9 @@ figures are described in doc/conveyors.md ("CCII1 at its crests").
 Input-referred noise from 1 kHz to 700 kHz at 18 dB in the narrow range is 48.2 uVrms at
 27 C and 55.4 uVrms at 85 C (tt, specification 60 uVrms or less). The row is held at tt.
 At ff_hot_high_rc, where the narrow corner falls to 494 kHz, the top of the band lies on
-the filter's skirt and the input-referred noise exceeds 60 uVrms. Supply current at 18 dB
+the filter's skirt and the input-referred noise exceeds 60 uVrms: 72.3 uVrms at 27 C and
+85.7 uVrms at 85 C (`signoff sim signoff/ikabb.toml noise --corner ff_hot_high_rc`,
+2026-12-25, with the extracted core). Supply current at 18 dB
 in the wide range is 0.90 mA at tt (specification 2.2 mA or less).
 
 The gain and range decode is a static block of sky130_fd_sc_hd cells. Its RTL passes a
