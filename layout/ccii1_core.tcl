@@ -786,10 +786,13 @@ foreach {name model f l nf outer inner gate} [list \
     set right [expr {$x - [width_of $nf $l] / 2 - 1.0}]
 }
 set x_control_ptap [expr {$right - 0.2}]
+# The right strip runs up under the control PMOS's n-well, whose edge is 0.4 right of
+# x_control: at 0.8 its tap is 0.175 clear of it sideways (P+ tap to n-well, 0.13 um)
+set x_control_ptap_right [expr {$x_control + 0.8}]
 tap_strip p $x_control_ptap $y_control_edge $x_control_ptap $y_control_vss
-tap_strip p [expr {$x_control + 0.5}] $y_control_edge [expr {$x_control + 0.5}] $y_control_vss
+tap_strip p $x_control_ptap_right $y_control_edge $x_control_ptap_right $y_control_vss
 via1 $x_control_ptap $y_control_vss h h
-via1 [expr {$x_control + 0.5}] $y_control_vss h h
+via1 $x_control_ptap_right $y_control_vss h h
 
 set width [width_of $control_p_nf $control_p_l]
 set d [mos $control_p_model $control_p_f $control_p_l $control_p_nf [expr {$x_control - $width / 2}] $y_control_p 1 0]

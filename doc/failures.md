@@ -611,3 +611,13 @@ the top of the wide range is this crossing. Every wide segment was raised by 0.8
 every narrow total by 0.5 % (xschem/cbank_*.sch), which centres both ranges between
 ff_hot_high_rc and this crossing: the wide corner spans 1975 to 3618 kHz under 10 mismatch
 samples at the two ends, and `make crossings` records the runs in doc/crossings.md.
+
+## P+ tap 0.075 um from the control PMOS's n-well
+
+The p-tap strip right of the class-AB control devices ran up to 0.075 um below the n-well
+of the control PMOS, against the kit's 0.13 um from a P+ tap to an n-well (difftap.11).
+Magic's rules and the KLayout deck that `signoff run` uses passed it; the kit's KLayout
+deck sky130A.lydrc, run with its front-end rules on, finds it at (96.6, 12.0). The strip
+now lies 0.8 um right of the control devices, 0.175 um clear of the well sideways, and
+that deck finds no P+ tap within 0.13 um of an n-well (KLayout, 2026-12-26, on
+build/layout/ccii1_core.gds from `make layout`).
