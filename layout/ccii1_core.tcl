@@ -786,9 +786,10 @@ foreach {name model f l nf outer inner gate} [list \
     set right [expr {$x - [width_of $nf $l] / 2 - 1.0}]
 }
 set x_control_ptap [expr {$right - 0.2}]
-# The right strip runs up under the control PMOS's n-well, whose edge is 0.4 right of
-# x_control: at 0.8 its tap is 0.175 clear of it sideways (P+ tap to n-well, 0.13 um)
-set x_control_ptap_right [expr {$x_control + 0.8}]
+# The right strip runs up under the control PMOS's n-well: its centre 0.4 past the well's
+# edge puts the 0.225 half-width tap 0.175 clear of it sideways (P+ tap to n-well, 0.13 um)
+set x_control_well_right [expr {$x_control + 0.4}]
+set x_control_ptap_right [expr {$x_control_well_right + 0.4}]
 tap_strip p $x_control_ptap $y_control_edge $x_control_ptap $y_control_vss
 tap_strip p $x_control_ptap_right $y_control_edge $x_control_ptap_right $y_control_vss
 via1 $x_control_ptap $y_control_vss h h
@@ -802,7 +803,7 @@ label_on abp m1 [gate $d 0] [pad_y $d top]
 set x_control_ntap [expr {$x_control - $width - 0.8}]
 tap_strip n $x_control_ntap $y_control_gp $x_control_ntap [edge $d top]
 via1 $x_control_ntap $y_control_gp h h
-rect nwell [expr {$x_control_ntap - 0.6}] [expr {$y_control_gp - 0.7}] [expr {$x_control + 0.4}] [expr {$y_control_top + 0.1}]
+rect nwell [expr {$x_control_ntap - 0.6}] [expr {$y_control_gp - 0.7}] $x_control_well_right [expr {$y_control_top + 0.1}]
 
 set x_control_left [expr {min($x_control_ptap, $x_control_ntap) - 0.3}]
 foreach net {vss gn gp} {

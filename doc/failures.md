@@ -616,8 +616,8 @@ samples at the two ends, and `make crossings` records the runs in doc/crossings.
 
 The p-tap strip right of the class-AB control devices ran up to 0.075 um below the n-well
 of the control PMOS, against the kit's 0.13 um from a P+ tap to an n-well (difftap.11).
-Magic's rules and the KLayout deck that `signoff run` uses passed it; the kit's KLayout
-deck sky130A.lydrc, run with its front-end rules on, finds it at (96.6, 12.0). The strip
-now lies 0.8 um right of the control devices, 0.175 um clear of the well sideways, and
-that deck finds no P+ tap within 0.13 um of an n-well (KLayout, 2026-12-26, on
-build/layout/ccii1_core.gds from `make layout`).
+`signoff run` passed it, with Magic's full rules and the kit's sky130A_mr.drc, which has
+no such rule; the kit's KLayout deck sky130A.lydrc, run with its front-end rules on, finds
+it at (96.6, 12.0). The strip now lies 0.8 um right of the control devices, 0.175 um clear
+of the well sideways, and that deck finds no P+ tap within 0.13 um of an n-well (KLayout,
+2026-12-26, on build/layout/ccii1_core.gds from `make layout`).
